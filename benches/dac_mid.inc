@@ -1,4 +1,4 @@
-* rxfe DAC pins held at code 1000000 through 1 kohm
+* rxfe DAC pins held at code 1000000 and done held high (LNA on), through 1 kohm
 Vd6 sd6 0 {vdd}
 Vd0 sd0 0 0
 Rd6 sd6 d6 1k
@@ -8,3 +8,4 @@ Rd3 sd0 d3 1k
 Rd2 sd0 d2 1k
 Rd1 sd0 d1 1k
 Rd0 sd0 d0 1k
+Rdone sd6 done 1k

@@ -7,7 +7,7 @@ rxfe LNA noise figure and input match, both transconductor pairs as load
 Vrf srf 0 dc 0 ac 1
 Rrf srf rfin 50 temp=-10.15
 
-xdut rfin lo0 lo90 lo180 lo270 clk ibias d6 d5 d4 d3 d2 d1 d0 cmp outip outin outqp outqn vdd 0 rxfe
+xdut rfin lo0 lo90 lo180 lo270 clk ibias d6 d5 d4 d3 d2 d1 d0 done cmp outip outin outqp outqn vdd 0 rxfe
 Ccmp cmp 0 5f
 
 .include cells/rxfe.spice

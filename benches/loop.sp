@@ -15,11 +15,12 @@ Vrf srf 0 0
 Rrf srf rfin 50
 
 * bias, LNA and Q load, closed
-xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_dac vdd 0 bias
-xlna rfin lnap lnan ib_lna vdd 0 lna
+xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq vdd 0 bias
+xlna rfin lnap lnan ib_lna done vdd 0 lna
 xgmq lnap lnan gqp gqn ib_gmq vdd 0 gm
 xmixq gqp gqn ifqp ifqn l90 l270 0 mixer
 xtiaq ifqp ifqn outqp outqn ib_tiaq vdd 0 tia
+xdacq ifqp ifqn vdd 0 0 0 0 0 0 ib_dacq vdd 0 idac
 xcmpq outqp outqn clk cmpq vdd 0 cmp
 
 * I transconductor, drain loop opened at pgate
@@ -43,7 +44,7 @@ Idn 0 oan dc 0 ac 0
 xfb outip outin ifip ifin ib_tiai vdd 0 tia_fb
 
 * DAC and comparator on the I TIA
-xdac ifip ifin d6 d5 d4 d3 d2 d1 d0 ib_dac vdd 0 idac
+xdac ifip ifin d6 d5 d4 d3 d2 d1 d0 ib_daci vdd 0 idac
 xcmpi outip outin clk cmp vdd 0 cmp
 
 .control
@@ -59,6 +60,12 @@ foreach gate ibias ib_lna xlna.gcs xlna.gcg xlna.gr ib_gmi xgmc.gate_p xgmc.gate
 end
 let headroom = v(vdd) - highest
 echo "mirror_headroom_v = $&headroom"
+
+* TIA input common modes, I with its DAC at 1000000 and Q with its held DAC
+let cm_i = (v(ifip) + v(ifin))/2
+let cm_q = (v(ifqp) + v(ifqn))/2
+echo "tia_i_cm_v = $&cm_i"
+echo "tia_q_cm_v = $&cm_q"
 
 * voltage injection, then current injection, at each break
 alter vdp acmag=1

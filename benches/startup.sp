@@ -3,7 +3,8 @@ rxfe start-up of the TIA and the transconductor drain loops, from a supply ramp 
 * one copy per start; each is bias, one transconductor pair, its mixer in one conducting phase, the I TIA,
 * the DAC at 1000000 and the comparator as load
 .subckt slice vdd ibias outp outn
-xbias ibias ib_lna ib_gmi ib_gmq ib_tia ib_tiaq ib_dac vdd 0 bias
+xbias ibias ib_lna ib_gmi ib_gmq ib_tia ib_tiaq ib_dac ib_dacq vdd 0 bias
+Rdacq ib_dacq vdd 10k
 Rlna ib_lna 0 10k
 Rgmq ib_gmq 0 10k
 Rtiaq vdd ib_tiaq 10k

@@ -28,7 +28,7 @@ Rclk sclk clk 50
 Vrf srf 0 sin(0 {arf} {frf} {ton})
 Rrf srf rfin 50
 
-xdut rfin lo0 lo90 lo180 lo270 clk ibias d6 d5 d4 d3 d2 d1 d0 cmp outip outin outqp outqn vdd 0 rxfe
+xdut rfin lo0 lo90 lo180 lo270 clk ibias d6 d5 d4 d3 d2 d1 d0 done cmp outip outin outqp outqn vdd 0 rxfe
 Ccmp cmp 0 5f
 
 * taps that hand parameters to the control section

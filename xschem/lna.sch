@@ -16,7 +16,7 @@ T {MIM bottom plate} 1260 60 0 0 0.2 0.2 {}
 T {CS device, 100 unit fingers, 5 mA} 1440 60 0 0 0.2 0.2 {}
 T {CS load} 1740 60 0 0 0.2 0.2 {}
 T {CS replica, one unit finger} -60 380 0 0 0.2 0.2 {}
-T {CS gate bias} 240 380 0 0 0.2 0.2 {}
+T {CS gate bias, 2 kohm for recovery after the mute} 240 380 0 0 0.2 0.2 {}
 T {mirror for the CG replica} 540 380 0 0 0.2 0.2 {}
 T {PMOS mirror input} 840 380 0 0 0.2 0.2 {}
 T {PMOS mirror output, 50 uA} 1140 380 0 0 0.2 0.2 {}
@@ -28,6 +28,15 @@ T {input wiring} 540 700 0 0 0.2 0.2 {}
 T {input node wiring} 840 700 0 0 0.2 0.2 {}
 T {output wiring} 1140 700 0 0 0.2 0.2 {}
 T {output wiring} 1440 700 0 0 0.2 0.2 {}
+T {mute inverter} -60 1080 0 0 0.2 0.2 {}
+T {mute inverter} 240 1080 0 0 0.2 0.2 {}
+T {CS gate to vss while muted} 540 1080 0 0 0.2 0.2 {}
+T {CG gate to vss while muted} 840 1080 0 0 0.2 0.2 {}
+T {CG output hold, 1.7 x R1} 1140 1080 0 0 0.2 0.2 {}
+T {hold switch, outp} 1440 1080 0 0 0.2 0.2 {}
+T {CS output hold, near R2} 1740 1080 0 0 0.2 0.2 {}
+T {hold switch, outn} 2040 1080 0 0 0.2 0.2 {}
+T {Mute: en low turns both devices off and holds the outputs near their DC} -400 960 0 0 0.25 0.25 {}
 N 0 -30 0 -50 {lab=x}
 N 0 30 0 50 {lab=rfin}
 N 120 -30 120 -50 {lab=rfin}
@@ -86,10 +95,39 @@ N 1200 610 1200 590 {lab=outp}
 N 1200 670 1200 690 {lab=vss}
 N 1500 610 1500 590 {lab=outn}
 N 1500 670 1500 690 {lab=vss}
+N 20 990 20 970 {lab=enb}
+N -20 1020 -40 1020 {lab=en}
+N 20 1050 20 1070 {lab=vss}
+N 20 1020 40 1020 {lab=vss}
+N 320 990 320 970 {lab=vdd}
+N 280 1020 260 1020 {lab=en}
+N 320 1050 320 1070 {lab=enb}
+N 320 1020 340 1020 {lab=vdd}
+N 620 990 620 970 {lab=gcs}
+N 580 1020 560 1020 {lab=enb}
+N 620 1050 620 1070 {lab=vss}
+N 620 1020 640 1020 {lab=vss}
+N 920 990 920 970 {lab=gcg}
+N 880 1020 860 1020 {lab=enb}
+N 920 1050 920 1070 {lab=vss}
+N 920 1020 940 1020 {lab=vss}
+N 1200 990 1200 970 {lab=outp}
+N 1200 1050 1200 1070 {lab=hp}
+N 1520 990 1520 970 {lab=hp}
+N 1480 1020 1460 1020 {lab=enb}
+N 1520 1050 1520 1070 {lab=vss}
+N 1520 1020 1540 1020 {lab=vss}
+N 1800 990 1800 970 {lab=outn}
+N 1800 1050 1800 1070 {lab=hn}
+N 2120 990 2120 970 {lab=hn}
+N 2080 1020 2060 1020 {lab=enb}
+N 2120 1050 2120 1070 {lab=vss}
+N 2120 1020 2140 1020 {lab=vss}
 C {devices/ipin.sym} -400 -120 0 0 {name=p1 lab=rfin}
 C {devices/opin.sym} -400 -80 0 0 {name=p2 lab=outp}
 C {devices/opin.sym} -400 -40 0 0 {name=p3 lab=outn}
 C {devices/ipin.sym} -400 0 0 0 {name=p4 lab=ibias}
+C {devices/ipin.sym} -400 120 0 0 {name=p7 lab=en}
 C {devices/iopin.sym} -400 40 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 80 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin
@@ -174,7 +212,7 @@ pd=5.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 300 320 0 0 {name=R3
 w=0.5u
-l=38.65u
+l=4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -324,3 +362,119 @@ C {devices/lab_pin.sym} 1200 590 1 0 {name=l55 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1200 690 3 0 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 590 1 0 {name=l57 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1500 690 3 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=MNI
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 970 1 0 {name=lm1 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -40 1020 0 0 {name=lm2 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 1070 3 0 {name=lm3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 1020 0 1 {name=lm4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1020 0 0 {name=MPI
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 320 970 1 0 {name=lm5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 1020 0 0 {name=lm6 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 320 1070 3 0 {name=lm7 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 340 1020 0 1 {name=lm8 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1020 0 0 {name=M8
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 970 1 0 {name=lm9 sig_type=std_logic lab=gcs}
+C {devices/lab_pin.sym} 560 1020 0 0 {name=lm10 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 620 1070 3 0 {name=lm11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 1020 0 1 {name=lm12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 0 {name=M9
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 920 970 1 0 {name=lm13 sig_type=std_logic lab=gcg}
+C {devices/lab_pin.sym} 860 1020 0 0 {name=lm14 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 920 1070 3 0 {name=lm15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1020 0 1 {name=lm16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 1020 0 0 {name=Rhp
+w=4u
+l=10.4u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1200 970 1 0 {name=lm17 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1200 1070 3 0 {name=lm18 sig_type=std_logic lab=hp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1020 0 0 {name=M10
+l=0.13u
+w=10u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.375p
+ad=1.9p
+ps=12.9u
+pd=10.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 970 1 0 {name=lm19 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 1460 1020 0 0 {name=lm20 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1520 1070 3 0 {name=lm21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1540 1020 0 1 {name=lm22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1800 1020 0 0 {name=Rhn
+w=16u
+l=6u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1800 970 1 0 {name=lm23 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1800 1070 3 0 {name=lm24 sig_type=std_logic lab=hn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1020 0 0 {name=M11
+l=0.13u
+w=40u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=8.45p
+ad=7.6p
+ps=46.76u
+pd=43.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2120 970 1 0 {name=lm25 sig_type=std_logic lab=hn}
+C {devices/lab_pin.sym} 2060 1020 0 0 {name=lm26 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2120 1070 3 0 {name=lm27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2140 1020 0 1 {name=lm28 sig_type=std_logic lab=vss}
