@@ -7,6 +7,7 @@ XSCHEM_HOME := $(BUILD)/xschem/home
 all: $(BUILD)/xschem/lna.spice logic
 
 include rtl/rtl.mk
+include runs/runs.mk
 
 # LNA netlist from its schematic
 # xschem wants a ~/.xschem folder, so it gets a home of its own under build/.
