@@ -4,58 +4,62 @@ JOBS := 3
 SEED := 1
 SAMPLES := 16
 
+# signoff sim takes no --samples 1, so the cal bench runs its two first samples
+CROSSING_SAMPLES := 2
 CROSSING_CONFIG := runs/crossings.toml
 CROSSING_DIR := $(BUILD)/crossings
+CROSSING_TREE := $(CROSSING_DIR)/tree
 CROSSINGS := slow_cold ff_hot_bcs ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := cal conv startup loop lna
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSING_DIR)/$(crossing)/$(bench).status))
 
 MISMATCH_DIR := $(BUILD)/mismatch
+MISMATCH_TREE := $(MISMATCH_DIR)/tree
 
-# commit and uncommitted design files, before and after the runs
-TREE_STATE = { git rev-parse HEAD; git status --porcelain -- benches cells xschem rtl signoff runs; }
+.PHONY: crossings crossing-runs crossings-doc mismatch mismatch-doc report-tests
 
-.PHONY: crossings crossing-runs crossings-doc mismatch mismatch-run mismatch-doc report-tests
+# committed tree, exported and built
+# Other benches are edited in this working tree while the runs go on, so the
+# runs use an export of HEAD, and the report names that commit.
+define export_tree
+rm -rf $(1) $(1).commit
+mkdir -p $(1)
+commit=$$(git rev-parse HEAD) && git archive $$commit | tar -x -C $(1) && echo $$commit > $(1).commit
+$(MAKE) --no-print-directory -C $(1) all > $(1).build.log 2>&1 || { cat $(1).build.log; exit 1; }
+endef
 
-# each bench at each crossing
-# The sub-make runs three single-threaded benches at once, so a failed bench
-# leaves the others running. Its status file holds the command, exit status
-# and wall time, which the report reads.
-crossings: all
+# one status file for each run
+# It holds the command, its exit status and the wall time, and a failed run
+# leaves the other runs going.
+define run_bench
+command="signoff sim $(2)"; echo "$$command"; start=$$(date +%s); status=0; \
+(cd $(1) && $$command) > $(3).log 2>&1 || status=$$?; \
+printf 'command %s\nstatus %d\nseconds %d\n' "$$command" $$status $$(( $$(date +%s) - start )) > $(3).status
+endef
+
+# each bench at each crossing, three at a time
+crossings:
 	signoff validate $(CROSSING_CONFIG)
 	rm -rf $(CROSSING_DIR)
-	mkdir -p $(CROSSING_DIR)
-	$(TREE_STATE) > $(CROSSING_DIR)/tree.start
+	$(call export_tree,$(CROSSING_TREE))
 	$(MAKE) --no-print-directory -j $(JOBS) crossing-runs
-	$(TREE_STATE) > $(CROSSING_DIR)/tree.end
 	$(MAKE) --no-print-directory crossings-doc
 
 crossing-runs: $(CROSSING_RUNS)
 
 $(CROSSING_DIR)/%.status:
 	@mkdir -p $(@D)
-	@command="signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) --samples 1 --seed $(SEED) -j 1 --out $(CROSSING_DIR)/$*"; \
-	echo "$$command"; start=$$(date +%s); status=0; \
-	$$command > $(CROSSING_DIR)/$*.log 2>&1 || status=$$?; \
-	printf 'command %s\nstatus %d\nseconds %d\n' "$$command" $$status $$(( $$(date +%s) - start )) > $@
+	@$(call run_bench,$(CROSSING_TREE),$(CROSSING_CONFIG) $(*F) --corner $(*D) --samples $(CROSSING_SAMPLES) --seed $(SEED) -j 1 --out $(abspath $(CROSSING_DIR))/$*,$(CROSSING_DIR)/$*)
 
 crossings-doc:
 	tclsh runs/report.tcl crossings $(CROSSING_DIR) doc/crossings.md
 
 # offset before and after trim over fixed seeds
-mismatch: all
-	$(MAKE) --no-print-directory mismatch-run
-	$(MAKE) --no-print-directory mismatch-doc
-
-mismatch-run:
+mismatch:
 	rm -rf $(MISMATCH_DIR)
-	mkdir -p $(MISMATCH_DIR)
-	$(TREE_STATE) > $(MISMATCH_DIR)/tree.start
-	@command="signoff sim signoff/rxfe.toml cal --corner slow_cold --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) --out $(MISMATCH_DIR)/cal"; \
-	echo "$$command"; start=$$(date +%s); status=0; \
-	$$command > $(MISMATCH_DIR)/cal.log 2>&1 || status=$$?; \
-	printf 'command %s\nstatus %d\nseconds %d\n' "$$command" $$status $$(( $$(date +%s) - start )) > $(MISMATCH_DIR)/cal.status
-	$(TREE_STATE) > $(MISMATCH_DIR)/tree.end
+	$(call export_tree,$(MISMATCH_TREE))
+	@$(call run_bench,$(MISMATCH_TREE),signoff/rxfe.toml cal --corner slow_cold --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) --out $(abspath $(MISMATCH_DIR))/cal,$(MISMATCH_DIR)/cal)
+	$(MAKE) --no-print-directory mismatch-doc
 
 mismatch-doc:
 	tclsh runs/report.tcl mismatch $(MISMATCH_DIR) doc/mismatch.md
