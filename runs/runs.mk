@@ -52,7 +52,7 @@ $(CROSSING_DIR)/%.status:
 	@$(call run_bench,$(CROSSING_TREE),$(CROSSING_CONFIG) $(*F) --corner $(*D) --samples $(CROSSING_SAMPLES) --seed $(SEED) -j 1 --out $(abspath $(CROSSING_DIR))/$*,$(CROSSING_DIR)/$*)
 
 crossings-doc:
-	tclsh runs/report.tcl crossings $(CROSSING_DIR) doc/crossings.md
+	tclsh runs/report.tcl crossings $(CROSSING_DIR) doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
 
 # offset before and after trim over fixed seeds
 mismatch:

@@ -1,0 +1,725 @@
+#!/usr/bin/env tclsh
+# doc/crossings.md and doc/mismatch.md from the runs of make crossings and make mismatch
+
+namespace eval report {}
+
+# readers
+
+proc report::slurp {path} {
+    if {![file isfile $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ngspice prints nan and inf as words that Tcl also takes for doubles, so they are refused here.
+proc report::number {text context} {
+    if {![string is double -strict $text] || [regexp -nocase {nan|inf} $text]} {
+        error "$context: '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+proc report::csv_fields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set i 0} {$i < $length} {incr i} {
+        set char [string index $line $i]
+        if {$quoted} {
+            if {$char eq "\"" && [string index $line [expr {$i + 1}]] eq "\""} {
+                append field "\""
+                incr i
+            } elseif {$char eq "\""} {
+                set quoted 0
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} {
+        error "unclosed quote in '$line'"
+    }
+    lappend fields $field
+    return $fields
+}
+
+# signoff's spec/values.csv: one dict a line
+proc report::read_values {path} {
+    set lines [split [string trim [slurp $path]] \n]
+    set header [string trim [lindex $lines 0]]
+    if {$header ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '$header'"
+    }
+    set entries {}
+    foreach line [lrange $lines 1 end] {
+        set fields [csv_fields [string trimright $line \r]]
+        if {[llength $fields] != 5} {
+            error "$path: unparsed line '$line'"
+        }
+        lassign $fields row where value unit netlist
+        lappend entries [dict create row $row where $where \
+            value [number $value "$path, $row at $where"] unit $unit netlist $netlist]
+    }
+    return $entries
+}
+
+# printed figures of one ngspice log, as raw text, in the order printed
+proc report::read_log {path} {
+    set figures [dict create]
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict lappend figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc report::log_figure {figures name index context} {
+    if {![dict exists $figures $name] || [llength [dict get $figures $name]] <= $index} {
+        error "$context: $name is not printed"
+    }
+    return [number [lindex [dict get $figures $name] $index] "$context, $name"]
+}
+
+# corner, seed and parameters from the header that signoff puts on each deck
+proc report::read_deck {path} {
+    set text [slurp $path]
+    set pattern {^\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C, res (\w+), cap (\w+)}
+    if {![regexp -line $pattern $text -> process vdd temp res cap]} {
+        error "$path: no corner line"
+    }
+    set deck [dict create process $process vdd $vdd temp $temp res $res cap $cap seed "" params {}]
+    if {[regexp -line {^\.option seed=(\d+)} $text -> seed]} {
+        dict set deck seed $seed
+    }
+    foreach line [split $text \n] {
+        if {[string match ".include cells.spice*" $line]} {
+            break
+        }
+        if {[regexp {^\.param (\w+)=(\S+)$} $line -> name value]} {
+            dict set deck params $name [number $value "$path, $name"]
+        }
+    }
+    return $deck
+}
+
+proc report::read_status {path} {
+    set status [dict create]
+    foreach line [split [string trim [slurp $path]] \n] {
+        if {![regexp {^(\w+) (.*)$} $line -> key value]} {
+            error "$path: unparsed line '$line'"
+        }
+        dict set status $key $value
+    }
+    foreach key {command status seconds} {
+        if {![dict exists $status $key] || ($key ne "command" && ![string is integer -strict [dict get $status $key]])} {
+            error "$path: no $key"
+        }
+    }
+    return $status
+}
+
+# name, figure, min, max and unit of each [[spec]] row of a limits file
+proc report::read_limits {path} {
+    set limits [dict create]
+    set section ""
+    set row {}
+    foreach line [concat [split [slurp $path] \n] {{[end]}}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$section eq "spec"} {
+                foreach key {name figure} {
+                    if {![dict exists $row $key]} {
+                        error "$path: a spec row has no $key"
+                    }
+                }
+                dict set limits [dict get $row name] $row
+            }
+            set section [expr {$line eq {[[spec]]} ? "spec" : ""}]
+            set row [dict create unit ""]
+            continue
+        }
+        if {$section ne "spec" || ![regexp {^(name|figure|min|max|unit)\s*=\s*(.*?)\s*(#.*)?$} $line -> key value]} {
+            continue
+        }
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
+            set value $text
+        } elseif {$key in {min max}} {
+            set value [number $value "$path, $key"]
+        } else {
+            error "$path: unparsed line '$line'"
+        }
+        dict set row $key $value
+    }
+    return $limits
+}
+
+# judging and statistics
+
+proc report::within {value limit} {
+    if {[dict exists $limit min] && $value < [dict get $limit min]} {
+        return 0
+    }
+    if {[dict exists $limit max] && $value > [dict get $limit max]} {
+        return 0
+    }
+    return 1
+}
+
+proc report::limit_text {limit} {
+    set unit [expr {[dict get $limit unit] eq "" ? "" : " [dict get $limit unit]"}]
+    set low [dict exists $limit min]
+    set high [dict exists $limit max]
+    if {$low && $high} {
+        return "[format %g [dict get $limit min]] to [format %g [dict get $limit max]]$unit"
+    } elseif {$low} {
+        return "at least [format %g [dict get $limit min]]$unit"
+    } elseif {$high} {
+        return "at most [format %g [dict get $limit max]]$unit"
+    }
+    return "none"
+}
+
+# The worst value is the one farthest into the limit's failing side: the highest
+# under a lone max, the lowest under a lone min, and the farthest from the band's
+# middle under both (or from zero under none). Ties keep the first.
+proc report::worst {values limit} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set low [dict exists $limit min]
+    set high [dict exists $limit max]
+    set centre 0.0
+    if {$low && $high} {
+        set centre [expr {([dict get $limit min] + [dict get $limit max]) / 2.0}]
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {$high && !$low} {
+            set worse [expr {$value > $worst}]
+        } elseif {$low && !$high} {
+            set worse [expr {$value < $worst}]
+        } else {
+            set worse [expr {abs($value - $centre) > abs($worst - $centre)}]
+        }
+        if {$worse} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# mean, sample standard deviation (n - 1), worst and the count within the limit
+proc report::stats {values limit} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "no values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set sigma ""
+    if {$count > 1} {
+        set squares 0.0
+        foreach value $values {
+            set squares [expr {$squares + ($value - $mean) ** 2}]
+        }
+        set sigma [expr {sqrt($squares / ($count - 1))}]
+    }
+    set inside 0
+    foreach value $values {
+        incr inside [within $value $limit]
+    }
+    return [dict create mean $mean sigma $sigma worst [worst $values $limit] count $count inside $inside]
+}
+
+# Fixed decimals keep a figure near its limit from reading as the limit itself.
+proc report::fmt {value} {
+    if {$value eq ""} {
+        return "n/a"
+    }
+    set magnitude [expr {abs($value)}]
+    if {$magnitude >= 100} {
+        set text [format %.1f $value]
+    } elseif {$magnitude >= 1 || $magnitude == 0} {
+        set text [format %.2f $value]
+    } else {
+        set text [format %.3f $value]
+    }
+    if {$text eq "-0.00" || $text eq "-0.000"} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
+proc report::duration {seconds} {
+    return [format "%d:%02d" [expr {$seconds / 60}] [expr {$seconds % 60}]]
+}
+
+# one run folder of signoff sim: status, values and each deck's header and figures
+proc report::read_run {base bench} {
+    set run [dict create status [read_status $base.status] log $base.log decks {}]
+    if {[dict get $run status status] != 0} {
+        set tail [lindex [split [string trim [slurp $base.log]] \n] end]
+        error "signoff sim exited [dict get $run status status]: $tail"
+    }
+    dict set run values [read_values $base/spec/values.csv]
+    set folders [lsort [glob -nocomplain -type d $base/spec/$bench/*]]
+    if {[llength $folders] == 0} {
+        error "no run folder under $base/spec/$bench"
+    }
+    foreach folder $folders {
+        set deck [read_deck $folder/run.sp]
+        dict set deck figures [read_log $folder/run.log]
+        dict set deck folder $folder
+        dict lappend run decks $deck
+    }
+    check_values $run $bench
+    return $run
+}
+
+# Every row value that signoff recorded must be one that a deck of this run printed,
+# which catches a stale or mismatched log.
+proc report::check_values {run bench} {
+    variable limits
+    foreach entry [dict get $run values] {
+        set row [dict get $entry row]
+        if {![dict exists $limits $row]} {
+            error "values.csv has row $row, which the limits file lacks"
+        }
+        lassign [split [dict get $limits $row figure] .] figure_bench name
+        set found 0
+        foreach deck [dict get $run decks] {
+            if {![dict exists $deck figures $name]} {
+                continue
+            }
+            foreach text [dict get $deck figures $name] {
+                if {[string is double -strict $text] && abs($text - [dict get $entry value]) <= 1e-6 * max(1.0, abs($text))} {
+                    set found 1
+                }
+            }
+        }
+        if {!$found} {
+            error "values.csv gives $row = [dict get $entry value], which no log of $bench printed"
+        }
+    }
+}
+
+proc report::netlists {run} {
+    set kinds {}
+    foreach entry [dict get $run values] {
+        if {[dict get $entry netlist] ni $kinds} {
+            lappend kinds [dict get $entry netlist]
+        }
+    }
+    return $kinds
+}
+
+# the deck whose parameters match, exactly one
+proc report::find_deck {run select context} {
+    set matches {}
+    foreach deck [dict get $run decks] {
+        set match 1
+        dict for {name value} $select {
+            if {$name eq "seed"} {
+                set match [expr {$match && [dict get $deck seed] == $value}]
+            } elseif {![dict exists $deck params $name] || abs([dict get $deck params $name] - $value) > 1e-9 * abs($value)} {
+                set match 0
+            }
+        }
+        if {$match} {
+            lappend matches $deck
+        }
+    }
+    if {[llength $matches] != 1} {
+        error "$context: [llength $matches] decks match {$select}"
+    }
+    return [lindex $matches 0]
+}
+
+proc report::commit {dir} {
+    set commit [string trim [slurp $dir/tree.commit]]
+    if {![regexp {^[0-9a-f]{40}$} $commit]} {
+        error "$dir/tree.commit: no commit"
+    }
+    return [string range $commit 0 6]
+}
+
+proc report::netlist_sentence {kinds} {
+    if {$kinds eq "schematic"} {
+        return "Every figure comes from the schematic, the LNA included, as the netlist column of signoff's values.csv records for each run."
+    }
+    return "The netlist column of signoff's values.csv gives [join $kinds { and }] for these runs, so figures from the schematic and from the extracted LNA are mixed here."
+}
+
+proc report::write_file {path text} {
+    set channel [open $path.new w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.new $path
+}
+
+# crossings
+
+# label, bench, printed name, which print, deck selection, limit row
+set report::crossing_figures {
+    {"conversion gain, LO 0.4 GHz" conv gain_db 0 {flo 4e8} gain}
+    {"conversion gain, LO 1.0 GHz" conv gain_db 0 {flo 1e9} gain}
+    {"conversion gain, LO 2.0 GHz" conv gain_db 0 {flo 2e9} gain}
+    {"supply power, LO 0.4 GHz (mW)" conv power_mw 0 {flo 4e8} ""}
+    {"supply power, LO 1.0 GHz (mW)" conv power_mw 0 {flo 1e9} ""}
+    {"supply power, LO 2.0 GHz" conv power_mw 0 {flo 2e9} power}
+    {"LNA noise figure, highest" lna nf_db 0 {} nf}
+    {"S11, highest" lna s11_db 0 {} s11}
+    {"TIA loop phase margin" loop pm_deg 0 {} tia_pm}
+    {"TIA common-mode loop phase margin" loop cm_pm_deg 0 {} cm_pm}
+    {"transconductor drain loop phase margin" loop gm_cm_pm_deg 0 {} gm_cm_pm}
+    {"vdd less the highest mirror-set NMOS gate (V)" loop mirror_headroom_v 0 {} ""}
+    {"I TIA input common mode (V)" loop tia_i_cm_v 0 {} ""}
+    {"Q TIA input common mode (V)" loop tia_q_cm_v 0 {} ""}
+    {"TIA output CM over vdd, supply ramp" startup cm_ratio 0 {} startup}
+    {"TIA output CM over vdd, outputs from vdd" startup cm_ratio 1 {} startup}
+    {"drain CM over vdd, supply ramp" startup gm_cm_ratio 0 {} startup_gm}
+    {"drain CM over vdd, drains from vdd" startup gm_cm_ratio 1 {} startup_gm}
+}
+
+# label, printed name, limit row
+set report::cal_figures {
+    {"offset before trim (mV)" offset_before_mv ""}
+    {"residual offset" offset_mv offset}
+    {"search time" search_ns search_time}
+    {"comparator decision on 0.5 mV or less (ns)" cmp_resolve_ns ""}
+}
+
+proc report::limit_of {row} {
+    variable limits
+    if {$row eq ""} {
+        return [dict create unit ""]
+    }
+    if {![dict exists $limits $row]} {
+        error "no limit row $row"
+    }
+    return [dict get $limits $row]
+}
+
+proc report::label {label row} {
+    set limit [limit_of $row]
+    if {$row ne "" && [dict get $limit unit] ne ""} {
+        return "$label ([dict get $limit unit])"
+    }
+    return $label
+}
+
+# a table cell, with a miss in bold
+proc report::cell {value row} {
+    set text [fmt $value]
+    if {$row ne "" && ![within $value [limit_of $row]]} {
+        return "**$text** (miss)"
+    }
+    return $text
+}
+
+proc report::crossings {dir output crossing_names benches} {
+    variable limits
+    variable crossing_figures
+    variable cal_figures
+    set limits [read_limits $dir/tree/signoff/rxfe.limits.toml]
+    set commit [commit $dir]
+    set failures {}
+    set misses {}
+    set kinds {}
+    set runs [dict create]
+    set corners [dict create]
+
+    # runs
+    foreach crossing $crossing_names {
+        foreach bench $benches {
+            if {[catch {read_run $dir/$crossing/$bench $bench} run]} {
+                lappend failures [list $crossing $bench $run]
+                continue
+            }
+            dict set runs $crossing $bench $run
+            foreach kind [netlists $run] {
+                if {$kind ni $kinds} {
+                    lappend kinds $kind
+                }
+            }
+            dict set corners $crossing [lindex [dict get $run decks] 0]
+        }
+    }
+
+    # figure table
+    set header "| bench | figure | limit |"
+    set rule "|---|---|---|"
+    foreach crossing $crossing_names {
+        append header " $crossing |"
+        append rule "---|"
+    }
+    set table "$header\n$rule\n"
+    foreach figure $crossing_figures {
+        lassign $figure label bench name index select row
+        set line "| $bench | [label $label $row] | [limit_text [limit_of $row]] |"
+        foreach crossing $crossing_names {
+            if {![dict exists $runs $crossing $bench]} {
+                append line " no run |"
+                continue
+            }
+            set run [dict get $runs $crossing $bench]
+            set context "$bench at $crossing"
+            if {[catch {
+                set deck [find_deck $run $select $context]
+                set value [log_figure [dict get $deck figures] $name $index $context]
+            } message]} {
+                lappend failures [list $crossing $bench $message]
+                append line " no figure |"
+                continue
+            }
+            append line " [cell $value $row] |"
+            if {$row ne "" && ![within $value [limit_of $row]]} {
+                lappend misses [list $crossing $bench [label $label $row] $value [limit_text [limit_of $row]]]
+            }
+        }
+        append table "$line\n"
+    }
+
+    # cal table, one line for each sample
+    set cal_table "| crossing | seed |"
+    set cal_rule "|---|---|"
+    foreach figure $cal_figures {
+        lassign $figure label name row
+        append cal_table " [label $label $row] |"
+        append cal_rule "---|"
+    }
+    append cal_table "\n$cal_rule\n"
+    set limit_line "| limit | |"
+    foreach figure $cal_figures {
+        append limit_line " [limit_text [limit_of [lindex $figure 2]]] |"
+    }
+    append cal_table "$limit_line\n"
+    foreach crossing $crossing_names {
+        if {![dict exists $runs $crossing cal]} {
+            append cal_table "| $crossing | no run |[string repeat { |} [llength $cal_figures]]\n"
+            continue
+        }
+        foreach deck [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} [dict get $runs $crossing cal decks]] {
+            set line "| $crossing | [dict get $deck seed] |"
+            foreach figure $cal_figures {
+                lassign $figure label name row
+                set context "cal at $crossing, seed [dict get $deck seed]"
+                if {[catch {log_figure [dict get $deck figures] $name 0 $context} value]} {
+                    lappend failures [list $crossing cal $value]
+                    append line " no figure |"
+                    continue
+                }
+                append line " [cell $value $row] |"
+                if {$row ne "" && ![within $value [limit_of $row]]} {
+                    lappend misses [list $crossing cal "[label $label $row], seed [dict get $deck seed]" $value [limit_text [limit_of $row]]]
+                }
+            }
+            append cal_table "$line\n"
+        }
+    }
+
+    # crossing table
+    set corner_table "| crossing | MOS | vdd (V) | temperature (C) | resistors and capacitors |\n|---|---|---|---|---|\n"
+    foreach crossing $crossing_names {
+        if {![dict exists $corners $crossing]} {
+            append corner_table "| $crossing | no run | | | |\n"
+            continue
+        }
+        set deck [dict get $corners $crossing]
+        set passives [dict get $deck res]
+        if {[dict get $deck cap] ne $passives} {
+            set passives "res [dict get $deck res], cap [dict get $deck cap]"
+        }
+        append corner_table "| $crossing | [dict get $deck process] | [dict get $deck vdd] | [dict get $deck temp] | $passives |\n"
+    }
+
+    # run times
+    set time_table "| bench |"
+    set time_rule "|---|"
+    foreach crossing $crossing_names {
+        append time_table " $crossing |"
+        append time_rule "---|"
+    }
+    append time_table "\n$time_rule\n"
+    set total 0
+    foreach bench $benches {
+        set line "| $bench |"
+        foreach crossing $crossing_names {
+            if {[catch {read_status $dir/$crossing/$bench.status} status]} {
+                append line " no status |"
+                continue
+            }
+            incr total [dict get $status seconds]
+            append line " [duration [dict get $status seconds]] |"
+        }
+        append time_table "$line\n"
+    }
+
+    # command pattern, checked against every run
+    set template ""
+    foreach crossing $crossing_names {
+        foreach bench $benches {
+            if {[catch {read_status $dir/$crossing/$bench.status} status]} {
+                continue
+            }
+            set pattern [string map [list "[pwd]/" "" "/$crossing/$bench" /CROSSING/BENCH \
+                " $bench " " BENCH " " $crossing " " CROSSING "] [dict get $status command]]
+            if {$template eq ""} {
+                set template $pattern
+            } elseif {$pattern ne $template} {
+                lappend failures [list $crossing $bench "ran as '[dict get $status command]', unlike the others"]
+            }
+        }
+    }
+
+    # document
+    set text "# Crossing runs\n\n"
+    append text "The tables in this file are generated by `runs/report.tcl` from the runs of `make crossings`.\n\n"
+    append text "The four locked corners pair slow transistors with slow (wcs) resistors and capacitors and fast with fast (bcs). "
+    append text "The crossings take the low supply throughout and cross the other ranges: slow transistors cold, fast transistors hot, "
+    append text "and slow transistors against fast passives and fast against slow, each at both ends of the temperature range. "
+    if {"slow_cold" in $crossing_names} {
+        append text "The slow and cold crossing is the locked slow_cold corner itself. "
+    }
+    append text "`runs/crossings.toml` includes `signoff/rxfe.toml` and names the crossings that the lock lacks.\n\n"
+    append text "Each block's shortest bench was run once at each crossing, on commit $commit exported with `git archive` and built, "
+    append text "so edits that were not committed stayed out of the runs. "
+    append text "The runs were single-threaded and three ran at a time:\n\n"
+    append text "    $template\n\n"
+    append text "signoff sim takes no `--samples 1`, so the cal bench ran its first two mismatch samples. "
+    append text "The chan bench and the model were not run here. "
+    append text "[netlist_sentence $kinds] "
+    append text "A figure in bold misses its limit, and its row's limit is the specification's, from `signoff/rxfe.limits.toml`.\n\n"
+    append text "## Crossings\n\n$corner_table\n"
+    append text "## Figures\n\n$table\n"
+    append text "## Calibration\n\nThe cal bench calibrates with the LO at 1 GHz. Each line is one mismatch sample, named by its ngspice seed.\n\n$cal_table\n"
+    append text "## Misses\n\n"
+    if {[llength $misses] == 0} {
+        append text "Every figure with a limit meets it at every crossing.\n\n"
+    } else {
+        append text "| crossing | bench | figure | value | limit |\n|---|---|---|---|---|\n"
+        foreach miss $misses {
+            lassign $miss crossing bench label value limit
+            append text "| $crossing | $bench | $label | [fmt $value] | $limit |\n"
+        }
+        append text "\n"
+    }
+    append text "## Runs that failed\n\n"
+    if {[llength $failures] == 0} {
+        append text "Every run finished and printed every figure.\n\n"
+    } else {
+        append text "| crossing | bench | failure |\n|---|---|---|\n"
+        foreach failure $failures {
+            lassign $failure crossing bench message
+            append text "| $crossing | $bench | [string map {| /} $message] |\n"
+        }
+        append text "\n"
+    }
+    append text "## Run times\n\nWall time of each run (minutes:seconds), [duration $total] in all.\n\n$time_table"
+    write_file $output $text
+    return [list [llength $misses] [llength $failures]]
+}
+
+# mismatch
+
+proc report::mismatch {dir output} {
+    variable limits
+    set limits [read_limits $dir/tree/signoff/rxfe.limits.toml]
+    set commit [commit $dir]
+    set run [read_run $dir/cal cal]
+    set offset_limit [limit_of offset]
+    set search_limit [limit_of search_time]
+
+    # samples
+    set before {}
+    set after {}
+    set search {}
+    set sample_table "| seed | offset before trim (mV) | residual offset (mV) | search time (ns) |\n|---|---|---|---|\n"
+    set decks [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} [dict get $run decks]]
+    foreach deck $decks {
+        set context "cal, seed [dict get $deck seed]"
+        set figures [dict get $deck figures]
+        lappend before [log_figure $figures offset_before_mv 0 $context]
+        lappend after [log_figure $figures offset_mv 0 $context]
+        lappend search [log_figure $figures search_ns 0 $context]
+        append sample_table "| [dict get $deck seed] | [fmt [lindex $before end]] | [cell [lindex $after end] offset] | [cell [lindex $search end] search_time] |\n"
+    }
+    set corner [lindex $decks 0]
+    set count [llength $decks]
+
+    # statistics
+    set misses 0
+    set summary "| figure | mean | sigma | worst | samples within [limit_text $offset_limit] | limit |\n|---|---|---|---|---|---|\n"
+    foreach {label values limit row} [list "offset before trim (mV)" $before $offset_limit "" \
+            "residual offset (mV)" $after $offset_limit offset "search time (ns)" $search $search_limit search_time] {
+        set stats [stats $values $limit]
+        set worst [fmt [dict get $stats worst]]
+        if {$row ne "" && ![within [dict get $stats worst] $limit]} {
+            set worst "**$worst** (miss)"
+            incr misses
+        }
+        set inside "[dict get $stats inside] of $count"
+        if {$row eq "search_time"} {
+            set inside "not judged"
+        }
+        set judged [expr {$row eq "" ? "none (printed)" : [limit_text $limit]}]
+        append summary "| $label | [fmt [dict get $stats mean]] | [fmt [dict get $stats sigma]] | $worst | $inside | $judged |\n"
+    }
+
+    set status [dict get $run status]
+    set command [string map [list "[pwd]/" ""] [dict get $status command]]
+    set text "# Offset mismatch at slow_cold\n\n"
+    append text "The tables in this file are generated by `runs/report.tcl` from the run of `make mismatch`.\n\n"
+    append text "The offset search trims the I output's differential offset at start-up. "
+    append text "The cal bench was run at slow_cold ([dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C, "
+    append text "[dict get $corner res] passives) over $count fixed-seed mismatch samples, on commit $commit exported with `git archive` and built:\n\n"
+    append text "    $command\n\n"
+    append text "The run took [duration [dict get $status seconds]] (minutes:seconds) of wall time. "
+    append text "The offsets are the cal bench's own figures, offset_before_mv before the search starts and offset_mv once it has ended. "
+    append text "Sigma is the sample standard deviation (n - 1), and the worst value is the one farthest from zero, or the longest search. "
+    append text "[netlist_sentence [netlists $run]] "
+    append text "The limits are the specification's, from `signoff/rxfe.limits.toml`, and a figure in bold misses its limit.\n\n"
+    append text "## Summary\n\n$summary\n"
+    append text "## Samples\n\n$sample_table"
+    write_file $output $text
+    return $misses
+}
+
+proc report::main {arguments} {
+    lassign $arguments mode dir output
+    if {$mode eq "crossings" && [llength $arguments] == 5} {
+        lassign [crossings $dir $output [lindex $arguments 3] [lindex $arguments 4]] misses failures
+        puts "wrote $output: $misses figures miss their limits, $failures runs or figures failed"
+        return [expr {$misses + $failures > 0}]
+    } elseif {$mode eq "mismatch" && [llength $arguments] == 3} {
+        set misses [mismatch $dir $output]
+        puts "wrote $output: $misses figures miss their limits"
+        return [expr {$misses > 0}]
+    }
+    puts stderr "usage: report.tcl crossings DIR OUTPUT CROSSINGS BENCHES | mismatch DIR OUTPUT"
+    return 2
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {report::main $argv} code]} {
+        puts stderr "report.tcl: $code"
+        exit 2
+    }
+    exit $code
+}

@@ -1,0 +1,6 @@
+* run at ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs
+.option seed=10002 method=gear
+.temp -40
+.param vdd=1.08
+.include cells.spice
+.param flo=1e9

@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# Tests of runs/report.tcl on the run trees in tests/cases/report; run from the project root with make report-tests
+
+source runs/report.tcl
+
+set failed 0
+set passed 0
+
+proc check {name got expected {tolerance 0}} {
+    if {[string is double -strict $expected] && [string is double -strict $got]} {
+        set ok [expr {abs($got - $expected) <= $tolerance}]
+    } else {
+        set ok [expr {$got eq $expected}]
+    }
+    if {$ok} {
+        incr ::passed
+    } else {
+        puts "FAIL $name: got '$got', expected '$expected'"
+        incr ::failed
+    }
+}
+
+proc must_fail {name script {pattern *}} {
+    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
+        incr ::passed
+    } elseif {[info exists message]} {
+        puts "FAIL $name: expected an error matching '$pattern', got '$message'"
+        incr ::failed
+    }
+}
+
+proc contains {name text part} {
+    check $name [expr {[string first $part $text] >= 0}] 1
+}
+
+set scratch [file join [pwd] build report_test]
+file delete -force $scratch
+file mkdir $scratch
+
+# a copy of a case tree, to damage
+proc copy_case {name} {
+    set target [file join $::scratch $name]
+    file delete -force $target
+    file copy tests/cases/report/[lindex [split $name _] 0] $target
+    return $target
+}
+
+proc replace_line {path from to} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+}
+
+# worst value, unequal values in both orders
+set both {min -12 max 12 unit mV}
+set high {max 250 unit ns}
+set low {min 20 unit dB}
+set none {unit ""}
+check "worst both sides, low first" [report::worst {-7 2} $both] -7
+check "worst both sides, low last" [report::worst {2 -7} $both] -7
+check "worst both sides, high first" [report::worst {7 -2} $both] 7
+check "worst both sides, high last" [report::worst {-2 7} $both] 7
+check "worst under max, ascending" [report::worst {180 190} $high] 190
+check "worst under max, descending" [report::worst {190 180} $high] 190
+check "worst under min, ascending" [report::worst {19.5 21} $low] 19.5
+check "worst under min, descending" [report::worst {21 19.5} $low] 19.5
+check "worst off centre band" [report::worst {2 9} {min 0 max 10 unit ""}] 9
+check "worst off centre band, reversed" [report::worst {9 2} {min 0 max 10 unit ""}] 9
+check "worst with no limit" [report::worst {3 -4} $none] -4
+check "worst with no limit, reversed" [report::worst {-4 3} $none] -4
+
+# limits, at and just past each edge
+check "within at max" [report::within 12 $both] 1
+check "past max" [report::within 12.001 $both] 0
+check "past min" [report::within -12.001 $both] 0
+check "within at lone min" [report::within 20 $low] 1
+check "past lone min" [report::within 19.99 $low] 0
+check "limit text, both" [report::limit_text $both] "-12 to 12 mV"
+check "limit text, max" [report::limit_text $high] "at most 250 ns"
+check "limit text, min" [report::limit_text $low] "at least 20 dB"
+check "format keeps decimals" [report::fmt 19.996] 20.00
+check "format small" [report::fmt -0.0047] -0.005
+
+# limits file
+set limits [report::read_limits tests/cases/report/mismatch/tree/signoff/rxfe.limits.toml]
+check "limits rows" [lsort [dict keys $limits]] {nf offset s11 search_time}
+check "limit with a comment" [dict get $limits offset max] 12.0
+check "limit min" [dict get $limits offset min] -12.0
+check "limit figure" [dict get $limits s11 figure] lna.s11_db
+
+# mismatch tree: after 3 -5 1 9, before -20 14 6 -8, search 170 180 175 190
+set output [file join $scratch mismatch.md]
+set misses [report::mismatch tests/cases/report/mismatch $output]
+check "mismatch misses" $misses 0
+set stats [report::stats {3 -5 1 9} $both]
+check "mean" [dict get $stats mean] 2.0 1e-9
+check "sigma" [dict get $stats sigma] [expr {sqrt(100.0 / 3)}] 1e-9
+check "worst" [dict get $stats worst] 9
+check "inside" [dict get $stats inside] 4
+set stats [report::stats {-20 14 6 -8} $both]
+check "mean before" [dict get $stats mean] -2.0 1e-9
+check "sigma before" [dict get $stats sigma] [expr {sqrt(680.0 / 3)}] 1e-9
+check "worst before" [dict get $stats worst] -20
+check "inside before" [dict get $stats inside] 2
+check "one sample has no sigma" [dict get [report::stats {4} $both] sigma] ""
+set text [report::slurp $output]
+contains "summary after" $text "| residual offset (mV) | 2.00 | 5.77 | 9.00 | 4 of 4 | -12 to 12 mV |"
+contains "summary before" $text "| offset before trim (mV) | -2.00 | 15.06 | -20.00 | 2 of 4 | none (printed) |"
+contains "summary search" $text "| search time (ns) | 178.8 | 8.54 | 190.0 | not judged | at most 250 ns |"
+contains "sample line" $text "| 10004 | -8.00 | 9.00 | 190.0 |"
+contains "commit" $text "commit 8b6befb"
+contains "schematic" $text "Every figure comes from the schematic"
+contains "generator" $text "generated by `runs/report.tcl` from the run of `make mismatch`"
+
+# a residual offset past its limit is a miss, in bold
+set tree [copy_case mismatch_miss]
+replace_line $tree/cal/spec/cal/slow_cold_sample_10002/run.log "offset_mv = -5" "offset_mv = -12.5"
+replace_line $tree/cal/spec/values.csv "sample 10002,-5," "sample 10002,-12.5,"
+check "mismatch miss" [report::mismatch $tree $scratch/miss.md] 1
+contains "miss in bold" [report::slurp $scratch/miss.md] "| **-12.50** (miss) | 3 of 4 |"
+
+# missing and garbled inputs
+set tree [copy_case mismatch_no_log]
+file delete $tree/cal/spec/cal/slow_cold_sample_10003/run.log
+must_fail "missing log" {report::mismatch $tree $scratch/x.md} "missing file*run.log"
+set tree [copy_case mismatch_nan]
+replace_line $tree/cal/spec/cal/slow_cold_sample_10001/run.log "offset_before_mv = -20" "offset_before_mv = nan"
+must_fail "nan in a log" {report::mismatch $tree $scratch/x.md} "*not a number*"
+set tree [copy_case mismatch_garbled_csv]
+replace_line $tree/cal/spec/values.csv "sample 10001,3," "sample 10001,three,"
+must_fail "word in values.csv" {report::mismatch $tree $scratch/x.md} "*not a number*"
+set tree [copy_case mismatch_stale]
+replace_line $tree/cal/spec/values.csv "sample 10004,9," "sample 10004,8,"
+must_fail "values.csv unlike the log" {report::mismatch $tree $scratch/x.md} "*no log of cal printed*"
+set tree [copy_case mismatch_no_figure]
+replace_line $tree/cal/spec/cal/slow_cold_sample_10002/run.log "search_ns = 180" "search_ns = \$&search"
+must_fail "unsubstituted echo" {report::mismatch $tree $scratch/x.md} "*not a number*"
+set tree [copy_case mismatch_failed]
+replace_line $tree/cal.status "status 0" "status 1"
+must_fail "failed run" {report::mismatch $tree $scratch/x.md} "signoff sim exited 1*"
+set tree [copy_case mismatch_no_commit]
+file delete $tree/tree.commit
+must_fail "no commit" {report::mismatch $tree $scratch/x.md} "missing file*tree.commit"
+check "no document from a failed report" [file exists $scratch/x.md] 0
+
+# crossings tree: lna met on s11 and over on nf, loop failed, startup never ran
+set report::crossing_figures {
+    {"LNA noise figure, highest" lna nf_db 0 {} nf}
+    {"S11, highest" lna s11_db 0 {} s11}
+    {"TIA input common mode (V)" loop tia_i_cm_v 0 {} ""}
+}
+set output [file join $scratch crossings.md]
+lassign [report::crossings tests/cases/report/crossings $output hot {lna loop startup}] misses failures
+check "crossing misses" $misses 1
+check "crossing failures" $failures 2
+set text [report::slurp $output]
+contains "nf miss" $text "| lna | LNA noise figure, highest (dB) | at most 5 dB | **5.20** (miss) |"
+contains "s11 met" $text "| lna | S11, highest (dB) | at most -7 dB | -9.25 |"
+contains "loop no run" $text "| loop | TIA input common mode (V) | none | no run |"
+contains "loop failure" $text "| hot | loop | signoff sim exited 1: SIGNOFF FAIL |"
+contains "startup failure" $text "| hot | startup | missing file"
+contains "crossing corner" $text "| hot | ff | 1.08 | 105 | wcs |"
+contains "command pattern" $text "signoff sim runs/crossings.toml BENCH --corner CROSSING --samples 2 --seed 1 -j 1 --out build/crossings/CROSSING/BENCH"
+contains "generator" $text "generated by `runs/report.tcl` from the runs of `make crossings`"
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
