@@ -4,9 +4,10 @@ BUILD := build
 XSCHEM_HOME := $(BUILD)/xschem/home
 
 .PHONY: all sim test measure-tests signoff clean
-all: $(BUILD)/xschem/lna.spice logic
+all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic
 
 include rtl/rtl.mk
+include layout/layout.mk
 include runs/runs.mk
 
 # LNA netlist from its schematic

@@ -7,12 +7,10 @@ E {}
 T {Noise-cancelling balun LNA} -400 -260 0 0 0.5 0.5 {}
 T {Unit finger 2.5u / 0.13u for M1, M2, M3, M4 and M7 (common-centroid array)} -400 -200 0 0 0.25 0.25 {}
 T {input coupling, 20 pF} -60 60 0 0 0.2 0.2 {}
-T {MIM bottom plate} 60 60 0 0 0.2 0.2 {}
 T {CG device, 40 unit fingers, 1 mA} 240 60 0 0 0.2 0.2 {}
-T {CG source return, input at 0.2 V} 540 60 0 0 0.2 0.2 {}
+T {CG source return, input at 0.2 V, four rppd units} 540 60 0 0 0.2 0.2 {}
 T {CG load} 840 60 0 0 0.2 0.2 {}
 T {CS gate coupling} 1140 60 0 0 0.2 0.2 {}
-T {MIM bottom plate} 1260 60 0 0 0.2 0.2 {}
 T {CS device, 100 unit fingers, 5 mA} 1440 60 0 0 0.2 0.2 {}
 T {CS load} 1740 60 0 0 0.2 0.2 {}
 T {CS replica, one unit finger} -60 380 0 0 0.2 0.2 {}
@@ -21,13 +19,9 @@ T {mirror for the CG replica} 540 380 0 0 0.2 0.2 {}
 T {PMOS mirror input} 840 380 0 0 0.2 0.2 {}
 T {PMOS mirror output, 50 uA} 1140 380 0 0 0.2 0.2 {}
 T {CG replica, two unit fingers} 1440 380 0 0 0.2 0.2 {}
-T {CG replica source, 20 x Rb} 1740 380 0 0 0.2 0.2 {}
+T {CG replica source, 20 x Rb, five rppd units} 1740 380 0 0 0.2 0.2 {}
 T {CG gate filter} -60 700 0 0 0.2 0.2 {}
 T {CG gate decoupling} 240 700 0 0 0.2 0.2 {}
-T {input wiring} 540 700 0 0 0.2 0.2 {}
-T {input node wiring} 840 700 0 0 0.2 0.2 {}
-T {output wiring} 1140 700 0 0 0.2 0.2 {}
-T {output wiring} 1440 700 0 0 0.2 0.2 {}
 T {mute inverter} -60 1080 0 0 0.2 0.2 {}
 T {mute inverter} 240 1080 0 0 0.2 0.2 {}
 T {CS gate to vss while muted} 540 1080 0 0 0.2 0.2 {}
@@ -39,8 +33,6 @@ T {hold switch, outn} 2040 1080 0 0 0.2 0.2 {}
 T {Mute: en low turns both devices off and holds the outputs near their DC} -400 960 0 0 0.25 0.25 {}
 N 0 -30 0 -50 {lab=x}
 N 0 30 0 50 {lab=rfin}
-N 120 -30 120 -50 {lab=rfin}
-N 120 30 120 50 {lab=vss}
 N 320 -30 320 -50 {lab=outp}
 N 280 0 260 0 {lab=gcg}
 N 320 30 320 50 {lab=x}
@@ -51,8 +43,6 @@ N 900 -30 900 -50 {lab=vdd}
 N 900 30 900 50 {lab=outp}
 N 1200 -30 1200 -50 {lab=gcs}
 N 1200 30 1200 50 {lab=x}
-N 1320 -30 1320 -50 {lab=x}
-N 1320 30 1320 50 {lab=vss}
 N 1520 -30 1520 -50 {lab=outn}
 N 1480 0 1460 0 {lab=gcs}
 N 1520 30 1520 50 {lab=vss}
@@ -82,19 +72,11 @@ N 1480 320 1460 320 {lab=gr}
 N 1520 350 1520 370 {lab=sr}
 N 1520 320 1540 320 {lab=vss}
 N 1800 290 1800 270 {lab=sr}
-N 1800 350 1800 370 {lab=vss}
+N 1800 350 1800 370 {lab=r4_1}
 N 0 610 0 590 {lab=gr}
 N 0 670 0 690 {lab=gcg}
 N 300 610 300 590 {lab=gcg}
 N 300 670 300 690 {lab=vss}
-N 600 610 600 590 {lab=rfin}
-N 600 670 600 690 {lab=vss}
-N 900 610 900 590 {lab=x}
-N 900 670 900 690 {lab=vss}
-N 1200 610 1200 590 {lab=outp}
-N 1200 670 1200 690 {lab=vss}
-N 1500 610 1500 590 {lab=outn}
-N 1500 670 1500 690 {lab=vss}
 N 20 990 20 970 {lab=enb}
 N -20 1020 -40 1020 {lab=en}
 N 20 1050 20 1070 {lab=vss}
@@ -123,6 +105,20 @@ N 2120 990 2120 970 {lab=hn}
 N 2080 1020 2060 1020 {lab=enb}
 N 2120 1050 2120 1070 {lab=vss}
 N 2120 1020 2140 1020 {lab=vss}
+N 650 -30 650 -50 {lab=x}
+N 650 30 650 50 {lab=vss}
+N 700 -30 700 -50 {lab=x}
+N 700 30 700 50 {lab=vss}
+N 750 -30 750 -50 {lab=x}
+N 750 30 750 50 {lab=vss}
+N 1850 290 1850 270 {lab=r4_1}
+N 1850 350 1850 370 {lab=r4_2}
+N 1900 290 1900 270 {lab=r4_2}
+N 1900 350 1900 370 {lab=r4_3}
+N 1950 290 1950 270 {lab=r4_3}
+N 1950 350 1950 370 {lab=r4_4}
+N 2000 290 2000 270 {lab=r4_4}
+N 2000 350 2000 370 {lab=vss}
 C {devices/ipin.sym} -400 -120 0 0 {name=p1 lab=rfin}
 C {devices/opin.sym} -400 -80 0 0 {name=p2 lab=outp}
 C {devices/opin.sym} -400 -40 0 0 {name=p3 lab=outn}
@@ -136,10 +132,6 @@ w=115.42u
 l=115.42u
 m=1
 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 120 0 0 0 {name=CPin
-model=cparasitic
-C=202f
-spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1
 l=0.13u
 w=100u
@@ -152,14 +144,44 @@ ad=19p
 ps=120.8u
 pd=115.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rb
-w=4u
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rb1
+w=1u
 l=2.73u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
+C {sg13g2_pr/rppd.sym} 650 0 0 0 {name=Rb2
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 650 -50 1 0 {name=lrb2t sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 650 50 3 0 {name=lrb2b sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=Rb3
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 700 -50 1 0 {name=lrb3t sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 700 50 3 0 {name=lrb3b sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 750 0 0 0 {name=Rb4
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 750 -50 1 0 {name=lrb4t sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 750 50 3 0 {name=lrb4b sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1
 w=4u
 l=6.82u
@@ -173,10 +195,6 @@ model=cap_cmim
 w=51.59u
 l=51.59u
 m=1
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1320 0 0 0 {name=CPcs
-model=cparasitic
-C=42f
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M2
 l=0.13u
@@ -266,14 +284,54 @@ ad=0.95p
 ps=11.36u
 pd=5.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 1800 320 0 0 {name=R4
+C {sg13g2_pr/rppd.sym} 1800 320 0 0 {name=R4a
 w=1u
-l=14.82u
+l=2.73u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
+C {sg13g2_pr/rppd.sym} 1850 320 0 0 {name=R4b
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1850 270 1 0 {name=lr4bt sig_type=std_logic lab=r4_1}
+C {devices/lab_pin.sym} 1850 370 3 0 {name=lr4bb sig_type=std_logic lab=r4_2}
+C {sg13g2_pr/rppd.sym} 1900 320 0 0 {name=R4c
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1900 270 1 0 {name=lr4ct sig_type=std_logic lab=r4_2}
+C {devices/lab_pin.sym} 1900 370 3 0 {name=lr4cb sig_type=std_logic lab=r4_3}
+C {sg13g2_pr/rppd.sym} 1950 320 0 0 {name=R4d
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1950 270 1 0 {name=lr4dt sig_type=std_logic lab=r4_3}
+C {devices/lab_pin.sym} 1950 370 3 0 {name=lr4db sig_type=std_logic lab=r4_4}
+C {sg13g2_pr/rppd.sym} 2000 320 0 0 {name=R4e
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 2000 270 1 0 {name=lr4et sig_type=std_logic lab=r4_4}
+C {devices/lab_pin.sym} 2000 370 3 0 {name=lr4eb sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=R5
 w=0.5u
 l=9.46u
@@ -288,26 +346,8 @@ w=44.67u
 l=44.67u
 m=1
 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 600 640 0 0 {name=CW1
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 900 640 0 0 {name=CW2
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1200 640 0 0 {name=CW3
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1500 640 0 0 {name=CW4
-model=cparasitic
-C=10f
-spiceprefix=X}
 C {devices/lab_pin.sym} 0 -50 1 0 {name=l1 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 0 50 3 0 {name=l2 sig_type=std_logic lab=rfin}
-C {devices/lab_pin.sym} 120 -50 1 0 {name=l3 sig_type=std_logic lab=rfin}
-C {devices/lab_pin.sym} 120 50 3 0 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -50 1 0 {name=l5 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l6 sig_type=std_logic lab=gcg}
 C {devices/lab_pin.sym} 320 50 3 0 {name=l7 sig_type=std_logic lab=x}
@@ -318,8 +358,6 @@ C {devices/lab_pin.sym} 900 -50 1 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 50 3 0 {name=l12 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1200 -50 1 0 {name=l13 sig_type=std_logic lab=gcs}
 C {devices/lab_pin.sym} 1200 50 3 0 {name=l14 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1320 -50 1 0 {name=l15 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1320 50 3 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -50 1 0 {name=l17 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=gcs}
 C {devices/lab_pin.sym} 1520 50 3 0 {name=l19 sig_type=std_logic lab=vss}
@@ -349,19 +387,11 @@ C {devices/lab_pin.sym} 1460 320 0 0 {name=l42 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 1520 370 3 0 {name=l43 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 1540 320 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 270 1 0 {name=l45 sig_type=std_logic lab=sr}
-C {devices/lab_pin.sym} 1800 370 3 0 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 370 3 0 {name=l46 sig_type=std_logic lab=r4_1}
 C {devices/lab_pin.sym} 0 590 1 0 {name=l47 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 0 690 3 0 {name=l48 sig_type=std_logic lab=gcg}
 C {devices/lab_pin.sym} 300 590 1 0 {name=l49 sig_type=std_logic lab=gcg}
 C {devices/lab_pin.sym} 300 690 3 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 590 1 0 {name=l51 sig_type=std_logic lab=rfin}
-C {devices/lab_pin.sym} 600 690 3 0 {name=l52 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 900 590 1 0 {name=l53 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 900 690 3 0 {name=l54 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1200 590 1 0 {name=l55 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1200 690 3 0 {name=l56 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1500 590 1 0 {name=l57 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1500 690 3 0 {name=l58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=MNI
 l=0.13u
 w=1u
