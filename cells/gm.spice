@@ -13,19 +13,19 @@ XRgp vbn gate_p vss rppd w=0.5u l=38.65u ; replica bias to the gate
 XRgn vbn gate_n vss rppd w=0.5u l=38.65u ; replica bias to the gate
 
 * replica of one input finger, 50 uA from vbn
-XMr vbn vbn replica_s vss sg13_lv_nmos w=3.3u l=0.3u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u ; sets the pair current at 15 x vbn
+XMr vbn vbn replica_s vss sg13_lv_nmos w=2.2u l=0.2u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u ; sets the pair current at 15 x vbn
 XRr replica_s vss vss rppd w=1u l=13.66u ; 15 x the pair degeneration
 
 * degenerated pair, 0.75 mA a side
-XMp drain_p gate_p source_p vss sg13_lv_nmos w=49.5u l=0.3u ng=15 as=9.9p ad=9.9p ps=58.8u pd=58.8u ; input device
-XMn drain_n gate_n source_n vss sg13_lv_nmos w=49.5u l=0.3u ng=15 as=9.9p ad=9.9p ps=58.8u pd=58.8u ; input device
+XMp drain_p gate_p source_p vss sg13_lv_nmos w=33u l=0.2u ng=15 as=6.6p ad=6.6p ps=42.3u pd=42.3u ; 0.2 um halves the gate load on the LNA outputs
+XMn drain_n gate_n source_n vss sg13_lv_nmos w=33u l=0.2u ng=15 as=6.6p ad=6.6p ps=42.3u pd=42.3u ; matched to XMp
 XRsp source_p vss vss rppd w=2u l=1.58u ; degeneration, gm Rs near 1.8
 XRsn source_n vss vss rppd w=2u l=1.58u ; degeneration, gm Rs near 1.8
 
 * PMOS sources: a fixed part mirrored from a second replica, and a trim part on pgate.
 * The loop only has to trim the mismatch between the two halves, which keeps its gain
 * and its bandwidth low enough for the capacitive load of the mixer side.
-XMb pbias vbn bias_s vss sg13_lv_nmos w=3.3u l=0.3u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u ; copy of the replica, 50 uA
+XMb pbias vbn bias_s vss sg13_lv_nmos w=2.2u l=0.2u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u ; copy of the replica, 50 uA
 XRb bias_s vss vss rppd w=1u l=13.66u ; copy of the replica resistor
 XPb pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; unit PMOS diode
 XCpb pbias vdd cap_cmim w=25.77u l=25.77u ; holds the fixed-part gate

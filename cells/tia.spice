@@ -5,10 +5,10 @@
 .subckt tia_fb outp outn inp inn ibias vdd vss
 
 * feedback
-XRFP outp inn vss rppd w=2u l=19.76u ; Rf, 2.6 kohm
-XRFN outn inp vss rppd w=2u l=19.76u ; Rf, 2.6 kohm
-XCFP inn outp cap_cmim w=17.54u l=17.54u ; Cf, Rf Cf 1.2 ns
-XCFN inp outn cap_cmim w=17.54u l=17.54u ; Cf, Rf Cf 1.2 ns
+XRFP outp inn vss rppd w=2u l=23.71u ; Rf, 3.1 kohm
+XRFN outn inp vss rppd w=2u l=23.71u ; Rf, 3.1 kohm
+XCFP inn outp cap_cmim w=16.01u l=16.01u ; Cf, Rf Cf 1.2 ns
+XCFN inp outn cap_cmim w=16.01u l=16.01u ; Cf, Rf Cf 1.2 ns
 XCBFP outp vss cparasitic c=8f ; bottom plate
 XCBFN outn vss cparasitic c=8f ; bottom plate
 
@@ -21,12 +21,12 @@ XCGP inp vss cap_cmim w=11.55u l=11.55u ; common mode
 XCGN inn vss cap_cmim w=11.55u l=11.55u ; common mode
 
 * level-shift sinks
-* Each sink takes (vdd/2 - 0.30 V)/Rf at 1.08 V plus the 25.6 uA that the offset DAC
+* Each sink takes (vdd/2 - 0.30 V)/Rf at 1.08 V plus the 21.3 uA that the offset DAC
 * feeds each input at mid code. Without the DAC the inputs sit about 67 mV lower.
 XMPR nref ibias vdd vdd sg13_lv_pmos w=24.8u l=0.3u ng=4 as=6.572p ad=4.712p ps=39.32u pd=26.32u ; copy of the bias current
 XMNR nref nref vss vss sg13_lv_nmos w=27.8u l=1u ng=4 as=7.367p ad=5.282p ps=43.82u pd=29.32u ; sink reference
-XMSP inp nref vss vss sg13_lv_nmos w=79.2u l=1u ng=12 as=17.028p ad=15.048p ps=97.56u pd=83.76u ; sink
-XMSN inn nref vss vss sg13_lv_nmos w=79.2u l=1u ng=12 as=17.028p ad=15.048p ps=97.56u pd=83.76u ; sink
+XMSP inp nref vss vss sg13_lv_nmos w=70.2u l=1u ng=12 as=15.09p ad=13.34p ps=89.6u pd=75.4u ; sink
+XMSN inn nref vss vss sg13_lv_nmos w=70.2u l=1u ng=12 as=15.09p ad=13.34p ps=89.6u pd=75.4u ; sink
 
 * wiring, kept here so that a loop bench built from ota and tia_fb has all of it
 XCWIP inp vss cparasitic c=10f ; wiring
