@@ -134,8 +134,10 @@ load lna -silent
 snap internal
 
 # unit cells of the array
-set cell(top) [device sg13_lv_nmos w $unit_w l $unit_l nf 2 topc 1 botc 0 conn_gates 1]
-set cell(bottom) [device sg13_lv_nmos w $unit_w l $unit_l nf 2 topc 0 botc 1 conn_gates 1]
+# The shared middle strip (the drain of a pair) gets a short metal2 strap, only as
+# long as its via needs, to keep the drain's coupling to the sources small.
+set cell(top) [device sg13_lv_nmos w $unit_w l $unit_l nf 2 topc 1 botc 0 conn_gates 1 viasrc 60]
+set cell(bottom) [device sg13_lv_nmos w $unit_w l $unit_l nf 2 topc 0 botc 1 conn_gates 1 viasrc 35]
 set cell(single) [device sg13_lv_nmos w $unit_w l $unit_l nf 1 topc 1 botc 0]
 set half(top) 0.66
 set half(bottom) 0.66
@@ -215,11 +217,12 @@ for {set r 0} {$r < $rows} {incr r} {
             dummy {
                 if {$kind eq "bottom"} {
                     rect metal2 [expr {$cx - 0.61}] [expr {$yc - 1.615}] [expr {$cx + 0.61}] [expr {$yc - 0.9}]
-                    set strips {-0.51 0 0.51}
+                    rect metal2 [expr {$cx - 0.1}] [expr {$yc - 0.9}] [expr {$cx + 0.1}] [expr {$yc - 0.2}]
+                    cut via2 $cx $s1
                 } else {
                     rect metal2 [expr {$cx - 0.355}] [expr {$yc + 0.9}] [expr {$cx + 0.355}] [expr {$yc + 1.615}]
-                    set strips {-0.255 0.255}
                 }
+                set strips [expr {$kind eq "bottom" ? {-0.51 0.51} : {-0.255 0.255}}]
                 foreach dx $strips {
                     cut via2 [expr {$cx + $dx}] $s1
                     cut via2 [expr {$cx + $dx}] $s4
@@ -248,7 +251,7 @@ for {set r 0} {$r < $rows} {incr r} {
             m7 {
                 # diode: gate bar to the middle strip; sources joined in the vss slot, which is cut here
                 rect metal2 [expr {$cx - 0.355}] [expr {$yc - 1.615}] [expr {$cx + 0.355}] [expr {$yc - 1.325}]
-                rect metal2 [expr {$cx - 0.1}] [expr {$yc - 1.615}] [expr {$cx + 0.1}] [expr {$yc - 1.0}]
+                rect metal2 [expr {$cx - 0.1}] [expr {$yc - 1.615}] [expr {$cx + 0.1}] [expr {$yc - 0.2}]
                 cut via2 $cx $s2
                 cut via3 $cx $s2
                 hwire metal3 $s2 [expr {$cx - 0.4}] [expr {$cx + 0.4}]
