@@ -100,7 +100,8 @@ proc report::read_deck {path} {
     if {![regexp -line $pattern $text -> process vdd temp res cap]} {
         error "$path: no corner line"
     }
-    set deck [dict create process $process vdd $vdd temp $temp res $res cap $cap seed "" params {}]
+    set mismatch [regexp -line {^\.lib \S+ \w+_mismatch$} $text]
+    set deck [dict create process $process vdd $vdd temp $temp res $res cap $cap seed "" params {} mismatch $mismatch]
     if {[regexp -line {^\.option seed=(\d+)} $text -> seed]} {
         dict set deck seed $seed
     }
@@ -266,16 +267,40 @@ proc report::fmt {value} {
     return $text
 }
 
+proc report::words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 proc report::duration {seconds} {
     return [format "%d:%02d" [expr {$seconds / 60}] [expr {$seconds % 60}]]
 }
 
 # one run folder of signoff sim: status, values and each deck's header and figures
+# signoff sim exits 1 when a row misses its limit, so a run that exited 1 is read
+# as long as its log judges every row either met or missed, and misses one.
 proc report::read_run {base bench} {
     set run [dict create status [read_status $base.status] log $base.log decks {}]
-    if {[dict get $run status status] != 0} {
-        set tail [lindex [split [string trim [slurp $base.log]] \n] end]
-        error "signoff sim exited [dict get $run status status]: $tail"
+    set code [dict get $run status status]
+    if {$code != 0} {
+        set lines [split [string trim [slurp $base.log]] \n]
+        set missed 0
+        set other ""
+        foreach line $lines {
+            if {[regexp {^row \w+, (\w+)} $line -> verdict]} {
+                if {$verdict eq "missed"} {
+                    incr missed
+                } elseif {$verdict ne "met"} {
+                    set other $line
+                }
+            }
+        }
+        if {$missed == 0 || $other ne ""} {
+            set reason [expr {$other ne "" ? $other : [lindex $lines end]}]
+            error "signoff sim exited $code: $reason"
+        }
     }
     dict set run values [read_values $base/spec/values.csv]
     set folders [lsort [glob -nocomplain -type d $base/spec/$bench/*]]
@@ -329,15 +354,13 @@ proc report::netlists {run} {
     return $kinds
 }
 
-# the deck whose parameters match, exactly one
+# the nominal deck whose parameters match, exactly one
 proc report::find_deck {run select context} {
     set matches {}
     foreach deck [dict get $run decks] {
-        set match 1
+        set match [expr {![dict get $deck mismatch]}]
         dict for {name value} $select {
-            if {$name eq "seed"} {
-                set match [expr {$match && [dict get $deck seed] == $value}]
-            } elseif {![dict exists $deck params $name] || abs([dict get $deck params $name] - $value) > 1e-9 * abs($value)} {
+            if {![dict exists $deck params $name] || abs([dict get $deck params $name] - $value) > 1e-9 * abs($value)} {
                 set match 0
             }
         }
@@ -349,6 +372,20 @@ proc report::find_deck {run select context} {
         error "$context: [llength $matches] decks match {$select}"
     }
     return [lindex $matches 0]
+}
+
+# the mismatch decks, by seed
+proc report::samples {run context} {
+    set decks {}
+    foreach deck [dict get $run decks] {
+        if {[dict get $deck mismatch]} {
+            lappend decks $deck
+        }
+    }
+    if {[llength $decks] == 0} {
+        error "$context: no mismatch sample"
+    }
+    return [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} $decks]
 }
 
 proc report::commit {dir} {
@@ -363,7 +400,10 @@ proc report::netlist_sentence {kinds} {
     if {$kinds eq "schematic"} {
         return "Every figure comes from the schematic, the LNA included, as the netlist column of signoff's values.csv records for each run."
     }
-    return "The netlist column of signoff's values.csv gives [join $kinds { and }] for these runs, so figures from the schematic and from the extracted LNA are mixed here."
+    if {[llength $kinds] == 1} {
+        return "Every figure comes from the netlist that the netlist column of signoff's values.csv marks `$kinds` for each run."
+    }
+    return "The netlist column of signoff's values.csv reads [words $kinds] for these runs, so each figure's netlist must be read from its own run's values.csv."
 }
 
 proc report::write_file {path text} {
@@ -515,7 +555,7 @@ proc report::crossings {dir output crossing_names benches} {
             append cal_table "| $crossing | no run |[string repeat { |} [llength $cal_figures]]\n"
             continue
         }
-        foreach deck [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} [dict get $runs $crossing cal decks]] {
+        foreach deck [samples [dict get $runs $crossing cal] "cal at $crossing"] {
             set line "| $crossing | [dict get $deck seed] |"
             foreach figure $cal_figures {
                 lassign $figure label name row
@@ -571,8 +611,8 @@ proc report::crossings {dir output crossing_names benches} {
         append time_table "$line\n"
     }
 
-    # command pattern, checked against every run
-    set template ""
+    # command patterns, each with its benches
+    set patterns [dict create]
     foreach crossing $crossing_names {
         foreach bench $benches {
             if {[catch {read_status $dir/$crossing/$bench.status} status]} {
@@ -580,12 +620,14 @@ proc report::crossings {dir output crossing_names benches} {
             }
             set pattern [string map [list "[pwd]/" "" "/$crossing/$bench" /CROSSING/BENCH \
                 " $bench " " BENCH " " $crossing " " CROSSING "] [dict get $status command]]
-            if {$template eq ""} {
-                set template $pattern
-            } elseif {$pattern ne $template} {
-                lappend failures [list $crossing $bench "ran as '[dict get $status command]', unlike the others"]
+            if {![dict exists $patterns $pattern] || $bench ni [dict get $patterns $pattern]} {
+                dict lappend patterns $pattern $bench
             }
         }
+    }
+    set commands ""
+    dict for {pattern used} $patterns {
+        append commands "For [words $used]:\n\n    $pattern\n\n"
     }
 
     # document
@@ -600,8 +642,8 @@ proc report::crossings {dir output crossing_names benches} {
     append text "`runs/crossings.toml` includes `signoff/rxfe.toml` and names the crossings that the lock lacks.\n\n"
     append text "Each block's shortest bench was run once at each crossing, on commit $commit exported with `git archive` and built, "
     append text "so edits that were not committed stayed out of the runs. "
-    append text "The runs were single-threaded and three ran at a time:\n\n"
-    append text "    $template\n\n"
+    append text "The runs were single-threaded and three ran at a time, "
+    append text "with the commands below (BENCH and CROSSING stand for each run's own).\n\n$commands"
     append text "signoff sim takes no `--samples 1`, so the cal bench ran its first two mismatch samples. "
     append text "The chan bench and the model were not run here. "
     append text "[netlist_sentence $kinds] "
@@ -651,7 +693,7 @@ proc report::mismatch {dir output} {
     set after {}
     set search {}
     set sample_table "| seed | offset before trim (mV) | residual offset (mV) | search time (ns) |\n|---|---|---|---|\n"
-    set decks [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} [dict get $run decks]]
+    set decks [samples $run cal]
     foreach deck $decks {
         set context "cal, seed [dict get $deck seed]"
         set figures [dict get $deck figures]

@@ -4,7 +4,8 @@ JOBS := 3
 SEED := 1
 SAMPLES := 16
 
-# signoff sim takes no --samples 1, so the cal bench runs its two first samples
+# signoff sim takes no --samples 1, so the cal bench runs its two first samples.
+# The other benches get no --samples, which would add mismatch runs to them too.
 CROSSING_SAMPLES := 2
 CROSSING_CONFIG := runs/crossings.toml
 CROSSING_DIR := $(BUILD)/crossings
@@ -49,7 +50,7 @@ crossing-runs: $(CROSSING_RUNS)
 
 $(CROSSING_DIR)/%.status:
 	@mkdir -p $(@D)
-	@$(call run_bench,$(CROSSING_TREE),$(CROSSING_CONFIG) $(*F) --corner $(*D) --samples $(CROSSING_SAMPLES) --seed $(SEED) -j 1 --out $(abspath $(CROSSING_DIR))/$*,$(CROSSING_DIR)/$*)
+	@$(call run_bench,$(CROSSING_TREE),$(CROSSING_CONFIG) $(*F) --corner $(*D) $(if $(filter cal,$(*F)),--samples $(CROSSING_SAMPLES) --seed $(SEED)) -j 1 --out $(abspath $(CROSSING_DIR))/$*,$(CROSSING_DIR)/$*)
 
 crossings-doc:
 	tclsh runs/report.tcl crossings $(CROSSING_DIR) doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
