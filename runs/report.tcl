@@ -645,6 +645,17 @@ proc report::crossings {dir output crossing_names benches} {
     append text "The runs were single-threaded and three ran at a time, "
     append text "with the commands below (BENCH and CROSSING stand for each run's own).\n\n$commands"
     append text "signoff sim takes no `--samples 1`, so the cal bench ran its first two mismatch samples. "
+    set extra {}
+    dict for {crossing by_bench} $runs {
+        dict for {bench run} $by_bench {
+            if {$bench ne "cal" && $bench ni $extra && [catch {samples $run $bench}] == 0} {
+                lappend extra $bench
+            }
+        }
+    }
+    if {[llength $extra] > 0} {
+        append text "The runs of [words $extra] made mismatch samples as well, which the tables leave out, showing only their nominal runs. "
+    }
     append text "The chan bench and the model were not run here. "
     append text "[netlist_sentence $kinds] "
     append text "A figure in bold misses its limit, and its row's limit is the specification's, from `signoff/rxfe.limits.toml`.\n\n"
