@@ -303,6 +303,7 @@ proc report::read_run {base bench} {
         }
     }
     dict set run values [read_values $base/spec/values.csv]
+    dict set run netlists [read_netlists $base/netlists]
     set folders [lsort [glob -nocomplain -type d $base/spec/$bench/*]]
     if {[llength $folders] == 0} {
         error "no run folder under $base/spec/$bench"
@@ -344,12 +345,23 @@ proc report::check_values {run bench} {
     }
 }
 
-proc report::netlists {run} {
-    set kinds {}
-    foreach entry [dict get $run values] {
-        if {[dict get $entry netlist] ni $kinds} {
-            lappend kinds [dict get $entry netlist]
+# schematic or extracted, for each block, from the netlists that signoff simulated
+# The netlist column of values.csv reads schematic even with the LNA extracted, so
+# each run's netlists folder is read instead.
+proc report::read_netlists {folder} {
+    set kinds [dict create]
+    foreach path [lsort [glob -nocomplain -directory $folder *.spice]] {
+        set name [file tail $path]
+        if {[regexp {^(\w+)\.schematic\.spice$} $name -> cell]} {
+            dict set kinds $cell schematic
+        } elseif {[regexp {^(\w+)\.spice$} $name -> cell] && [string match -nocase "*extracted*" [lindex [split [slurp $path] \n] 0]]} {
+            dict set kinds $cell extracted
+        } else {
+            error "$path: neither a schematic nor an extraction"
         }
+    }
+    if {[dict size $kinds] == 0} {
+        error "no netlist in $folder"
     }
     return $kinds
 }
@@ -396,14 +408,26 @@ proc report::commit {dir} {
     return [string range $commit 0 6]
 }
 
-proc report::netlist_sentence {kinds} {
-    if {$kinds eq "schematic"} {
-        return "Every figure comes from the schematic, the LNA included, as the netlist column of signoff's values.csv records for each run."
+proc report::netlist_sentence {runs} {
+    set extracted {}
+    set kinds {}
+    foreach run $runs {
+        dict for {cell kind} [dict get $run netlists] {
+            if {$kind eq "extracted" && $cell ni $extracted} {
+                lappend extracted $cell
+            }
+        }
+        if {[dict get $run netlists] ni $kinds} {
+            lappend kinds [dict get $run netlists]
+        }
     }
-    if {[llength $kinds] == 1} {
-        return "Every figure comes from the netlist that the netlist column of signoff's values.csv marks `$kinds` for each run."
+    if {[llength $kinds] > 1} {
+        return "The runs did not all simulate the same netlists, so each figure's source must be read from its own run's netlists folder."
     }
-    return "The netlist column of signoff's values.csv reads [words $kinds] for these runs, so each figure's netlist must be read from its own run's values.csv."
+    if {[llength $extracted] == 0} {
+        return "Every figure comes from the schematics, the LNA's included, as each run's netlists folder shows."
+    }
+    return "Every figure comes from the extracted layout of the [string toupper [words $extracted]] (Magic) with the other blocks as schematics, as each run's netlists folder shows."
 }
 
 proc report::write_file {path text} {
@@ -481,8 +505,8 @@ proc report::crossings {dir output crossing_names benches} {
     set commit [commit $dir]
     set failures {}
     set misses {}
-    set kinds {}
     set runs [dict create]
+    set all_runs {}
     set corners [dict create]
 
     # runs
@@ -493,11 +517,7 @@ proc report::crossings {dir output crossing_names benches} {
                 continue
             }
             dict set runs $crossing $bench $run
-            foreach kind [netlists $run] {
-                if {$kind ni $kinds} {
-                    lappend kinds $kind
-                }
-            }
+            lappend all_runs $run
             dict set corners $crossing [lindex [dict get $run decks] 0]
         }
     }
@@ -657,7 +677,7 @@ proc report::crossings {dir output crossing_names benches} {
         append text "The runs of [words $extra] made mismatch samples as well, which the tables leave out, showing only their nominal runs. "
     }
     append text "The chan bench and the model were not run here. "
-    append text "[netlist_sentence $kinds] "
+    append text "[netlist_sentence $all_runs] "
     append text "A figure in bold misses its limit, and its row's limit is the specification's, from `signoff/rxfe.limits.toml`.\n\n"
     append text "## Crossings\n\n$corner_table\n"
     append text "## Figures\n\n$table\n"
@@ -746,7 +766,7 @@ proc report::mismatch {dir output} {
     append text "The run took [duration [dict get $status seconds]] (minutes:seconds) of wall time. "
     append text "The offsets are the cal bench's own figures, offset_before_mv before the search starts and offset_mv once it has ended. "
     append text "Sigma is the sample standard deviation (n - 1), and the worst value is the one farthest from zero, or the longest search. "
-    append text "[netlist_sentence [netlists $run]] "
+    append text "[netlist_sentence [list $run]] "
     append text "The limits are the specification's, from `signoff/rxfe.limits.toml`, and a figure in bold misses its limit.\n\n"
     append text "## Summary\n\n$summary\n"
     append text "## Samples\n\n$sample_table"

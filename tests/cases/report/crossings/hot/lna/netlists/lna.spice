@@ -1,0 +1,3 @@
+* lna, extracted by Magic
+.subckt lna rfin outp outn ibias en vdd vss
+.ends

@@ -10,7 +10,7 @@ For cal, conv, startup, loop and lna:
 
     signoff sim runs/crossings.toml BENCH --corner CROSSING --samples 2 --seed 1 -j 1 --out build/crossings/CROSSING/BENCH
 
-signoff sim takes no `--samples 1`, so the cal bench ran its first two mismatch samples. The runs of conv, startup, loop and lna made mismatch samples as well, which the tables leave out, showing only their nominal runs. The chan bench and the model were not run here. Every figure comes from the schematic, the LNA included, as the netlist column of signoff's values.csv records for each run. A figure in bold misses its limit, and its row's limit is the specification's, from `signoff/rxfe.limits.toml`.
+signoff sim takes no `--samples 1`, so the cal bench ran its first two mismatch samples. The runs of conv, startup, loop and lna made mismatch samples as well, which the tables leave out, showing only their nominal runs. The chan bench and the model were not run here. The runs did not all simulate the same netlists, so each figure's source must be read from its own run's netlists folder. A figure in bold misses its limit, and its row's limit is the specification's, from `signoff/rxfe.limits.toml`.
 
 ## Crossings
 
