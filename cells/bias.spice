@@ -15,7 +15,7 @@ XMPREF pref ibias vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u 
 
 * PMOS sources for the NMOS replicas
 XMPD pref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 50 uA
-XMLNA lna pref vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 50 uA
+XMLNA lna pref vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=21.2p ad=15.2p ps=128.5u pd=86.1u $ 200 uA, so the LNA bias recovers fast after the mute
 XMGMI gmi pref vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 50 uA
 XMGMQ gmq pref vdd vdd sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 50 uA
 

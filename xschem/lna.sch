@@ -13,24 +13,29 @@ T {CG load} 840 60 0 0 0.2 0.2 {}
 T {CS gate coupling} 1140 60 0 0 0.2 0.2 {}
 T {CS device, 100 unit fingers, 5 mA} 1440 60 0 0 0.2 0.2 {}
 T {CS load} 1740 60 0 0 0.2 0.2 {}
-T {CS replica, one unit finger} -60 380 0 0 0.2 0.2 {}
+T {CS replica, four unit fingers at 200 uA} -60 380 0 0 0.2 0.2 {}
 T {CS gate bias, 2 kohm for recovery after the mute} 240 380 0 0 0.2 0.2 {}
-T {mirror for the CG replica} 540 380 0 0 0.2 0.2 {}
+T {mirror for the CG replica, four unit fingers} 540 380 0 0 0.2 0.2 {}
 T {PMOS mirror input} 840 380 0 0 0.2 0.2 {}
-T {PMOS mirror output, 50 uA} 1140 380 0 0 0.2 0.2 {}
-T {CG replica, two unit fingers} 1440 380 0 0 0.2 0.2 {}
-T {CG replica source, 20 x Rb, five rppd units} 1740 380 0 0 0.2 0.2 {}
-T {CG gate filter} -60 700 0 0 0.2 0.2 {}
+T {PMOS mirror output, 200 uA} 1140 380 0 0 0.2 0.2 {}
+T {CG replica, eight unit fingers} 1440 380 0 0 0.2 0.2 {}
+T {CG replica source, 5 x Rb, 5 series by 4 parallel rppd units} 1740 380 0 0 0.2 0.2 {}
+T {CG gate filter, 3 kohm for recovery after the mute} -60 700 0 0 0.2 0.2 {}
 T {CG gate decoupling} 240 700 0 0 0.2 0.2 {}
 T {mute inverter} -60 1080 0 0 0.2 0.2 {}
 T {mute inverter} 240 1080 0 0 0.2 0.2 {}
 T {CS gate to vss while muted} 540 1080 0 0 0.2 0.2 {}
 T {CG gate to vss while muted} 840 1080 0 0 0.2 0.2 {}
 T {CG output hold, 1.7 x R1} 1140 1080 0 0 0.2 0.2 {}
-T {hold switch, outp} 1440 1080 0 0 0.2 0.2 {}
+T {hold switch, outp, on while the CG gate is low} 1440 1080 0 0 0.2 0.2 {}
 T {CS output hold, near R2} 1740 1080 0 0 0.2 0.2 {}
-T {hold switch, outn} 2040 1080 0 0 0.2 0.2 {}
-T {Mute: en low turns both devices off and holds the outputs near their DC} -400 960 0 0 0.25 0.25 {}
+T {hold switch, outn, on while the CS gate is low} 2040 1080 0 0 0.2 0.2 {}
+T {Mute: en low turns both devices off. The holds follow the gates, so they let go only as the devices turn on.} -400 960 0 0 0.25 0.25 {}
+T {outp hold driver} -60 1400 0 0 0.2 0.2 {}
+T {weak pull-up, trips below the CG gate bias} 240 1400 0 0 0.2 0.2 {}
+T {outn hold driver} 540 1400 0 0 0.2 0.2 {}
+T {weak pull-up, trips below the CS gate bias} 840 1400 0 0 0.2 0.2 {}
+T {R4 units in parallel with R4a to R4e} 1140 1400 0 0 0.2 0.2 {}
 N 0 -30 0 -50 {lab=x}
 N 0 30 0 50 {lab=rfin}
 N 320 -30 320 -50 {lab=outp}
@@ -96,13 +101,13 @@ N 920 1020 940 1020 {lab=vss}
 N 1200 990 1200 970 {lab=outp}
 N 1200 1050 1200 1070 {lab=hp}
 N 1520 990 1520 970 {lab=hp}
-N 1480 1020 1460 1020 {lab=enb}
+N 1480 1020 1460 1020 {lab=hpg}
 N 1520 1050 1520 1070 {lab=vss}
 N 1520 1020 1540 1020 {lab=vss}
 N 1800 990 1800 970 {lab=outn}
 N 1800 1050 1800 1070 {lab=hn}
 N 2120 990 2120 970 {lab=hn}
-N 2080 1020 2060 1020 {lab=enb}
+N 2080 1020 2060 1020 {lab=hng}
 N 2120 1050 2120 1070 {lab=vss}
 N 2120 1020 2140 1020 {lab=vss}
 N 650 -30 650 -50 {lab=x}
@@ -119,6 +124,52 @@ N 1950 290 1950 270 {lab=r4_3}
 N 1950 350 1950 370 {lab=r4_4}
 N 2000 290 2000 270 {lab=r4_4}
 N 2000 350 2000 370 {lab=vss}
+N 20 1310 20 1290 {lab=hpg}
+N -20 1340 -40 1340 {lab=gcg}
+N 20 1370 20 1390 {lab=vss}
+N 20 1340 40 1340 {lab=vss}
+N 320 1310 320 1290 {lab=vdd}
+N 280 1340 260 1340 {lab=gcg}
+N 320 1370 320 1390 {lab=hpg}
+N 320 1340 340 1340 {lab=vdd}
+N 620 1310 620 1290 {lab=hng}
+N 580 1340 560 1340 {lab=gcs}
+N 620 1370 620 1390 {lab=vss}
+N 620 1340 640 1340 {lab=vss}
+N 920 1310 920 1290 {lab=vdd}
+N 880 1340 860 1340 {lab=gcs}
+N 920 1370 920 1390 {lab=hng}
+N 920 1340 940 1340 {lab=vdd}
+N 1200 1310 1200 1290 {lab=sr}
+N 1200 1370 1200 1390 {lab=r4_1}
+N 1250 1310 1250 1290 {lab=sr}
+N 1250 1370 1250 1390 {lab=r4_1}
+N 1300 1310 1300 1290 {lab=sr}
+N 1300 1370 1300 1390 {lab=r4_1}
+N 1350 1310 1350 1290 {lab=r4_1}
+N 1350 1370 1350 1390 {lab=r4_2}
+N 1400 1310 1400 1290 {lab=r4_1}
+N 1400 1370 1400 1390 {lab=r4_2}
+N 1450 1310 1450 1290 {lab=r4_1}
+N 1450 1370 1450 1390 {lab=r4_2}
+N 1500 1310 1500 1290 {lab=r4_2}
+N 1500 1370 1500 1390 {lab=r4_3}
+N 1550 1310 1550 1290 {lab=r4_2}
+N 1550 1370 1550 1390 {lab=r4_3}
+N 1600 1310 1600 1290 {lab=r4_2}
+N 1600 1370 1600 1390 {lab=r4_3}
+N 1650 1310 1650 1290 {lab=r4_3}
+N 1650 1370 1650 1390 {lab=r4_4}
+N 1700 1310 1700 1290 {lab=r4_3}
+N 1700 1370 1700 1390 {lab=r4_4}
+N 1750 1310 1750 1290 {lab=r4_3}
+N 1750 1370 1750 1390 {lab=r4_4}
+N 1800 1310 1800 1290 {lab=r4_4}
+N 1800 1370 1800 1390 {lab=vss}
+N 1850 1310 1850 1290 {lab=r4_4}
+N 1850 1370 1850 1390 {lab=vss}
+N 1900 1310 1900 1290 {lab=r4_4}
+N 1900 1370 1900 1390 {lab=vss}
 C {devices/ipin.sym} -400 -120 0 0 {name=p1 lab=rfin}
 C {devices/opin.sym} -400 -80 0 0 {name=p2 lab=outp}
 C {devices/opin.sym} -400 -40 0 0 {name=p3 lab=outn}
@@ -218,15 +269,15 @@ b=0
 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M3
 l=0.13u
-w=2.5u
-ng=1
+w=10u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.85p
-ad=0.85p
-ps=5.68u
-pd=5.68u
+as=2.375p
+ad=1.9p
+ps=12.9u
+pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 300 320 0 0 {name=R3
 w=0.5u
@@ -238,51 +289,51 @@ b=0
 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=M4
 l=0.13u
-w=2.5u
-ng=1
+w=10u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.85p
-ad=0.85p
-ps=5.68u
-pd=5.68u
+as=2.375p
+ad=1.9p
+ps=12.9u
+pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=M5
 l=0.5u
-w=20u
-ng=2
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=6.8p
-ad=3.8p
-ps=41.36u
-pd=20.76u
+as=15.3p
+ad=13.6p
+ps=100.2u
+pd=82.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 320 0 0 {name=M6
 l=0.5u
-w=20u
-ng=2
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=6.8p
-ad=3.8p
-ps=41.36u
-pd=20.76u
+as=15.3p
+ad=13.6p
+ps=100.2u
+pd=82.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 320 0 0 {name=M7
 l=0.13u
-w=5u
-ng=2
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.7p
-ad=0.95p
-ps=11.36u
-pd=5.76u
+as=4.75p
+ad=3.8p
+ps=25.8u
+pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 1800 320 0 0 {name=R4a
 w=1u
@@ -334,7 +385,7 @@ C {devices/lab_pin.sym} 2000 270 1 0 {name=lr4et sig_type=std_logic lab=r4_4}
 C {devices/lab_pin.sym} 2000 370 3 0 {name=lr4eb sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=R5
 w=0.5u
-l=9.46u
+l=5.68u
 model=rppd
 body=vss
 spiceprefix=X
@@ -479,7 +530,7 @@ ps=12.9u
 pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1520 970 1 0 {name=lm19 sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} 1460 1020 0 0 {name=lm20 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1460 1020 0 0 {name=lm20 sig_type=std_logic lab=hpg}
 C {devices/lab_pin.sym} 1520 1070 3 0 {name=lm21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1540 1020 0 1 {name=lm22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1800 1020 0 0 {name=Rhn
@@ -505,6 +556,220 @@ ps=46.76u
 pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2120 970 1 0 {name=lm25 sig_type=std_logic lab=hn}
-C {devices/lab_pin.sym} 2060 1020 0 0 {name=lm26 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2060 1020 0 0 {name=lm26 sig_type=std_logic lab=hng}
 C {devices/lab_pin.sym} 2120 1070 3 0 {name=lm27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2140 1020 0 1 {name=lm28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1340 0 0 {name=MHPN
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 1290 1 0 {name=lm101 sig_type=std_logic lab=hpg}
+C {devices/lab_pin.sym} -40 1340 0 0 {name=lm102 sig_type=std_logic lab=gcg}
+C {devices/lab_pin.sym} 20 1390 3 0 {name=lm103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 1340 0 1 {name=lm104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1340 0 0 {name=MHPP
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 320 1290 1 0 {name=lm105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 1340 0 0 {name=lm106 sig_type=std_logic lab=gcg}
+C {devices/lab_pin.sym} 320 1390 3 0 {name=lm107 sig_type=std_logic lab=hpg}
+C {devices/lab_pin.sym} 340 1340 0 1 {name=lm108 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1340 0 0 {name=MHNN
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 1290 1 0 {name=lm109 sig_type=std_logic lab=hng}
+C {devices/lab_pin.sym} 560 1340 0 0 {name=lm110 sig_type=std_logic lab=gcs}
+C {devices/lab_pin.sym} 620 1390 3 0 {name=lm111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 1340 0 1 {name=lm112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1340 0 0 {name=MHNP
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 920 1290 1 0 {name=lm113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 1340 0 0 {name=lm114 sig_type=std_logic lab=gcs}
+C {devices/lab_pin.sym} 920 1390 3 0 {name=lm115 sig_type=std_logic lab=hng}
+C {devices/lab_pin.sym} 940 1340 0 1 {name=lm116 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 1200 1340 0 0 {name=R4a2
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1200 1290 1 0 {name=lm117 sig_type=std_logic lab=sr}
+C {devices/lab_pin.sym} 1200 1390 3 0 {name=lm118 sig_type=std_logic lab=r4_1}
+C {sg13g2_pr/rppd.sym} 1250 1340 0 0 {name=R4a3
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1250 1290 1 0 {name=lm119 sig_type=std_logic lab=sr}
+C {devices/lab_pin.sym} 1250 1390 3 0 {name=lm120 sig_type=std_logic lab=r4_1}
+C {sg13g2_pr/rppd.sym} 1300 1340 0 0 {name=R4a4
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1300 1290 1 0 {name=lm121 sig_type=std_logic lab=sr}
+C {devices/lab_pin.sym} 1300 1390 3 0 {name=lm122 sig_type=std_logic lab=r4_1}
+C {sg13g2_pr/rppd.sym} 1350 1340 0 0 {name=R4b2
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1350 1290 1 0 {name=lm123 sig_type=std_logic lab=r4_1}
+C {devices/lab_pin.sym} 1350 1390 3 0 {name=lm124 sig_type=std_logic lab=r4_2}
+C {sg13g2_pr/rppd.sym} 1400 1340 0 0 {name=R4b3
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1400 1290 1 0 {name=lm125 sig_type=std_logic lab=r4_1}
+C {devices/lab_pin.sym} 1400 1390 3 0 {name=lm126 sig_type=std_logic lab=r4_2}
+C {sg13g2_pr/rppd.sym} 1450 1340 0 0 {name=R4b4
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1450 1290 1 0 {name=lm127 sig_type=std_logic lab=r4_1}
+C {devices/lab_pin.sym} 1450 1390 3 0 {name=lm128 sig_type=std_logic lab=r4_2}
+C {sg13g2_pr/rppd.sym} 1500 1340 0 0 {name=R4c2
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1500 1290 1 0 {name=lm129 sig_type=std_logic lab=r4_2}
+C {devices/lab_pin.sym} 1500 1390 3 0 {name=lm130 sig_type=std_logic lab=r4_3}
+C {sg13g2_pr/rppd.sym} 1550 1340 0 0 {name=R4c3
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1550 1290 1 0 {name=lm131 sig_type=std_logic lab=r4_2}
+C {devices/lab_pin.sym} 1550 1390 3 0 {name=lm132 sig_type=std_logic lab=r4_3}
+C {sg13g2_pr/rppd.sym} 1600 1340 0 0 {name=R4c4
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1600 1290 1 0 {name=lm133 sig_type=std_logic lab=r4_2}
+C {devices/lab_pin.sym} 1600 1390 3 0 {name=lm134 sig_type=std_logic lab=r4_3}
+C {sg13g2_pr/rppd.sym} 1650 1340 0 0 {name=R4d2
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1650 1290 1 0 {name=lm135 sig_type=std_logic lab=r4_3}
+C {devices/lab_pin.sym} 1650 1390 3 0 {name=lm136 sig_type=std_logic lab=r4_4}
+C {sg13g2_pr/rppd.sym} 1700 1340 0 0 {name=R4d3
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1700 1290 1 0 {name=lm137 sig_type=std_logic lab=r4_3}
+C {devices/lab_pin.sym} 1700 1390 3 0 {name=lm138 sig_type=std_logic lab=r4_4}
+C {sg13g2_pr/rppd.sym} 1750 1340 0 0 {name=R4d4
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1750 1290 1 0 {name=lm139 sig_type=std_logic lab=r4_3}
+C {devices/lab_pin.sym} 1750 1390 3 0 {name=lm140 sig_type=std_logic lab=r4_4}
+C {sg13g2_pr/rppd.sym} 1800 1340 0 0 {name=R4e2
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1800 1290 1 0 {name=lm141 sig_type=std_logic lab=r4_4}
+C {devices/lab_pin.sym} 1800 1390 3 0 {name=lm142 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1850 1340 0 0 {name=R4e3
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1850 1290 1 0 {name=lm143 sig_type=std_logic lab=r4_4}
+C {devices/lab_pin.sym} 1850 1390 3 0 {name=lm144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1900 1340 0 0 {name=R4e4
+w=1u
+l=2.73u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1900 1290 1 0 {name=lm145 sig_type=std_logic lab=r4_4}
+C {devices/lab_pin.sym} 1900 1390 3 0 {name=lm146 sig_type=std_logic lab=vss}
