@@ -1,6 +1,6 @@
-rxfe offset calibration with the LO at 1 GHz
+rxfe offset calibration under a -40 dBm tone at 1.040 GHz with the LO at 1 GHz
 
-.param flo=1e9 frf={flo+10e6} prf=-40 ton=1 trel=30n
+.param flo=1e9 frf={flo+40e6} prf=-40 ton=0 trel=30n
 
 .include benches/stimulus.inc
 .include benches/logic.inc
@@ -21,32 +21,56 @@ xres resp resn clkr outr vdd 0 cmp
 Coutr outr 0 5f
 
 .control
-save v(outip) v(outin) v(done) v(outr) v(clkr) v(vdd) v(tap_trel) v(tap_flo) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(cmp)
+save v(outip) v(outin) v(done) v(d5) v(outr) v(clkr) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 * With code models present ngspice drops trtol to 1 unless xtrtol says otherwise, which doubled the steps.
 set xtrtol=20
-tran 10p 250n
-let trel = v(tap_trel)[0]
+tran 10p 375n
+linearize v(outip) v(outin) v(done) v(d5) v(outr) v(clkr) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 let half = v(vdd)[0]/2
-let vdiff = v(outip) - v(outin)
 meas tran tdone when v(done)=half rise=1
-let search = (tdone - trel)*1e9
+let search = (tdone - v(tap_trel)[0])*1e9
 
-* offset before trim: code 1000000, the last 10 LO periods before release
-meas tran before avg vdiff from=20n to=30n
-* residual offset: 20 LO periods, 20 ns after the search ends
-let t1 = tdone + 20n
-let t2 = tdone + 40n
-meas tran after avg vdiff from=$&t1 to=$&t2
-let before_mv = before*1e3
-let after_mv = after*1e3
 * spare comparator: its flip, and the falling clock edge that started that decision
 meas tran tflip when v(outr)=half rise=1
 meas tran tstart when v(clkr)=half fall=last from=0 to=tflip
 let resolve = (tflip - tstart)*1e9
+
+* The first decision sets d5 for trial, so the code is 1000000 until d5 rises.
+meas tran tfirst when v(d5)=half rise=1
+
+let flo = v(tap_flo)[0]
+let fif = v(tap_frf)[0] - flo
+let last = length(time) - 1
+let step = time[1] - time[0]
+
+* offset before trim: the IF period before the first decision
+let before_last = floor((tfirst - time[0])/step)
+let before_first = before_last - floor(1/(fif*step) + 0.5)
+let fit_t = time[$&before_first,$&before_last]
+let fit_x = v(outip)[$&before_first,$&before_last] - v(outin)[$&before_first,$&before_last]
+let fit_f = fif
+source benches/fit.ngs
+let before = fit_off*1e3
+
+* ready point, and the residual offset over the last IF period
+let ready_t = time
+let ready_x = v(outip) - v(outin)
+let ready_from = tdone
+let ready_window = time[$&last] - 1/fif
+let ready_f = fif
+* The comparator keeps clocking after done and kicks back into the output at every clock edge (up to 1.7 mV
+* in a 1 ns mean at typical), so the residue is averaged over one 25 ns clock period, which holds both edges.
+let ready_span = 25n
+let ready_tol = 1m
+source benches/ready.ngs
+let ready = (ready_at - tdone)*1e9
+let after = fit_off*1e3
+
 echo "cmp_resolve_ns = $&resolve"
 echo "search_ns = $&search"
-echo "offset_before_mv = $&before_mv"
-echo "offset_mv = $&after_mv"
+echo "offset_before_mv = $&before"
+echo "ready_ns = $&ready"
+echo "offset_mv = $&after"
 .endc
 
 .end

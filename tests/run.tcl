@@ -1,14 +1,32 @@
 #!/usr/bin/env tclsh
-# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs and pm.ngs) on circuits with known answers.
+# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs, ready.ngs and pm.ngs) on circuits with known answers.
 # Run from the project root. A case listed in tests/misses is reported and does not fail the run.
 
 # case, then figure, expected value, tolerance; a case marked "error" must fail in ngspice
 set cases {
     fit.sp {
         if_alone 0.3 0.0015
+        if_alone_offset 0.1 0.0005
         if_with_lo 0.3 0.0015
         lo_with_if 0.05 0.0005
         rf_alone 0.004 0.00004
+        rf_alone_offset -0.02 0.0001
+    }
+    fit_terms.sp {
+        offset 0.025 0.00002
+        cosine 0.02 0.00002
+        sine 0.034641 0.00002
+        amplitude 0.04 0.00002
+        negative_offset -0.008 0.00002
+    }
+    ready.sp {
+        positive_ns 59.915 0.05
+        positive_offset_mv 5.0 0.01
+        positive_amplitude_mv 50.0 0.02
+        negative_ns 89.872 0.05
+        late_small_ns 70.986 0.05
+        late_large_ns 78.444 0.05
+        kickback_ns 61.20 0.05
     }
     s11.sp {
         flat_db -9.5424 0.05
@@ -33,6 +51,11 @@ set cases {
         fc_first_hz 4.7811e6 5e4
     }
     fit_missing.sp error
+    fit_no_frequency.sp error
+    fit_stale.sp error
+    ready_late_window.sp error
+    ready_missing.sp error
+    ready_stale.sp error
     pm_no_crossing.sp error
 }
 

@@ -13,6 +13,7 @@ let fit_x = v(a)
 let fit_f = 10e6
 source benches/fit.ngs
 echo "if_alone = $&fit_amp"
+echo "if_alone_offset = $&fit_off"
 let fit_x = v(a) + v(b)
 source benches/fit.ngs
 echo "if_with_lo = $&fit_amp"
@@ -23,5 +24,6 @@ let fit_x = v(c)
 let fit_f = 1.01e9
 source benches/fit.ngs
 echo "rf_alone = $&fit_amp"
+echo "rf_alone_offset = $&fit_off"
 .endc
 .end
