@@ -47,6 +47,11 @@ xfb outip outin ifip ifin ib_tiai vdd 0 tia_fb
 xdac ifip ifin d6 d5 d4 d3 d2 d1 d0 ib_daci vdd 0 idac
 xcmpi outip outin clk cmp vdd 0 cmp
 
+* At slow_cold gmin and source stepping fail from a cold start, so the TIA nodes start from their
+* design levels.
+.nodeset v(ifip)=0.3 v(ifin)=0.3 v(ifqp)=0.3 v(ifqn)=0.3
+.nodeset v(outip)={vdd/2} v(outin)={vdd/2} v(outqp)={vdd/2} v(outqn)={vdd/2}
+
 .control
 source benches/measure.ngs
 op
