@@ -5,38 +5,45 @@ set unit_w 2.5
 set unit_l 0.13
 set cs_fingers 100
 set cg_fingers 40
+set m3_fingers 4
+set m4_fingers 4
+set m7_fingers 8
 set cin_side 115.42
 set ccs_side 51.59
 set cg_side 44.67
 set rb_w 1.0
 set rb_l 2.73
 set rb_units 4
-set r4_units 5
+set r4_series 5
 array set res {
     R1  {4 6.82}
     R2  {16 6.99}
     R3  {0.5 4}
-    R5  {0.5 9.46}
+    R5  {0.5 5.68}
     Rhp {4 10.4}
     Rhn {16 6}
 }
 # total width, length and fingers
 array set fet {
-    M5  {20 0.5 2}
-    M6  {20 0.5 2}
-    MNI {1 0.13 1}
-    MPI {2 0.13 1}
-    M8  {2 0.13 1}
-    M9  {2 0.13 1}
-    M10 {10 0.13 4}
-    M11 {40 0.13 16}
+    M5   {80 0.5 8}
+    M6   {80 0.5 8}
+    MNI  {1 0.13 1}
+    MPI  {2 0.13 1}
+    M8   {2 0.13 1}
+    M9   {2 0.13 1}
+    M10  {10 0.13 4}
+    M11  {40 0.13 16}
+    MHPN {2 0.13 1}
+    MHPP {0.5 4 1}
+    MHNN {2 0.13 1}
+    MHNP {0.5 4 1}
 }
 
 # Cin is drawn as 2 x 2 parallel units, because one MIM may cover 5625 um2 at most
 set cin_split 2
 
 # array plan: five rows, each with seven unit pairs on either side of a centre
-# group; c = CS pair, g = CG pair, listed from the row end towards the centre
+# group of two pairs; c = CS pair, g = CG pair, listed from the row end towards the centre
 set half_row {c g c c g c c}
 set rows 5
 set centre_row 2
@@ -45,10 +52,27 @@ set cell_gap 0.24
 set array_x 175.0
 set array_y 80.0
 
+# replica pairs in the centre group, rows from the bottom. M7 takes the two rows
+# next to the centre and M3 and M4 the outer rows, cross-coupled, so that each
+# replica has its centroid on the array's centre.
+set centre_plan {
+    {m3 m4}
+    {m7 m7}
+    {dummy dummy}
+    {m7 m7}
+    {m4 m3}
+}
+
 set plan_cs [expr {2 * $rows * 2 * [llength [lsearch -all $half_row c]]}]
 set plan_cg [expr {2 * $rows * 2 * [llength [lsearch -all $half_row g]]}]
 if {$plan_cs != $cs_fingers || $plan_cg != $cg_fingers} {
     error "array plan holds $plan_cs CS and $plan_cg CG fingers, not $cs_fingers and $cg_fingers"
+}
+foreach role {m3 m4 m7} {
+    set planned [expr {2 * [llength [lsearch -all [concat {*}$centre_plan] $role]]}]
+    if {$planned != [set ${role}_fingers]} {
+        error "centre plan holds $planned fingers of $role, not [set ${role}_fingers]"
+    }
 }
 
 # metal3 slots over the diffusion, from the bottom: x, vss, outp and replica stubs,
@@ -144,16 +168,15 @@ set half(bottom) 0.66
 set half(single) 0.405
 
 # row contents: kind and role of every cell, left to right
-proc row_cells {centre} {
-    global half_row
+proc row_cells {r} {
+    global half_row centre_plan
     set left {}
     foreach role $half_row {
         lappend left [list [expr {$role eq "c" ? "top" : "bottom"}] [expr {$role eq "c" ? "cs" : "cg"}]]
     }
-    if {$centre} {
-        set middle {{single m3} {bottom m7} {single m4}}
-    } else {
-        set middle {{single dummy} {bottom dummy} {single dummy}}
+    set middle {}
+    foreach role [lindex $centre_plan $r] {
+        lappend middle [list [expr {$role in {m3 m4} ? "top" : "bottom"}] $role]
     }
     return [concat {{single dummy}} $left $middle [lreverse $left] {{single dummy}}]
 }
@@ -172,9 +195,13 @@ set spine(outn) [expr {$row_right + 0.8}]
 set spine(vssr) [expr {$row_right + 1.6}]
 set spine(gcg) [expr {$row_right + 2.4}]
 
+# replica exits: metal4 columns from the centre group up to the channel, each a
+# net, a column and the slot it starts on. M7 takes gr and sr out next to the centre line.
 set outp_columns {}
 set replica_exits {}
 set row_y {}
+set gr_column [expr {$array_x - 0.25}]
+set sr_column [expr {$array_x + 0.25}]
 
 for {set r 0} {$r < $rows} {incr r} {
     set yc [g [expr {$array_y + ($r - $centre_row) * $row_pitch}]]
@@ -186,9 +213,11 @@ for {set r 0} {$r < $rows} {incr r} {
     set s4 [expr {$yc + [lindex $slot 4]}]
     set top [expr {$yc + $gate_track}]
     set bottom [expr {$yc - $gate_track}]
+    set mirror_cells {}
+    set m7_cells {}
 
     set x $row_left
-    foreach c [row_cells [expr {$r == $centre_row}]] {
+    foreach c [row_cells $r] {
         lassign $c kind role
         set cx [g [expr {$x + $half($kind)}]]
         set x [expr {$cx + $half($kind) + $cell_gap}]
@@ -228,41 +257,51 @@ for {set r 0} {$r < $rows} {incr r} {
                     cut via2 [expr {$cx + $dx}] $s4
                 }
             }
-            m3 {
-                # diode: drain strip up to the gate, gate bar over to M4
-                rect metal2 [expr {$cx - 0.355}] [expr {$yc + 1.0}] [expr {$cx - 0.155}] [expr {$yc + 1.615}]
-                set m3_gate $cx
-                cut via2 [expr {$cx + 0.255}] $s4
-                set dx [expr {$cx - 0.255}]
-                cut via2 $dx $s2
-                cut via3 $dx $s2
-                hwire metal3 $s2 [expr {$dx - 0.65}] [expr {$dx + 0.15}]
-                dict set replica_exits ibias $dx
-            }
-            m4 {
-                rect metal2 [expr {$m3_gate - 0.355}] [expr {$yc + 1.325}] [expr {$cx + 0.26}] [expr {$yc + 1.615}]
-                cut via2 [expr {$cx - 0.255}] $s4
-                set dx [expr {$cx + 0.255}]
-                cut via2 $dx $s2
-                cut via3 $dx $s2
-                hwire metal3 $s2 [expr {$dx - 0.15}] [expr {$dx + 0.65}]
-                dict set replica_exits pbias $dx
+            m3 - m4 {
+                rect metal2 [expr {$cx - 0.355}] [expr {$yc + 1.325}] [expr {$cx + 0.355}] [expr {$yc + 1.615}]
+                foreach dx {-0.51 0.51} {
+                    cut via2 [expr {$cx + $dx}] $s1
+                    cut via2 [expr {$cx + $dx}] $s4
+                }
+                cut via2 $cx $s2
+                if {$role eq "m3"} {
+                    # diode: drain strip up to the gate bar
+                    vwire metal2 $cx [expr {$yc + 0.6}] [expr {$yc + 1.4}]
+                }
+                # Exits of the lower row step outwards, clear of the columns of the upper row.
+                set xr $cx
+                if {$r < $centre_row} { set xr [expr {$cx < $array_x ? $cx - 0.5 : $cx + 0.5}] }
+                hwire metal3 $s2 [expr {min($cx, $xr) - 0.4}] [expr {max($cx, $xr) + 0.4}]
+                lappend replica_exits [list [expr {$role eq "m3" ? "ibias" : "pbias"}] $xr $s2]
+                lappend mirror_cells $cx
             }
             m7 {
-                # diode: gate bar to the middle strip; sources joined in the vss slot, which is cut here
+                # diode: gate bar to the drain strip
                 rect metal2 [expr {$cx - 0.355}] [expr {$yc - 1.615}] [expr {$cx + 0.355}] [expr {$yc - 1.325}]
-                rect metal2 [expr {$cx - 0.1}] [expr {$yc - 1.615}] [expr {$cx + 0.1}] [expr {$yc - 0.2}]
+                vwire metal2 $cx [expr {$yc - 1.615}] [expr {$yc - 0.2}]
                 cut via2 $cx $s2
-                cut via3 $cx $s2
-                hwire metal3 $s2 [expr {$cx - 0.4}] [expr {$cx + 0.4}]
-                dict set replica_exits gr $cx
                 foreach dx {-0.51 0.51} { cut via2 [expr {$cx + $dx}] $s1 }
-                hwire metal3 $s1 [expr {$cx - 0.66}] [expr {$cx + 0.66}]
-                cut via3 [expr {$cx - 0.51}] $s1
-                dict set replica_exits sr [expr {$cx - 0.51}]
-                set m7_x $cx
+                lappend m7_cells $cx
             }
         }
+    }
+
+    # replica gates joined along the row, M7 drains on the outp slot and its
+    # sources on the vss slot, which is cut here
+    if {[llength $mirror_cells]} {
+        rect metal2 [expr {[lindex $mirror_cells 0] - 0.355}] [expr {$yc + 1.325}] \
+            [expr {[lindex $mirror_cells end] + 0.355}] [expr {$yc + 1.615}]
+    }
+    set sr_left ""
+    if {[llength $m7_cells]} {
+        set first [lindex $m7_cells 0]
+        set last [lindex $m7_cells end]
+        rect metal2 [expr {$first - 0.355}] [expr {$yc - 1.615}] [expr {$last + 0.355}] [expr {$yc - 1.325}]
+        hwire metal3 $s2 [expr {$first - 0.3}] [expr {$last + 0.3}]
+        set sr_left [expr {$first - 0.66}]
+        set sr_right [expr {$last + 0.66}]
+        hwire metal3 $s1 $sr_left $sr_right
+        lappend replica_exits [list gr $gr_column $s2] [list sr $sr_column $s1]
     }
 
     # tracks of this row, each ending on its spine
@@ -271,9 +310,9 @@ for {set r 0} {$r < $rows} {incr r} {
     hwire metal3 $s3 [expr {$row_left - 0.1}] [expr {$spine(outn) + 0.25}]
     hwire metal3 $bottom [expr {$row_left - 0.1}] [expr {$spine(gcg) + 0.25}]
     hwire metal3 $s4 [expr {$spine(vssl) - 0.25}] [expr {$spine(vssr) + 0.25}]
-    if {$r == $centre_row} {
-        hwire metal3 $s1 [expr {$spine(vssl) - 0.25}] [expr {$m7_x - 0.9}]
-        hwire metal3 $s1 [expr {$m7_x + 0.9}] [expr {$spine(vssr) + 0.25}]
+    if {$sr_left ne ""} {
+        hwire metal3 $s1 [expr {$spine(vssl) - 0.25}] [expr {$sr_left - 0.24}]
+        hwire metal3 $s1 [expr {$sr_right + 0.24}] [expr {$spine(vssr) + 0.25}]
     } else {
         hwire metal3 $s1 [expr {$spine(vssl) - 0.25}] [expr {$spine(vssr) + 0.25}]
     }
@@ -301,12 +340,14 @@ foreach cx $outp_columns {
 }
 
 # metal3 channel above the array, one track a net, and the replica exits up to it
-set channel_y [dict create vss 90.5 sr 91.3 ibias 92.1 pbias 92.9 gr 93.7 gcs 94.5 gcg 95.3 enb 96.1 en 96.9]
+set channel_y [dict create vss 90.5 sr 91.3 ibias 92.1 pbias 92.9 gr 93.7 gcs 94.5 gcg 95.3 enb 96.1 en 96.9 \
+    hpg 97.7 hng 98.5]
 set channel_x [dict create]
-dict for {net xr} $replica_exits {
+foreach exit $replica_exits {
+    lassign $exit net xr yr
     dict lappend channel_x $net $xr
-    set yr [expr {$net eq "sr" ? [lindex $row_y $centre_row] + [lindex $slot 1] : [lindex $row_y $centre_row]}]
     vwire metal4 $xr [expr {$yr - 0.15}] [expr {[dict get $channel_y $net] + 0.15}]
+    cut via3 $xr $yr
     cut via3 $xr [dict get $channel_y $net]
 }
 
@@ -407,6 +448,8 @@ set pmos_inverter [device sg13_lv_pmos {*}[fet_args MPI] {*}$guarded]
 set pmos_mirror [device sg13_lv_pmos {*}[fet_args M5] {*}$guarded viasrc 90 viadrn 90]
 set nmos_m10 [device sg13_lv_nmos {*}[fet_args M10] {*}$guarded]
 set nmos_m11 [device sg13_lv_nmos {*}[fet_args M11] {*}$guarded]
+# half straps: at l = 4 um the full ones come within 0.15 um of the gate bar, as at 0.5 um
+set pmos_hold [device sg13_lv_pmos {*}[fet_args MHPP] {*}$guarded viasrc 50 viadrn 50]
 foreach name {R1 R2 R3 R5 Rhp Rhn} {
     lassign $res($name) w l
     set rdef($name) [device rppd w $w l $l bar 0 guard 0]
@@ -426,6 +469,12 @@ proc gate_drop {m net} {
 set top_y 104.0
 set pmos_y 107.175
 
+# PMOS placed with its ring level with the mirror's, so that its source rail is the vdd rail
+proc pmos_y_of {def} {
+    global pmos_y pmos_mirror
+    return [expr {$pmos_y + [ring_of $pmos_mirror] - [ring_of $def]}]
+}
+
 lassign [resistor $rdef(R3) 163.5 $top_y [lindex $res(R3) 1]] head_top head_bottom
 drop {*}$head_bottom ibias 2
 hwire metal2 [lindex $head_top 1] 163.5 164.6 0.37
@@ -436,34 +485,54 @@ drop {*}[dict get $m drain] gcs
 drop {*}[dict get $m source] vss
 gate_drop $m enb
 
-set m [mos $nmos_inverter MNI 170.5 $top_y [ring_of $nmos_inverter]]
-drop {*}[dict get $m drain] enb
+# hold gate of M11 from the CS gate
+set m [mos $nmos_switch MHNN 170.5 $top_y [ring_of $nmos_switch]]
+drop {*}[dict get $m drain] hng
 drop {*}[dict get $m source] vss
-gate_drop $m en
+gate_drop $m gcs
 
-set m [mos $pmos_inverter MPI 174.0 [expr {$pmos_y - 4.0}] [ring_of $pmos_inverter]]
-drop {*}[dict get $m drain] enb
-gate_drop $m en
+set m [mos $pmos_hold MHNP 175.0 [pmos_y_of $pmos_hold] [ring_of $pmos_hold]]
+drop {*}[dict get $m drain] hng
+gate_drop $m gcs
 set vdd_rail [lindex [dict get $m source] 1]
 set vdd_left [expr {[lindex [dict get $m source] 0] - 0.15}]
 
-set m [mos $pmos_mirror M5 178.5 $pmos_y [ring_of $pmos_mirror]]
+set m [mos $nmos_inverter MNI 179.5 $top_y [ring_of $nmos_inverter]]
+drop {*}[dict get $m drain] enb
+drop {*}[dict get $m source] vss
+gate_drop $m en
+
+set m [mos $pmos_inverter MPI 183.0 [pmos_y_of $pmos_inverter] [ring_of $pmos_inverter]]
+drop {*}[dict get $m drain] enb
+gate_drop $m en
+
+set m [mos $pmos_mirror M5 190.0 $pmos_y [ring_of $pmos_mirror]]
 drop {*}[dict get $m drain] pbias
 gate_drop $m pbias
 
-set m [mos $pmos_mirror M6 183.0 $pmos_y [ring_of $pmos_mirror]]
+set m [mos $pmos_mirror M6 200.5 $pmos_y [ring_of $pmos_mirror]]
 drop {*}[dict get $m drain] gr
 gate_drop $m pbias
 
-lassign [resistor $rdef(R5) 187.0 $top_y [lindex $res(R5) 1]] head_top head_bottom
+lassign [resistor $rdef(R5) 206.5 $top_y [lindex $res(R5) 1]] head_top head_bottom
 drop {*}$head_bottom gr 2
-hwire metal2 [lindex $head_top 1] 187.0 188.1 0.37
-drop 187.9 [lindex $head_top 1] gcg 2
+hwire metal2 [lindex $head_top 1] 205.4 206.5 0.37
+drop 205.6 [lindex $head_top 1] gcg 2
 
-set m [mos $nmos_switch M9 193.5 $top_y [ring_of $nmos_switch]]
+set m [mos $nmos_switch M9 210.0 $top_y [ring_of $nmos_switch]]
 drop {*}[dict get $m drain] gcg
 drop {*}[dict get $m source] vss
 gate_drop $m enb
+
+# hold gate of M10 from the CG gate
+set m [mos $nmos_switch MHPN 213.5 $top_y [ring_of $nmos_switch]]
+drop {*}[dict get $m drain] hpg
+drop {*}[dict get $m source] vss
+gate_drop $m gcg
+
+set m [mos $pmos_hold MHPP 218.0 [pmos_y_of $pmos_hold] [ring_of $pmos_hold]]
+drop {*}[dict get $m drain] hpg
+gate_drop $m gcg
 
 # outputs: CG side above the array centre line, CS side below
 set outn_y [expr {2 * $array_y - $outp_y}]
@@ -492,7 +561,7 @@ stack {*}$rhp_hold 2 4
 vwire metal4 [lindex $rhp_hold 0] [expr {[lindex $rhp_hold 1] - 0.15}] [expr {$dy + 0.15}]
 cut via3 [lindex $rhp_hold 0] $dy
 drop {*}[dict get $m source] vss
-gate_drop $m enb
+gate_drop $m hpg
 
 set head [expr {[lindex $res(R2) 1] / 2.0 + 0.24}]
 lassign [resistor $rdef(R2) 230.0 [expr {$outn_y + $head}] [lindex $res(R2) 1]] r2_vdd r2_out
@@ -515,41 +584,39 @@ cut via3 [lindex $rhn_hold 0] $dy
 lassign [dict get $m source] sx sy
 hwire metal3 $sy $sx [expr {$vss_x + 0.15}]
 cut via3 $vss_x $sy
-gate_drop $m enb
+gate_drop $m hng
 
-# Rb and its replica R4 side by side, from one rppd unit: Rb as parallel units
-# from x to vss, R4 as a chain of units from sr to vss
-set unit_y 86.0
+# Rb and its replica R4 from one rppd unit, in four columns: Rb is the bottom row
+# (x to vss) and R4 the rows above it, each row four units in parallel and the rows
+# in series from vss up to sr
+set unit_y 84.0
 set unit_pitch 2.5
+set unit_rise 4.3
 set unit_head [expr {$rb_l / 2.0 + 0.24}]
 set rb_first 133.5
-set pad_half [expr {($rb_w - 0.07) / 2.0}]
-for {set k 0} {$k < $rb_units} {incr k} {
-    resistor $unit_res [expr {$rb_first + $k * $unit_pitch}] $unit_y $rb_l
-}
 set rb_last [expr {$rb_first + ($rb_units - 1) * $unit_pitch}]
-foreach dy [list $unit_head -$unit_head] {
-    hwire metal2 [expr {$unit_y + $dy}] [expr {$rb_first - $pad_half}] [expr {$rb_last + $pad_half}] 0.37
-}
-set r4_first [expr {$rb_last + 2 * $unit_pitch}]
-for {set k 0} {$k < $r4_units} {incr k} {
-    set ux [expr {$r4_first + $k * $unit_pitch}]
-    resistor $unit_res $ux $unit_y $rb_l
-    if {$k > 0} {
-        set dy [expr {$k % 2 ? $unit_head : -$unit_head}]
-        hwire metal2 [expr {$unit_y + $dy}] [expr {$ux - $unit_pitch - $pad_half}] [expr {$ux + $pad_half}] 0.37
+set pad_half [expr {($rb_w - 0.07) / 2.0}]
+for {set j 0} {$j <= $r4_series} {incr j} {
+    for {set k 0} {$k < $rb_units} {incr k} {
+        resistor $unit_res [expr {$rb_first + $k * $unit_pitch}] [expr {$unit_y + $j * $unit_rise}] $rb_l
     }
 }
-set r4_last [expr {$r4_first + ($r4_units - 1) * $unit_pitch}]
-set r4_end_y [expr {$r4_units % 2 ? $unit_y + $unit_head : $unit_y - $unit_head}]
 
-# vss from the top of Rb and the end of R4, sr to the start of R4
-set vss_y [dict get $channel_y vss]
-foreach {ux uy} [list $rb_first [expr {$unit_y + $unit_head}] $r4_last $r4_end_y] {
-    cut via2 $ux $uy
-    vwire metal3 $ux [expr {$uy - 0.15}] $vss_y
+# head bars from the bottom: x, vss, the inner nodes of R4, sr
+for {set j 0} {$j <= $r4_series + 1} {incr j} {
+    set low [expr {$unit_y + ($j - 1) * $unit_rise + $unit_head}]
+    set high [expr {$unit_y + $j * $unit_rise - $unit_head}]
+    if {$j == 0} { set low $high }
+    if {$j > $r4_series} { set high $low }
+    rect metal2 [expr {$rb_first - $pad_half}] [expr {$low - 0.185}] [expr {$rb_last + $pad_half}] [expr {$high + 0.185}]
 }
-drop $r4_first [expr {$unit_y - $unit_head}] sr 2
+
+# vss up to its track on metal3, sr down to its track on metal4
+set vss_y [dict get $channel_y vss]
+set vss_bar [expr {$unit_y + $unit_rise / 2.0}]
+cut via2 $rb_first $vss_bar
+vwire metal3 $rb_first [expr {$vss_bar - 0.15}] $vss_y
+drop $rb_last [expr {$unit_y + $r4_series * $unit_rise + $unit_head}] sr 2
 
 # x: Rb bottoms to the metal5 bus
 set xbus_y $array_y
