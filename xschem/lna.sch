@@ -32,9 +32,9 @@ T {CS output hold, near R2} 1740 1080 0 0 0.2 0.2 {}
 T {hold switch, outn, on while the CS gate is low} 2040 1080 0 0 0.2 0.2 {}
 T {Mute: en low turns both devices off. The holds follow the gates, so they let go only as the devices turn on.} -400 960 0 0 0.25 0.25 {}
 T {outp hold driver} -60 1400 0 0 0.2 0.2 {}
-T {weak pull-up, trips below the CG gate bias} 240 1400 0 0 0.2 0.2 {}
+T {load at 30 uA from pbias, so the hold lets go once the CG gate passes a unit finger at 60% of its current} 240 1400 0 0 0.2 0.2 {}
 T {outn hold driver} 540 1400 0 0 0.2 0.2 {}
-T {weak pull-up, trips below the CS gate bias} 840 1400 0 0 0.2 0.2 {}
+T {load at 30 uA from pbias, so the hold lets go once the CS gate passes a unit finger at 60% of its current} 840 1400 0 0 0.2 0.2 {}
 T {R4 units in parallel with R4a to R4e} 1140 1400 0 0 0.2 0.2 {}
 N 0 -30 0 -50 {lab=x}
 N 0 30 0 50 {lab=rfin}
@@ -129,7 +129,7 @@ N -20 1340 -40 1340 {lab=gcg}
 N 20 1370 20 1390 {lab=vss}
 N 20 1340 40 1340 {lab=vss}
 N 320 1310 320 1290 {lab=vdd}
-N 280 1340 260 1340 {lab=gcg}
+N 280 1340 260 1340 {lab=pbias}
 N 320 1370 320 1390 {lab=hpg}
 N 320 1340 340 1340 {lab=vdd}
 N 620 1310 620 1290 {lab=hng}
@@ -137,7 +137,7 @@ N 580 1340 560 1340 {lab=gcs}
 N 620 1370 620 1390 {lab=vss}
 N 620 1340 640 1340 {lab=vss}
 N 920 1310 920 1290 {lab=vdd}
-N 880 1340 860 1340 {lab=gcs}
+N 880 1340 860 1340 {lab=pbias}
 N 920 1370 920 1390 {lab=hng}
 N 920 1340 940 1340 {lab=vdd}
 N 1200 1310 1200 1290 {lab=sr}
@@ -561,66 +561,66 @@ C {devices/lab_pin.sym} 2120 1070 3 0 {name=lm27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2140 1020 0 1 {name=lm28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1340 0 0 {name=MHPN
 l=0.13u
-w=2u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=0.85p
+ad=0.85p
+ps=5.68u
+pd=5.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 1290 1 0 {name=lm101 sig_type=std_logic lab=hpg}
 C {devices/lab_pin.sym} -40 1340 0 0 {name=lm102 sig_type=std_logic lab=gcg}
 C {devices/lab_pin.sym} 20 1390 3 0 {name=lm103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 40 1340 0 1 {name=lm104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1340 0 0 {name=MHPP
-l=4u
-w=0.5u
-ng=1
+l=0.5u
+w=12u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=2.04p
+ad=2.28p
+ps=16.68u
+pd=13.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 320 1290 1 0 {name=lm105 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 260 1340 0 0 {name=lm106 sig_type=std_logic lab=gcg}
+C {devices/lab_pin.sym} 260 1340 0 0 {name=lm106 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 320 1390 3 0 {name=lm107 sig_type=std_logic lab=hpg}
 C {devices/lab_pin.sym} 340 1340 0 1 {name=lm108 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1340 0 0 {name=MHNN
 l=0.13u
-w=2u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=0.85p
+ad=0.85p
+ps=5.68u
+pd=5.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 620 1290 1 0 {name=lm109 sig_type=std_logic lab=hng}
 C {devices/lab_pin.sym} 560 1340 0 0 {name=lm110 sig_type=std_logic lab=gcs}
 C {devices/lab_pin.sym} 620 1390 3 0 {name=lm111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 1340 0 1 {name=lm112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1340 0 0 {name=MHNP
-l=4u
-w=0.5u
-ng=1
+l=0.5u
+w=12u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=2.04p
+ad=2.28p
+ps=16.68u
+pd=13.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 1290 1 0 {name=lm113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 1340 0 0 {name=lm114 sig_type=std_logic lab=gcs}
+C {devices/lab_pin.sym} 860 1340 0 0 {name=lm114 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 920 1390 3 0 {name=lm115 sig_type=std_logic lab=hng}
 C {devices/lab_pin.sym} 940 1340 0 1 {name=lm116 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 1200 1340 0 0 {name=R4a2
