@@ -700,7 +700,7 @@ proc report::crossings {dir output crossing_names benches} {
         append text "| crossing | bench | failure |\n|---|---|---|\n"
         foreach failure $failures {
             lassign $failure crossing bench message
-            append text "| $crossing | $bench | [string map {| /} $message] |\n"
+            append text "| $crossing | $bench | [string map [list | / "[pwd]/" ""] $message] |\n"
         }
         append text "\n"
     }
