@@ -408,26 +408,33 @@ proc report::commit {dir} {
     return [string range $commit 0 6]
 }
 
+# A bench that leaves a block out (startup has no LNA) has no netlist of it, so
+# blocks are compared one by one.
 proc report::netlist_sentence {runs} {
-    set extracted {}
-    set kinds {}
+    set kinds [dict create]
     foreach run $runs {
         dict for {cell kind} [dict get $run netlists] {
-            if {$kind eq "extracted" && $cell ni $extracted} {
-                lappend extracted $cell
+            if {![dict exists $kinds $cell] || $kind ni [dict get $kinds $cell]} {
+                dict lappend kinds $cell $kind
             }
         }
-        if {[dict get $run netlists] ni $kinds} {
-            lappend kinds [dict get $run netlists]
+    }
+    set extracted {}
+    set mixed {}
+    dict for {cell found} $kinds {
+        if {[llength $found] > 1} {
+            lappend mixed [string toupper $cell]
+        } elseif {$found eq "extracted"} {
+            lappend extracted [string toupper $cell]
         }
     }
-    if {[llength $kinds] > 1} {
-        return "The runs did not all simulate the same netlists, so each figure's source must be read from its own run's netlists folder."
+    if {[llength $mixed] > 0} {
+        return "The runs simulated [words $mixed] from the schematic in some runs and extracted in others, so each figure's source must be read from its own run's netlists folder."
     }
     if {[llength $extracted] == 0} {
         return "Every figure comes from the schematics, the LNA's included, as each run's netlists folder shows."
     }
-    return "Every figure comes from the extracted layout of the [string toupper [words $extracted]] (Magic) with the other blocks as schematics, as each run's netlists folder shows."
+    return "Every figure comes from the extracted layout of the [words $extracted] (Magic) with the other blocks as schematics, as each run's netlists folder shows."
 }
 
 proc report::write_file {path text} {

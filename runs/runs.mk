@@ -50,7 +50,7 @@ crossing-runs: $(CROSSING_RUNS)
 
 $(CROSSING_DIR)/%.status:
 	@mkdir -p $(@D)
-	@$(call run_bench,$(CROSSING_TREE),$(CROSSING_CONFIG) $(*F) --corner $(*D) $(if $(filter cal,$(*F)),--samples $(CROSSING_SAMPLES) --seed $(SEED)) -j 1 --out $(abspath $(CROSSING_DIR))/$*,$(CROSSING_DIR)/$*)
+	@$(call run_bench,$(CROSSING_TREE),$(CROSSING_CONFIG) $(*F) --corner $(*D)$(if $(filter cal,$(*F)), --samples $(CROSSING_SAMPLES) --seed $(SEED)) -j 1 --out $(abspath $(CROSSING_DIR))/$*,$(CROSSING_DIR)/$*)
 
 crossings-doc:
 	tclsh runs/report.tcl crossings $(CROSSING_DIR) doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"

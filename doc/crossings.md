@@ -14,7 +14,7 @@ For conv, startup, loop and lna:
 
     signoff sim runs/crossings.toml BENCH --corner CROSSING  -j 1 --out build/crossings/CROSSING/BENCH
 
-signoff sim takes no `--samples 1`, so the cal bench ran its first two mismatch samples. The chan bench and the model were not run here. The runs did not all simulate the same netlists, so each figure's source must be read from its own run's netlists folder. A figure in bold misses its limit, and its row's limit is the specification's, from `signoff/rxfe.limits.toml`.
+signoff sim takes no `--samples 1`, so the cal bench ran its first two mismatch samples. The chan bench and the model were not run here. Every figure comes from the extracted layout of the LNA (Magic) with the other blocks as schematics, as each run's netlists folder shows. A figure in bold misses its limit, and its row's limit is the specification's, from `signoff/rxfe.limits.toml`.
 
 ## Crossings
 
