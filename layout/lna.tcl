@@ -33,10 +33,10 @@ array set fet {
     M9   {2 0.13 1}
     M10  {10 0.13 4}
     M11  {40 0.13 16}
-    MHPN {2 0.13 1}
-    MHPP {0.5 4 1}
-    MHNN {2 0.13 1}
-    MHNP {0.5 4 1}
+    MHPN {2.5 0.13 1}
+    MHPP {12 0.5 2}
+    MHNN {2.5 0.13 1}
+    MHNP {12 0.5 2}
 }
 
 # Cin is drawn as 2 x 2 parallel units, because one MIM may cover 5625 um2 at most
@@ -448,8 +448,9 @@ set pmos_inverter [device sg13_lv_pmos {*}[fet_args MPI] {*}$guarded]
 set pmos_mirror [device sg13_lv_pmos {*}[fet_args M5] {*}$guarded viasrc 90 viadrn 90]
 set nmos_m10 [device sg13_lv_nmos {*}[fet_args M10] {*}$guarded]
 set nmos_m11 [device sg13_lv_nmos {*}[fet_args M11] {*}$guarded]
-# half straps: at l = 4 um the full ones come within 0.15 um of the gate bar, as at 0.5 um
-set pmos_hold [device sg13_lv_pmos {*}[fet_args MHPP] {*}$guarded viasrc 50 viadrn 50]
+# hold drivers, the PMOS with the mirror's short straps
+set nmos_hold [device sg13_lv_nmos {*}[fet_args MHPN] {*}$guarded]
+set pmos_hold [device sg13_lv_pmos {*}[fet_args MHPP] {*}$guarded viasrc 90 viadrn 90]
 foreach name {R1 R2 R3 R5 Rhp Rhn} {
     lassign $res($name) w l
     set rdef($name) [device rppd w $w l $l bar 0 guard 0]
@@ -486,14 +487,14 @@ drop {*}[dict get $m source] vss
 gate_drop $m enb
 
 # hold gate of M11 from the CS gate
-set m [mos $nmos_switch MHNN 170.5 $top_y [ring_of $nmos_switch]]
+set m [mos $nmos_hold MHNN 170.5 $top_y [ring_of $nmos_hold]]
 drop {*}[dict get $m drain] hng
 drop {*}[dict get $m source] vss
 gate_drop $m gcs
 
 set m [mos $pmos_hold MHNP 175.0 [pmos_y_of $pmos_hold] [ring_of $pmos_hold]]
 drop {*}[dict get $m drain] hng
-gate_drop $m gcs
+gate_drop $m pbias
 set vdd_rail [lindex [dict get $m source] 1]
 set vdd_left [expr {[lindex [dict get $m source] 0] - 0.15}]
 
@@ -525,14 +526,14 @@ drop {*}[dict get $m source] vss
 gate_drop $m enb
 
 # hold gate of M10 from the CG gate
-set m [mos $nmos_switch MHPN 213.5 $top_y [ring_of $nmos_switch]]
+set m [mos $nmos_hold MHPN 213.5 $top_y [ring_of $nmos_hold]]
 drop {*}[dict get $m drain] hpg
 drop {*}[dict get $m source] vss
 gate_drop $m gcg
 
 set m [mos $pmos_hold MHPP 218.0 [pmos_y_of $pmos_hold] [ring_of $pmos_hold]]
 drop {*}[dict get $m drain] hpg
-gate_drop $m gcg
+gate_drop $m pbias
 
 # outputs: CG side above the array centre line, CS side below
 set outn_y [expr {2 * $array_y - $outp_y}]
