@@ -4,7 +4,7 @@ JOBS := 3
 SEED := 1
 SAMPLES := 16
 
-# signoff sim takes no --samples 1, so the cal bench runs its two first samples.
+# signoff sim takes no --samples 1, so the cal bench runs its first two samples.
 # The other benches get no --samples, which would add mismatch runs to them too.
 CROSSING_SAMPLES := 2
 CROSSING_CONFIG := runs/crossings.toml
