@@ -26,10 +26,14 @@ measure-tests:
 	tclsh tests/run.tcl
 
 signoff: all
+	signoff run signoff/lna.toml
 	signoff run signoff/rxfe.toml
 
-test: all measure-tests
-	status=0; signoff run signoff/rxfe.toml || status=$$?; \
+# both configurations run even when the first fails, so that CI prints every open item
+test: all measure-tests report-tests
+	status=0; \
+	signoff run signoff/lna.toml || status=1; \
+	signoff run signoff/rxfe.toml || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

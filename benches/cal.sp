@@ -24,7 +24,9 @@ Coutr outr 0 5f
 save v(outip) v(outin) v(done) v(d5) v(outr) v(clkr) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 * With code models present ngspice drops trtol to 1 unless xtrtol says otherwise, which doubled the steps.
 set xtrtol=20
-tran 10p 375n
+* Done rises near 200 ns, so the late window starts about 175 ns after it, 25 ns beyond the
+* receive-ready time that the channel is allowed.
+tran 10p 400n
 linearize v(outip) v(outin) v(done) v(d5) v(outr) v(clkr) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 let half = v(vdd)[0]/2
 meas tran tdone when v(done)=half rise=1

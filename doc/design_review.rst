@@ -64,3 +64,72 @@ eased. The last column names the bench (``signoff/rxfe.toml``) or run whose figu
      - minor
      - 4.5 mW for the LO buffers, 23 mW in total.
      - conv bench: ``power_mw`` at 2 GHz, typical (row power).
+
+Second review: calibration under a received signal, the Q load, the layout plan and the model fit
+---------------------------------------------------------------------------------------------------
+
+After the first channel had landed, the plan was read again with two cases raised against it (S1, S2) and by a
+reviewer who had only the specification and the changed plan (S3 to S8). Each finding was checked against the
+landed netlists where they existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A -40 dBm tone at 1.010 GHz during the start-up search put 50 mV of 10 MHz on the TIA output, so a wrong
+       first decision left 50.2 mV after the search on one cal sample at slow_cold.
+     - serious
+     - The LNA has an enable (``en``, from done). While it is low, two small switches pull the CS and CG gates to
+       vss and both devices turn off. The transconductors, LO, mixers and TIAs run as in reception.
+     - cal and chan keep a -40 dBm tone on from time zero (rows offset and function, 12 mV). chan prints
+       ``mute_db``, the tone on the Q output while muted against reception.
+   * - S2
+     - Releasing the mute stepped every transconductor gate by 0.4 to 0.6 V, and the CS gate came back through
+       20 kohm and 4 pF, so the gain settled over hundreds of ns after done.
+     - serious
+     - Output holds (a resistor and switch on each LNA output) keep the outputs near their reception DC while
+       muted. Each hold is switched by an inverter on its own device's gate, so it lets go only as that device
+       turns on. The CS gate bias is 2 kohm, the CG gate filter 3 kohm, and the replica chains run at 200 uA, so
+       the gates recover in tens of ns.
+     - chan: ``ready_ns``, done to the last point where the output, less the fitted offset and tone, lies more
+       than 1 mV from zero, every corner (own row ready, 150 ns).
+   * - S3
+     - The Q TIA had no DAC, so its inputs sat 67 mV below the I TIA's (0.23 V at slow_hot).
+     - serious
+     - A second DAC on the Q TIA, held at 1000000 on chip.
+     - loop bench: ``tia_i_cm_v`` and ``tia_q_cm_v``, every corner.
+   * - S4
+     - A cubic fitted to a static transconductor run misses the open-quarter drain swing (six times larger) and
+       the LNA's own distortion, so IIP3 could pass on the model while the transistors miss -10 dBm.
+     - serious
+     - The cubic is fitted from a clocked run from the LNA input with the LO at 1 GHz, and the model's
+       compression is checked against one large-signal channel run.
+     - Not built yet. The rule stands in the model's row of ``signoff/pending``.
+   * - S5
+     - The plan's 0.40 V across R2 at 20 uA/um caps gm2 R2 near 4.5.
+     - minor
+     - None needed. The landed LNA drops 0.59 V across R2. Running the CS device at 10 uA/um (200 fingers)
+       was tried for gain and gave 0.1 dB less, so it was not taken.
+     - lna bench: ``lna_gain_db`` and ``nf_db``, every corner (row nf).
+   * - S6
+     - The plan's gm Rs of 2 put the transconductor gate near 1.03 V at slow_cold.
+     - minor
+     - None needed. The pair runs at gm Rs near 1.8, now at 0.2 um.
+     - loop bench: ``mirror_headroom_v``, every corner.
+   * - S7
+     - The DAC's mid-code current was missing from the level-shift sinks.
+     - minor
+     - None needed. Both TIAs' sinks count the 21.3 uA of their DAC at mid code.
+     - loop bench: the TIA input common modes.
+   * - S8
+     - The residual budget was written as 8 mV (one LSB, not half), and 27 dB at the highest corner puts
+       -16 dBm beyond the output swing.
+     - minor
+     - Budget corrected to 9 mV. The second bears on the p1db stretch row only.
+     - cal: ``offset_mv``. The p1db figure comes with the model bench, not built yet.
