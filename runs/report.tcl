@@ -281,8 +281,8 @@ proc report::duration {seconds} {
 # one run folder of signoff sim: status, values and each deck's header and figures
 # signoff sim exits 1 when a row misses its limit, so a run that exited 1 is read
 # as long as its log judges every row either met or missed, and misses one.
-proc report::read_run {base bench} {
-    set run [dict create status [read_status $base.status] log $base.log decks {}]
+proc report::read_run {base bench {voided_samples 0}} {
+    set run [dict create status [read_status $base.status] log $base.log decks {} unexplained ""]
     set code [dict get $run status status]
     if {$code != 0} {
         set lines [split [string trim [slurp $base.log]] \n]
@@ -298,8 +298,11 @@ proc report::read_run {base bench} {
             }
         }
         if {$missed == 0 || $other ne ""} {
-            set reason [expr {$other ne "" ? $other : [lindex $lines end]}]
-            error "signoff sim exited $code: $reason"
+            set reason "signoff sim exited $code: [expr {$other ne "" ? $other : [lindex $lines end]}]"
+            if {!$voided_samples} {
+                error $reason
+            }
+            dict set run unexplained $reason
         }
     }
     dict set run values [read_values $base/spec/values.csv]
@@ -398,6 +401,40 @@ proc report::samples {run context} {
         error "$context: no mismatch sample"
     }
     return [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} $decks]
+}
+
+# Samples that failed, by seed, with the first ngspice error of each. One failed
+# sample leaves a row with no value in values.csv for any sample, so a sample
+# missing there with a clean log is read from its log, and counts as failed only
+# when no other sample explains the gap.
+proc report::voided {run row} {
+    set kept {}
+    foreach entry [dict get $run values] {
+        if {[dict get $entry row] eq $row && [regexp {sample (\d+)$} [dict get $entry where] -> seed]} {
+            lappend kept $seed
+        }
+    }
+    set failed [dict create]
+    set unrecorded {}
+    foreach deck [samples $run $row] {
+        set seed [dict get $deck seed]
+        foreach line [split [slurp [dict get $deck folder]/run.log] \n] {
+            if {[string match "Error:*" $line]} {
+                dict set failed $seed [string map {| /} [string trim $line]]
+                break
+            }
+        }
+        if {![dict exists $failed $seed] && $seed ni $kept} {
+            lappend unrecorded $seed
+        }
+    }
+    if {[dict size $failed] == 0} {
+        foreach seed $unrecorded {
+            dict set failed $seed "no value in values.csv"
+        }
+        set unrecorded {}
+    }
+    return [list $failed $unrecorded]
 }
 
 proc report::commit {dir} {
@@ -519,7 +556,7 @@ proc report::crossings {dir output crossing_names benches} {
     # runs
     foreach crossing $crossing_names {
         foreach bench $benches {
-            if {[catch {read_run $dir/$crossing/$bench $bench} run]} {
+            if {[catch {read_run $dir/$crossing/$bench $bench [expr {$bench eq "cal"}]} run]} {
                 lappend failures [list $crossing $bench $run]
                 continue
             }
@@ -582,8 +619,16 @@ proc report::crossings {dir output crossing_names benches} {
             append cal_table "| $crossing | no run |[string repeat { |} [llength $cal_figures]]\n"
             continue
         }
-        foreach deck [samples [dict get $runs $crossing cal] "cal at $crossing"] {
+        set run [dict get $runs $crossing cal]
+        lassign [voided $run offset] failed unrecorded
+        foreach deck [samples $run "cal at $crossing"] {
             set line "| $crossing | [dict get $deck seed] |"
+            if {[dict exists $failed [dict get $deck seed]]} {
+                set reason [dict get $failed [dict get $deck seed]]
+                lappend failures [list $crossing cal "seed [dict get $deck seed] failed: $reason"]
+                append cal_table "$line run failed: $reason |[string repeat { |} [expr {[llength $cal_figures] - 1}]]\n"
+                continue
+            }
             foreach figure $cal_figures {
                 lassign $figure label name row
                 set context "cal at $crossing, seed [dict get $deck seed]"
@@ -598,6 +643,9 @@ proc report::crossings {dir output crossing_names benches} {
                 }
             }
             append cal_table "$line\n"
+        }
+        if {[dict get $run unexplained] ne "" && [dict size $failed] == 0} {
+            lappend failures [list $crossing cal [dict get $run unexplained]]
         }
     }
 
@@ -688,7 +736,8 @@ proc report::crossings {dir output crossing_names benches} {
     append text "A figure in bold misses its limit, and its row's limit is the specification's, from `signoff/rxfe.limits.toml`.\n\n"
     append text "## Crossings\n\n$corner_table\n"
     append text "## Figures\n\n$table\n"
-    append text "## Calibration\n\nThe cal bench calibrates with the LO at 1 GHz. Each line is one mismatch sample, named by its ngspice seed.\n\n$cal_table\n"
+    append text "## Calibration\n\nThe cal bench calibrates with the LO at 1 GHz. Each line is one mismatch sample, named by its ngspice seed. "
+    append text "Where a sample failed, signoff's values.csv holds no value for its crossing, and the other sample's figures are read from its own log.\n\n$cal_table\n"
     append text "## Misses\n\n"
     if {[llength $misses] == 0} {
         append text "Every figure with a limit meets it at every crossing.\n\n"
@@ -722,7 +771,7 @@ proc report::mismatch {dir output} {
     variable limits
     set limits [read_limits $dir/tree/signoff/rxfe.limits.toml]
     set commit [commit $dir]
-    set run [read_run $dir/cal cal]
+    set run [read_run $dir/cal cal 1]
     set offset_limit [limit_of offset]
     set search_limit [limit_of search_time]
 
@@ -730,18 +779,31 @@ proc report::mismatch {dir output} {
     set before {}
     set after {}
     set search {}
+    set voided {}
     set sample_table "| seed | offset before trim (mV) | residual offset (mV) | search time (ns) |\n|---|---|---|---|\n"
     set decks [samples $run cal]
+    lassign [voided $run offset] failed unrecorded
     foreach deck $decks {
         set context "cal, seed [dict get $deck seed]"
         set figures [dict get $deck figures]
+        if {[dict exists $failed [dict get $deck seed]]} {
+            lappend voided [dict get $deck seed]
+            append sample_table "| [dict get $deck seed] | run failed: [dict get $failed [dict get $deck seed]] | | |\n"
+            continue
+        }
         lappend before [log_figure $figures offset_before_mv 0 $context]
         lappend after [log_figure $figures offset_mv 0 $context]
         lappend search [log_figure $figures search_ns 0 $context]
         append sample_table "| [dict get $deck seed] | [fmt [lindex $before end]] | [cell [lindex $after end] offset] | [cell [lindex $search end] search_time] |\n"
     }
+    if {[dict get $run unexplained] ne "" && [llength $voided] == 0} {
+        error [dict get $run unexplained]
+    }
+    if {[llength $after] == 0} {
+        error "cal: every sample was voided"
+    }
     set corner [lindex $decks 0]
-    set count [llength $decks]
+    set count [llength $after]
 
     # statistics
     set misses 0
@@ -768,8 +830,16 @@ proc report::mismatch {dir output} {
     append text "The tables in this file are generated by `runs/report.tcl` from the run of `make mismatch`.\n\n"
     append text "The offset search trims the I output's differential offset at start-up. "
     append text "The cal bench was run at slow_cold ([dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C, "
-    append text "[dict get $corner res] passives) over $count fixed-seed mismatch samples, on commit $commit exported with `git archive` and built:\n\n"
+    append text "[dict get $corner res] passives) over [llength $decks] fixed-seed mismatch samples, on commit $commit exported with `git archive` and built:\n\n"
     append text "    $command\n\n"
+    if {[llength $voided] > 0} {
+        append text "[llength $voided] of these samples failed (seed [words $voided]), and the samples table gives the first ngspice error of each. "
+        append text "The statistics leave them out, so they cover $count samples. "
+        if {[llength $unrecorded] > 0} {
+            append text "A failed sample leaves the row with no value in signoff's values.csv, so the figures of the other samples are read from their own logs. "
+        }
+        append text "\n\n"
+    }
     append text "The run took [duration [dict get $status seconds]] (minutes:seconds) of wall time. "
     append text "The offsets are the cal bench's own figures, offset_before_mv before the search starts and offset_mv once it has ended. "
     append text "Sigma is the sample standard deviation (n - 1), and the worst value is the one farthest from zero, or the longest search. "
@@ -778,7 +848,7 @@ proc report::mismatch {dir output} {
     append text "## Summary\n\n$summary\n"
     append text "## Samples\n\n$sample_table"
     write_file $output $text
-    return $misses
+    return [list $misses [llength $voided]]
 }
 
 proc report::main {arguments} {
@@ -788,9 +858,9 @@ proc report::main {arguments} {
         puts "wrote $output: $misses figures miss their limits, $failures runs or figures failed"
         return [expr {$misses + $failures > 0}]
     } elseif {$mode eq "mismatch" && [llength $arguments] == 3} {
-        set misses [mismatch $dir $output]
-        puts "wrote $output: $misses figures miss their limits"
-        return [expr {$misses > 0}]
+        lassign [mismatch $dir $output] misses voided
+        puts "wrote $output: $misses figures miss their limits, $voided samples voided"
+        return [expr {$misses + $voided > 0}]
     }
     puts stderr "usage: report.tcl crossings DIR OUTPUT CROSSINGS BENCHES | mismatch DIR OUTPUT"
     return 2

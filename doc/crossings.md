@@ -52,21 +52,23 @@ signoff sim takes no `--samples 1`, so the cal bench ran its first two mismatch 
 
 ## Calibration
 
-The cal bench calibrates with the LO at 1 GHz. Each line is one mismatch sample, named by its ngspice seed.
+The cal bench calibrates with the LO at 1 GHz. Each line is one mismatch sample, named by its ngspice seed. Where a sample failed, signoff's values.csv holds no value for its crossing, and the other sample's figures are read from its own log.
 
 | crossing | seed | offset before trim (mV) | residual offset (mV) | search time (ns) | comparator decision on 0.5 mV or less (ns) |
 |---|---|---|---|---|---|
 | limit | | none | -12 to 12 mV | at most 250 ns | none |
 | slow_cold | 10001 | 6.93 | -0.807 | 170.4 | 2.62 |
 | slow_cold | 10002 | -4.68 | -1.35 | 170.4 | 2.64 |
-| ff_hot_bcs | no run | | | | |
+| ff_hot_bcs | 10001 | run failed: Error: measure  tstart  when(WHEN) : out of interval | | | |
+| ff_hot_bcs | 10002 | 0.973 | -2.04 | 170.3 | 1.95 |
 | ss_cold_bcs | 10001 | 5.26 | 0.019 | 170.4 | 2.60 |
 | ss_cold_bcs | 10002 | -2.95 | -1.85 | 170.4 | 2.63 |
 | ss_hot_bcs | 10001 | -3.03 | 0.696 | 170.4 | 2.48 |
 | ss_hot_bcs | 10002 | 0.203 | -2.75 | 170.4 | 2.79 |
 | ff_cold_wcs | 10001 | -2.15 | -0.021 | 170.3 | 1.52 |
 | ff_cold_wcs | 10002 | -4.60 | -0.930 | 170.4 | 1.94 |
-| ff_hot_wcs | no run | | | | |
+| ff_hot_wcs | 10001 | run failed: Error: measure  tstart  when(WHEN) : out of interval | | | |
+| ff_hot_wcs | 10002 | 1.11 | -2.03 | 170.3 | 1.96 |
 
 ## Misses
 
@@ -77,9 +79,9 @@ Every figure with a limit meets it at every crossing.
 | crossing | bench | failure |
 |---|---|---|
 | slow_cold | loop | signoff sim exited 1: row gm_cm_pm, not measured: 1 of 1 runs gave no value: at slow_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 26 more; see build/crossings/slow_cold/loop/spec/loop/slow_cold/run.log |
-| ff_hot_bcs | cal | signoff sim exited 1: row search_time, not measured: 1 of 2 runs gave no value: at ff_hot_bcs sample 10001, the measure tstart found nothing, and other figures rest on it; see build/crossings/ff_hot_bcs/cal/spec/cal/ff_hot_bcs_sample_10001/run.log |
 | ss_cold_bcs | loop | signoff sim exited 1: row gm_cm_pm, not measured: 1 of 1 runs gave no value: at ss_cold_bcs, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/ss_cold_bcs/loop/spec/loop/ss_cold_bcs/run.log |
-| ff_hot_wcs | cal | signoff sim exited 1: row search_time, not measured: 1 of 2 runs gave no value: at ff_hot_wcs sample 10001, the measure tstart found nothing, and other figures rest on it; see build/crossings/ff_hot_wcs/cal/spec/cal/ff_hot_wcs_sample_10001/run.log |
+| ff_hot_bcs | cal | seed 10001 failed: Error: measure  tstart  when(WHEN) : out of interval |
+| ff_hot_wcs | cal | seed 10001 failed: Error: measure  tstart  when(WHEN) : out of interval |
 
 ## Run times
 
