@@ -23,13 +23,26 @@ transconductors on PMOS sources, with a drain common-mode loop and a hold capaci
 are AC-coupled to four-switch passive mixers driven by a 25% four-phase LO through inverter buffers. Each
 mixer's IF side is the virtual ground (0.30 V) of an RC-feedback TIA on a two-stage Miller OTA. At start-up
 a 7-bit current DAC at the I TIA input is set by a successive-approximation search, clocked at 40 MHz, on the
-decisions of a StrongARM comparator that watches the I output.
+decisions of a StrongARM comparator that watches the I output. A second DAC on the Q TIA is held at 1000000, so
+both TIAs sit at the same input common mode.
+
+The search runs with the antenna connected, so the LNA is muted until done rises. While its enable (`en`, driven
+by done) is low, two small switches pull the CS and CG gates to vss and both devices turn off, while the
+transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the output about 44 dB down.
+Two holds keep the LNA outputs near their reception level while muted, and each lets go only once its own device
+carries 60% of its current again, so the transconductor gates see little of the release. The channel is ready to
+receive about 115 ns after done at typical and about 150 ns at the slow corners (the receive-ready time, see
+Results).
+
+The LNA is drawn in Magic (`layout/lna.tcl`). Its CS and CG devices and their replicas come from one unit finger
+(2.5 um / 0.13 um) in one common-centroid array, and Rb and its replica from one rppd unit. Every channel bench
+simulates the extracted LNA.
 
 ## Blocks
 
 | block | file | ports |
 |---|---|---|
-| LNA | `xschem/lna.sch` | rfin outp outn ibias vdd vss |
+| LNA | `xschem/lna.sch`, drawn by `layout/lna.tcl` | rfin outp outn ibias en vdd vss |
 | transconductor | `cells/gm.spice` | inp inn outp outn vbn vdd vss |
 | LO buffer | `cells/lobuf.spice` | in out vdd vss |
 | mixer | `cells/mixer.spice` | rfp rfn ifp ifn lop lon vss |
@@ -37,12 +50,12 @@ decisions of a StrongARM comparator that watches the I output.
 | TIA | `cells/tia.spice` | inp inn outp outn ibias vdd vss |
 | offset DAC | `cells/idac.spice` | outp outn d6 d5 d4 d3 d2 d1 d0 ibias vdd vss |
 | comparator | `cells/cmp.spice` | inp inn clk out vdd vss |
-| bias | `cells/bias.spice` | ibias lna gmi gmq tiai tiaq dac vdd vss |
-| channel | `cells/rxfe.spice` | rfin lo0 lo90 lo180 lo270 clk ibias d6..d0 cmp outip outin outqp outqn vdd vss |
+| bias | `cells/bias.spice` | ibias lna gmi gmq tiai tiaq daci dacq vdd vss |
+| channel | `cells/rxfe.spice` | rfin lo0 lo90 lo180 lo270 clk ibias d6..d0 done cmp outip outin outqp outqn vdd vss |
 | SAR logic | `rtl/sar_cal.sv` | clk rst_n cmp done d[6:0] |
 
-The bench supplies 100 uA into `ibias` from a 1 Mohm source. The bias block hands 50 uA to the LNA and to
-each transconductor and TIA, and 20 uA to the DAC. The logic runs beside the channel in ngspice through
+The bench supplies 100 uA into `ibias` from a 1 Mohm source. The bias block hands 200 uA to the LNA, 50 uA to
+each transconductor and TIA, and 20 uA to each DAC. The logic runs beside the channel in ngspice through
 d_cosim and Verilator (`rtl/sar_cal_cosim.sv` has one input vector {clk, rst_n, cmp} and one output vector
 {done, d[6:0]}). It is clocked from the comparator's buffered clock node, so both see the same edge.
 
@@ -85,23 +98,31 @@ yet and stand in `signoff/pending`.
 
 ## Using it
 
-Set-up: the EDA tools (ngspice 45, xschem, Verilator, Tcl) and the `signoff` command are on the machine, and
-`PDK_ROOT` points at the kits (`/opt/pdk` by default).
+Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module, Verilator, Tcl) and the
+`signoff` command are on the machine, and `PDK_ROOT` points at the kits (`/opt/pdk` by default).
 
-    make sim     # main job: the chan bench at the typical corner (calibrate, then receive)
-    make test    # build, the measurement tests, then `signoff run signoff/rxfe.toml` and the pending list
+    make sim     # main job: the chan bench at the typical corner (calibrate under a tone, then receive)
+    make test    # build, the measurement tests, then `signoff run` on signoff/lna.toml and signoff/rxfe.toml, and the pending list
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
+`doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
+and `make layout-png` draws `doc/lna_layout.png`.
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-`signoff/rxfe.limits.toml` is a locked copy of the specification's corners and limits and is never edited here.
+`signoff/rxfe.limits.toml` and `signoff/lna.limits.toml` are locked copies of the specification's corners and
+limits and are never edited here. The layout scripts are Tcl, except `layout/extblock.py` and
+`layout/lna_png.py`, which use KLayout's Python module because KLayout has no Tcl interface.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | `cells/`, `xschem/` | the blocks |
+| `layout/` | the Magic script of the LNA, its make rules, and the scripts that mark the resistors and draw the picture |
 | `rtl/` | the SAR logic, its d_cosim wrapper and make rules |
-| `benches/` | ngspice decks, one for each bench in `signoff/rxfe.toml`, and the measurement scripts they source |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | the design review (`doc/design_review.rst`) and the notes on design failures (`doc/notes/`) |
+| `benches/` | ngspice decks, one for each bench in `signoff/`, and the measurement scripts they source |
+| `signoff/` | the two sign-off configurations (`rxfe.toml` of kind models, `lna.toml` of kind analog), the locked limits and the pending list |
+| `runs/` | the crossing and mismatch runs (`runs/runs.mk`, `runs/crossings.toml`) and their report script |
+| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the report script's tests and planted faults (`tests/faults/`) |
+| `doc/` | the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |
