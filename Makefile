@@ -4,7 +4,7 @@ BUILD := build
 XSCHEM_HOME := $(BUILD)/xschem/home
 
 .PHONY: all sim test measure-tests signoff clean
-all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds $(BUILD)/layout/lna_merged.spice logic
+all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic
 
 include rtl/rtl.mk
 include layout/layout.mk
@@ -24,7 +24,6 @@ sim: all
 
 measure-tests:
 	tclsh tests/run.tcl
-	tclsh tests/merge_test.tcl
 
 signoff: all
 	signoff run signoff/lna.toml

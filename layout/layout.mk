@@ -19,8 +19,3 @@ $(LAYOUT)/lna.gds: layout/lna.tcl layout/extblock.py
 
 layout-png: $(LAYOUT)/lna.gds layout/lna_png.py
 	$(PYTHON_KLAYOUT) layout/lna_png.py $(LAYOUT)/lna.gds doc/lna_layout.png
-
-# Magic's extraction of the drawn LNA, its fingers merged for the channel benches
-$(LAYOUT)/lna_merged.spice: $(LAYOUT)/lna.gds $(BUILD)/xschem/lna.spice layout/merge_fingers.tcl signoff/lna.toml
-	signoff extract signoff/lna.toml lna
-	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/lna.spice $@
