@@ -833,10 +833,14 @@ proc report::mismatch {dir output} {
     append text "[dict get $corner res] passives) over [llength $decks] fixed-seed mismatch samples, on commit $commit exported with `git archive` and built:\n\n"
     append text "    $command\n\n"
     if {[llength $voided] > 0} {
-        append text "[llength $voided] of these samples failed (seed [words $voided]), and the samples table gives the first ngspice error of each. "
-        append text "The statistics leave them out, so they cover $count samples. "
+        if {[llength $voided] == 1} {
+            append text "Sample $voided failed, and the samples table gives its first ngspice error. "
+        } else {
+            append text "Samples [words $voided] failed, and the samples table gives the first ngspice error of each. "
+        }
+        append text "The statistics leave out what failed, so they cover $count samples."
         if {[llength $unrecorded] > 0} {
-            append text "A failed sample leaves the row with no value in signoff's values.csv, so the figures of the other samples are read from their own logs. "
+            append text " A failed sample leaves the row with no value in signoff's values.csv, so the figures of the other samples are read from their own logs."
         }
         append text "\n\n"
     }
