@@ -6,12 +6,13 @@ rxfe offset calibration under a -40 dBm tone at 1.040 GHz with the LO at 1 GHz
 .include benches/logic.inc
 .include cells/rxfe.spice
 
-* A spare comparator, its own mismatch sample, sees a staircase from -5 mV in 0.5 mV steps on an 80 MHz
+* A spare comparator, its own mismatch sample, sees a staircase from -8 mV in 0.5 mV steps on an 80 MHz
 * clock. It flips once, in the period when the input first passes its offset, so that decision is made on
-* 0.5 mV or less.
+* 0.5 mV or less. Its latch starts from the operating point, so the flip is looked for only after the first
+* decision, which sets it low.
 Vclkr sclkr 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
 Rclkr sclkr clkr 50
-Bstair stair 0 v=-5m + 0.5m*floor((time + 11.5n)/12.5n)
+Bstair stair 0 v=-8m + 0.5m*floor((time + 11.5n)/12.5n)
 Vcmr cmr 0 {vdd/2}
 Rresp cmr resp 200
 Rresn cmr resn 200
@@ -33,7 +34,7 @@ meas tran tdone when v(done)=half rise=1
 let search = (tdone - v(tap_trel)[0])*1e9
 
 * spare comparator: its flip, and the falling clock edge that started that decision
-meas tran tflip when v(outr)=half rise=1
+meas tran tflip when v(outr)=half rise=1 from=12.5n
 meas tran tstart when v(clkr)=half fall=last from=0 to=tflip
 let resolve = (tflip - tstart)*1e9
 

@@ -47,8 +47,10 @@ xfb outip outin ifip ifin ib_tiai vdd 0 tia_fb
 xdac ifip ifin d6 d5 d4 d3 d2 d1 d0 ib_daci vdd 0 idac
 xcmpi outip outin clk cmp vdd 0 cmp
 
-* At slow_cold gmin and source stepping fail from a cold start, so the TIA nodes start from their
-* design levels.
+* At slow_cold gmin and source stepping fail from a cold start with the extracted LNA. A 1 Gohm shunt on
+* every node (1 nA a volt, far below any bias current here) and the TIA nodes started from their design
+* levels let it converge.
+.option rshunt=1e9
 .nodeset v(ifip)=0.3 v(ifin)=0.3 v(ifqp)=0.3 v(ifqn)=0.3
 .nodeset v(outip)={vdd/2} v(outin)={vdd/2} v(outqp)={vdd/2} v(outqn)={vdd/2}
 
