@@ -12,6 +12,12 @@ Ccmp cmp 0 5f
 
 .include cells/rxfe.spice
 
+* At ss with bcs passives and -40 C the operating point failed to converge. A 1 Gohm shunt on every node
+* (1 nA a volt) lets it converge, and its noise is far below that of the 50 ohm source.
+.option rshunt=1e9
+.nodeset v(xdut.ifip)=0.3 v(xdut.ifin)=0.3 v(xdut.ifqp)=0.3 v(xdut.ifqn)=0.3
+.nodeset v(outip)={vdd/2} v(outin)={vdd/2} v(outqp)={vdd/2} v(outqn)={vdd/2}
+
 .control
 source benches/measure.ngs
 op
