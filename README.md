@@ -28,10 +28,10 @@ both TIAs sit at the same input common mode.
 
 The search runs with the antenna connected, so the LNA is muted until done rises. While its enable (`en`, driven
 by done) is low, two small switches pull the CS and CG gates to vss and both devices turn off, while the
-transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the output about 44 dB down.
+transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the output 46 to 50 dB down.
 Two holds keep the LNA outputs near their reception level while muted, and each lets go only once its own device
 carries 60% of its current again, so the transconductor gates see little of the release. The channel is ready to
-receive about 115 ns after done at typical and about 150 ns at the slow corners (the receive-ready time, see
+receive 114 ns after done at typical and 152 to 156 ns at the slow corners (the receive-ready time, see
 Results).
 
 The LNA is drawn in Magic (`layout/lna.tcl`). Its CS and CG devices and their replicas come from one unit finger
@@ -61,40 +61,52 @@ d_cosim and Verilator (`rtl/sar_cal_cosim.sv` has one input vector {clk, rst_n, 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one `signoff sim` run of the named
-bench at each corner: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C)
-and fast_cold (ff, 1.32 V, -40 C). No figure comes from the model or an extracted layout yet. The sign-off
-status of every row is printed by `make test`.
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 2a6b508, whose
+circuits are those of this tree. Each bench ran at the four locked corners: typical (tt, 1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -40 C). Every channel bench
+simulates the extracted layout of the LNA (Magic, capacitance only) with the other blocks as schematics, and the
+startup bench has no LNA. No figure comes from the model yet.
 
-| row | limit | typical | worst of the four corners | bench run |
-|---|---|---|---|---|
-| conversion gain, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 26.4 / 25.7 / 23.7 dB | 20.8 dB (slow_hot, 2.0 GHz) | `conv` |
-| LNA noise figure, highest over 0.4 to 2.0 GHz | at most 5.0 dB | 3.45 dB | 4.12 dB (slow_hot) | `lna` |
-| S11, highest over 0.4 to 2.0 GHz | at most -7 dB | -8.68 dB | -8.45 dB (slow_hot) | `lna` |
-| TIA loop phase margin | at least 55 deg | 63.3 deg | 62.9 deg (fast_cold) | `loop` |
-| TIA common-mode loop phase margin | at least 45 deg | 113 deg | 102 deg (fast_cold) | `loop` |
-| transconductor drain loop phase margin | at least 45 deg | 65.5 deg | 60.9 deg (fast_cold) | `loop` |
-| TIA output common mode over vdd after start-up | 0.4 to 0.6 | 0.529 | 0.495 (slow_cold) | `startup` |
-| transconductor drain common mode over vdd | 0.45 to 0.75 | 0.597 | 0.591 (slow_hot) | `startup` |
-| residual offset, 3 mismatch samples | within 12 mV | not a row corner | -1.80 mV (fast_cold) | `cal` |
-| search time | at most 250 ns | 170.4 ns | 170.4 ns | `cal` |
-| supply power, LO 2 GHz | at most 36 mW | 22.8 mW | only typical is a row | `conv` |
-| calibrate, then receive at 1.010 GHz | at least 20 dB | 25.7 dB | only typical is a row | `chan` |
-| residual offset after that sequence | within 12 mV | -2.01 mV | -2.11 mV (slow_hot) | `chan` |
+| row | limit | typical | worst of the four corners | LNA | bench |
+|---|---|---|---|---|---|
+| conversion gain, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 27.7 / 26.8 / 24.6 dB | 21.9 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
+| LNA noise figure, highest over 0.4 to 2.0 GHz | at most 5.0 dB | 3.74 dB | 4.40 dB (slow_hot) | extracted | `lna` |
+| S11, highest over 0.4 to 2.0 GHz | at most -7 dB | -8.42 dB | -8.26 dB (slow_hot) | extracted | `lna` |
+| TIA loop phase margin | at least 55 deg | 61.6 deg | 61.1 deg (fast_cold) | extracted | `loop` |
+| TIA common-mode loop phase margin | at least 45 deg | 114 deg | 102 deg (fast_cold) | extracted | `loop` |
+| transconductor drain loop phase margin | at least 45 deg | 67.5 deg | 62.7 deg (fast_cold) | extracted | `loop` |
+| TIA output common mode over vdd after start-up | 0.4 to 0.6 | 0.529 | 0.496 (slow_cold) | none | `startup` |
+| transconductor drain common mode over vdd | 0.45 to 0.75 | 0.597 | 0.592 (slow_hot) | none | `startup` |
+| residual offset under a -40 dBm tone, 3 mismatch samples | within 12 mV | not a row corner | 2.77 mV (slow_hot) | extracted | `cal` |
+| search time | at most 250 ns | not a row corner | 170.4 ns | extracted | `cal` |
+| supply power, LO 2 GHz | at most 36 mW | 24.6 mW | only typical is a row | extracted | `conv` |
+| calibrate under a tone at 1.010 GHz, then receive it | at least 20 dB | 26.8 dB | only typical is a row | extracted | `chan` |
+| residual offset after that sequence | within 12 mV | 0.11 mV | 0.18 mV (slow_cold) | extracted | `chan` |
+| receive-ready time after done | at most 150 ns | 114 ns | 156 ns (slow_hot), open | extracted | `chan` |
+| tone while muted, against reception | at most -30 dB | -49.3 dB | -46.2 dB (slow_hot) | extracted | `chan` |
+
+The drawn LNA itself (`signoff run signoff/lna.toml`, same run) passes DRC and LVS, and its noise figure with
+both transconductor pairs as load is 4.40 dB at slow_hot. Its layout fault is caught by LVS.
 
 Figures that the rows do not judge, from the same runs:
 
-| figure | typical | worst of the four corners | bench run |
-|---|---|---|---|
-| offset before trim (code 1000000), 3 mismatch samples | not run | 30.4 mV (slow_cold) | `cal` |
-| comparator decision on 0.5 mV or less, with mismatch | not run | 2.71 ns (slow_cold) | `cal` |
-| smallest vdd less a mirror-set NMOS gate | 0.445 V | 0.287 V (slow_cold) | `loop` |
-| transconductor drain swing at -40 dBm, LO 0.4 GHz | 74 mV pp | 89 mV pp (fast_cold) | `conv` |
-| LNA differential voltage gain at 1 GHz | 17.0 dB | 16.3 dB (slow_hot) | `lna` |
+| figure | typical | worst of the four corners | LNA | bench |
+|---|---|---|---|---|
+| offset before trim (code 1000000), 3 mismatch samples | not run | 40.6 mV (slow_cold) | extracted | `cal` |
+| comparator decision on 0.5 mV or less, with mismatch | not run | 2.87 ns (slow_hot) | extracted | `cal` |
+| receive-ready time in cal (40 MHz IF) | not run | 132 ns (slow_cold) | extracted | `cal` |
+| smallest vdd less a mirror-set NMOS gate | 0.446 V | 0.261 V (slow_cold) | extracted | `loop` |
+| I and Q TIA input common mode | 0.366 V, 0.366 V | 0.292 V, 0.292 V (slow_hot) | extracted | `loop` |
+| transconductor drain swing at -40 dBm, LO 0.4 GHz | 72 mV pp | 86 mV pp (fast_cold) | extracted | `conv` |
+| LNA differential voltage gain at 1 GHz | 16.8 dB | 16.0 dB (slow_hot) | extracted | `lna` |
+
+At the crossings of the ranges (`doc/crossings.md`) the lowest conversion gain is 21.0 dB (ss, 1.08 V, 105 C, bcs
+passives, LO 2 GHz), and the noise figure there is 5.01 dB, which stands in `signoff/pending`. Over 16 mismatch
+samples at slow_cold (`doc/mismatch.md`) the residual offset stays within 2.9 mV.
 
 A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree. The model rows (iip3,
-model_gain and the stretch rows), the logic's own bench, reset test and flow, and the drawn LNA are not built
-yet and stand in `signoff/pending`.
+model_gain and the stretch rows), the logic's own bench, reset test and flow stand in `signoff/pending`, with
+the receive-ready time and the crossing noise figure.
 
 ## Using it
 
