@@ -13,7 +13,8 @@ gate capacitance at 1 GHz against 9.2 fF for one device with ng = 4 and the same
 merged LNA then read 0.5 dB more gain and 1 dB better S11 at slow_hot than Magic's own netlist, so the benches keep
 signoff's finger-by-finger extraction, which is the pessimistic one, and take its CPU cost.
 
-With Magic's netlist the chan runs took 12 to 13.5 minutes and the cal runs 13 to 17 minutes in the `.ci/run` of
-commit 2a6b508, with eight runs on the machine at once, against the 10 minutes aimed at for the longest run. That
+With Magic's netlist the chan runs took 11 to 13 minutes and the cal runs 11 to 13 minutes in the `.ci/run` of
+commit 72380c3 (29 minutes in all), with eight runs on the machine at once, against the 10 minutes aimed at for
+the longest run. That
 aim is missed and stands open. A wider time step (20 ps, 17% less CPU) was measured on chan but not taken,
 because it moved the averaged residue of the ready rule by 0.35 mV.
