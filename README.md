@@ -62,8 +62,9 @@ d_cosim and Verilator (`rtl/sar_cal_cosim.sv` has one input vector {clk, rst_n, 
 ## Results
 
 Every figure below comes from one run of `make test` (`.ci/run`, 29 minutes) on a clean clone of commit
-72380c3, whose circuits and benches are those of this tree. Each bench ran at the four locked corners: typical (tt, 1.2 V, 27 C), slow_cold
-(ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -40 C). Every channel bench
+72380c3, whose circuits and benches are those of this tree. Each bench ran at the four locked corners: typical
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V,
+-40 C). Every channel bench
 simulates the extracted layout of the LNA (Magic, capacitance only) with the other blocks as schematics, and the
 startup bench has no LNA. No figure comes from the model yet.
 
