@@ -4,7 +4,7 @@ BUILD := build
 XSCHEM_HOME := $(BUILD)/xschem/home
 
 .PHONY: all sim test measure-tests signoff clean
-all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic
+all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic $(BUILD)/model/rxfe.osdi
 
 include rtl/rtl.mk
 include layout/layout.mk
@@ -18,12 +18,18 @@ $(BUILD)/xschem/lna.spice: xschem/lna.sch xschem/lna.sym xschem/xschemrc
 	  -o $(BUILD)/xschem -N lna.spice xschem/lna.sch
 	grep -qi '^\.subckt lna ' $@
 
+# Verilog-A model of the channel; the model bench compiles its own copy in each run folder
+$(BUILD)/model/rxfe.osdi: model/rxfe.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
 # main job: calibrate and receive at the typical corner
 sim: all
 	signoff sim signoff/rxfe.toml chan --corner typical
 
 measure-tests:
 	tclsh tests/run.tcl
+	tclsh tests/model_fit_test.tcl
 
 signoff: all
 	signoff run signoff/lna.toml

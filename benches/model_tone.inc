@@ -1,0 +1,39 @@
+* rxfe model with one tone from 50 ohm, LO at 1 GHz
+* Expects the parameters prf (available power, dBm) and the model's own.
+
+.param flo=1e9 frf={flo+10e6}
+.param emf={sqrt(8*50*1e-3*pow(10, prf/10))}
+
+Vlo lo 0 sin(0 1 {flo} 0 0 90)
+Vrf srf 0 sin(0 {emf} {frf})
+Rrf srf rf 50
+Nchan rf lo outp outn rxfe_model
+.model rxfe_model rxfe rin={rin} gain={gain} c3={c3} fpole={fpole} offset={offset}
+Rloadp outp 0 1meg
+Rloadn outn 0 1meg
+Vtap_frf tap_frf 0 {frf}
+Vtap_flo tap_flo 0 {flo}
+
+.control
+* 30 ns to settle, then one whole IF period
+tran 10p 130n 30n 10p
+linearize v(rf) v(outp) v(outn) v(tap_frf) v(tap_flo)
+
+let fit_t = time
+let fit_x = v(rf)
+let fit_f = v(tap_frf)[0]
+source benches/fit.ngs
+let vin_mv = fit_amp*1e3
+
+let fit_x = v(outp) - v(outn)
+let fit_f = v(tap_frf)[0] - v(tap_flo)[0]
+source benches/fit.ngs
+let vout_mv = fit_amp*1e3
+let offset_mv = fit_off*1e3
+let gain = db(vout_mv/vin_mv)
+
+echo "vin_mv = $&vin_mv"
+echo "vout_mv = $&vout_mv"
+echo "offset_mv = $&offset_mv"
+echo "gain_db = $&gain"
+.endc
