@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 XSCHEM_HOME := $(BUILD)/xschem/home
 
-.PHONY: all sim test measure-tests signoff clean
+.PHONY: all sim test measure-tests signoff clean flow
 all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic
 
 include rtl/rtl.mk
@@ -23,7 +23,12 @@ sim: all
 	signoff sim signoff/rxfe.toml chan --corner typical
 
 measure-tests:
+	tclsh tests/flow_test.tcl
 	tclsh tests/run.tcl
+
+# SAR logic through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/flow.tcl
 
 signoff: all
 	signoff run signoff/lna.toml
