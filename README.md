@@ -106,20 +106,56 @@ passives, LO 2 GHz), and the noise figure there is 5.01 dB, which stands in `sig
 samples at slow_cold (`doc/mismatch.md`) the residual offset stays within 2.9 mV.
 
 A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree. The model rows (iip3,
-model_gain and the stretch rows), the logic's own bench, reset test and flow stand in `signoff/pending`, with
-the receive-ready time and the crossing noise figure.
+model_gain and the stretch rows), the logic's own bench and reset test stand in `signoff/pending`, with the
+receive-ready time and the crossing noise figure.
+
+## Logic flow
+
+The SAR logic (15 flip-flops) goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with one
+script, `flow/flow.tcl`, which runs the flow's `route` target with `flow/config.mk` and `flow/sar_cal.sdc`.
+Synthesis reads the SystemVerilog with yosys' read_slang. The flow repairs timing at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners of the standard cells, and the SDC carries a 5% derate (early 0.95,
+late 1.05). After detailed routing the script extracts the design with OpenRCX, times it at both corners in
+its own OpenROAD session and prints three figures, each the worst of the two corners. It stops with a
+non-zero exit and prints no figure when a tool, a step, a report or a number is missing. `make flow` writes
+into `build/flow`, and the `flow` bench of `signoff/rxfe.toml` into its run folder. The flow stops after
+routing and fill, so it writes no GDS.
+
+The ports are constrained as follows.
+
+| port | constraint | reason |
+|---|---|---|
+| clk | 25 ns period, uncertainty 0.1 ns (setup) and 0.05 ns (hold) | 40 MHz calibration clock |
+| cmp | arrives 0 to 5 ns after the falling edge of clk | the comparator decides while clk is low, resolves within 5 ns and holds its answer through the high half |
+| rst_n | as cmp | it has no timing of its own, so recovery and removal each get about half a period |
+| d[6:0], done | valid 2 ns after the rising edge, 10 fF load, no hold requirement | the DAC step must settle in the TIA before the next decision, and this leaves it over 10 ns of the 12.5 ns |
+
+Note that the logic has no reset synchroniser, so rst_n must be released away from a rising edge of clk.
+
+On this tree, `signoff sim signoff/rxfe.toml flow` gave the following figures in about 50 s on two cores.
+
+| figure | value | worst path |
+|---|---|---|
+| route_violations | 0 | |
+| setup_slack_ns | 1.081 | d[6] register to the d[6] output, slow |
+| hold_slack_ns | 0.126 | d[6] register to itself, fast |
+
+The settings that the kit needs are in `flow/config.mk`: a clock tree with clusters of 8 at most (Liberty's
+fanout limit binds the tree too), tracks on the cells' grid, a routing layer adjustment of 0.3 and fill cells
+without decaps.
 
 ## Using it
 
-Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module, Verilator, Tcl) and the
-`signoff` command are on the machine, and `PDK_ROOT` points at the kits (`/opt/pdk` by default).
+Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module, Verilator, Tcl,
+OpenROAD-flow-scripts with `FLOW_HOME` set) and the `signoff` command are on the machine, and `PDK_ROOT` points
+at the kits (`/opt/pdk` by default).
 
     make sim     # main job: the chan bench at the typical corner (calibrate under a tone, then receive)
     make test    # build, the measurement tests, then `signoff run` on signoff/lna.toml and signoff/rxfe.toml, and the pending list
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 `doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
-and `make layout-png` draws `doc/lna_layout.png`.
+and `make layout-png` draws `doc/lna_layout.png`. `make flow` runs the flow script alone, outside its bench.
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -134,8 +170,9 @@ limits and are never edited here. The layout scripts are Tcl, except `layout/ext
 | `cells/`, `xschem/` | the blocks |
 | `layout/` | the Magic script of the LNA, its make rules, and the scripts that mark the resistors and draw the picture |
 | `rtl/` | the SAR logic, its d_cosim wrapper and make rules |
-| `benches/` | ngspice decks, one for each bench in `signoff/`, and the measurement scripts they source |
+| `flow/` | the OpenROAD flow script of the SAR logic, its flow configuration and SDC |
+| `benches/` | ngspice decks for the benches in `signoff/`, and the measurement scripts they source |
 | `signoff/` | the two sign-off configurations (`rxfe.toml` of kind models, `lna.toml` of kind analog), the locked limits and the pending list |
 | `runs/` | the crossing and mismatch runs (`runs/runs.mk`, `runs/crossings.toml`) and their report script |
-| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the report script's tests and planted faults (`tests/faults/`) |
+| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
 | `doc/` | the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |
