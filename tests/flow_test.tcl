@@ -7,8 +7,11 @@ set failed 0
 set passed 0
 set cases tests/cases/flow
 
-proc check {name got expected} {
-    if {[string is double -strict $got] && abs($got - $expected) < 1e-9} {
+proc check {name script expected} {
+    if {[catch {uplevel 1 $script} got]} {
+        puts "FAIL $name: $got"
+        incr ::failed
+    } elseif {[string is double -strict $got] && abs($got - $expected) < 1e-9} {
         incr ::passed
     } else {
         puts "FAIL $name: got '$got', expected $expected"
@@ -34,16 +37,16 @@ proc report {name} {
 }
 
 # a routed run's own report
-check "setup from a full report" [flow::worst_slack [report timing.rpt] setup {slow fast}] 1.081
-check "hold from a full report" [flow::worst_slack [report timing.rpt] hold {slow fast}] 0.126
-check "setup at slow alone" [flow::worst_slack [report timing.rpt] setup slow] 1.081
-check "hold at slow alone" [flow::worst_slack [report timing.rpt] hold slow] 0.374
+check "setup from a full report" {flow::worst_slack [report timing.rpt] setup {slow fast}} 1.081
+check "hold from a full report" {flow::worst_slack [report timing.rpt] hold {slow fast}} 0.126
+check "setup at slow alone" {flow::worst_slack [report timing.rpt] setup slow} 1.081
+check "hold at slow alone" {flow::worst_slack [report timing.rpt] hold slow} 0.374
 
 # worst of two corners, sections in both orders
 foreach name {corners_slow_first.rpt corners_fast_first.rpt} {
-    check "setup, $name" [flow::worst_slack [report $name] setup {slow fast}] -0.25
-    check "hold, $name" [flow::worst_slack [report $name] hold {slow fast}] 0.05
-    check "setup, $name, corners reversed" [flow::worst_slack [report $name] setup {fast slow}] -0.25
+    check "setup, $name" {flow::worst_slack [report $name] setup {slow fast}} -0.25
+    check "hold, $name" {flow::worst_slack [report $name] hold {slow fast}} 0.05
+    check "setup, $name, corners reversed" {flow::worst_slack [report $name] setup {fast slow}} -0.25
 }
 
 # broken timing reports
@@ -55,8 +58,8 @@ must_fail "empty report" {flow::worst_slack "" setup {slow fast}} "*no setup sec
 must_fail "missing report" {report absent.rpt} "missing *"
 
 # route metrics
-check "violations, clean route" [flow::route_violations [report route.json]] 0
-check "violations left" [flow::route_violations [report route_left.json]] 3
+check "violations, clean route" {flow::route_violations [report route.json]} 0
+check "violations left" {flow::route_violations [report route_left.json]} 3
 must_fail "violation count missing" {flow::route_violations [report route_no_count.json]} "*found 0*"
 must_fail "violation count garbled" {flow::route_violations [report route_garbled.json]} "*not a count*"
 must_fail "empty metrics" {flow::route_violations ""} "*found 0*"
