@@ -116,7 +116,7 @@ script, `flow/flow.tcl`, which runs the flow's `route` target with `flow/config.
 Synthesis reads the SystemVerilog with yosys' read_slang. The flow repairs timing at the slow (1.08 V, 125 C)
 and fast (1.32 V, -40 C) Liberty corners of the standard cells, and the SDC carries a 5% derate (early 0.95,
 late 1.05). After detailed routing the script extracts the design with OpenRCX, times it at both corners in
-its own OpenROAD session and prints three figures, each the worst of the two corners. It stops with a
+a separate OpenROAD run and prints three figures, each the worst of the two corners. It stops with a
 non-zero exit and prints no figure when a tool, a step, a report or a number is missing. `make flow` writes
 into `build/flow`, and the `flow` bench of `signoff/rxfe.toml` into its run folder. The flow stops after
 routing and fill, so it writes no GDS.
