@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 XSCHEM_HOME := $(BUILD)/xschem/home
 
-.PHONY: all sim test measure-tests signoff clean
+.PHONY: all sim test measure-tests signoff clean flow
 all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic $(BUILD)/model/rxfe.osdi
 
 include rtl/rtl.mk
@@ -28,8 +28,13 @@ sim: all
 	signoff sim signoff/rxfe.toml chan --corner typical
 
 measure-tests:
+	tclsh tests/flow_test.tcl
 	tclsh tests/run.tcl
 	tclsh tests/model_fit_test.tcl
+
+# SAR logic through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/flow.tcl
 
 signoff: all
 	signoff run signoff/lna.toml
