@@ -30,8 +30,8 @@ eased. The last column names the bench (``signoff/rxfe.toml``) or run whose figu
        -14 dBm at slow_cold.
      - serious
      - 0.75 mA and 2.25 mS a side, hold capacitor 0.4 pF or less, active drain CM loop at 0.6 vdd, gain in Rf.
-     - conv bench: ``drain_swing_mvpp`` at 0.4 GHz. The IIP3 and compression runs come with the model bench,
-       not built yet.
+     - conv bench: ``drain_swing_mvpp`` at 0.4 GHz. model bench: IIP3 from the cubic fitted to clocked channel
+       runs, -4.67 dBm at slow_cold (row iip3), and the transistors' compression at -16 dBm.
    * - R4
      - Mirror-set gates at 1.07 V (transconductor) and 1.02 V (CG) at 1.08 V and -40 C.
      - serious
@@ -52,8 +52,8 @@ eased. The last column names the bench (``signoff/rxfe.toml``) or run whose figu
      - Gain parts multiplied to 28.8 dB against 24 dB written; -16 dBm needed 0.55 V a side at cold.
      - serious
      - Gain plan of 24 dB typical, 21.5 dB lowest corner, 27 dB highest, every loss listed, Rf set last.
-     - conv bench: ``gain_db`` at 0.4, 1.0 and 2.0 GHz, every corner (row gain). The compression figure comes
-       with the model bench, not built yet.
+     - conv bench: ``gain_db`` at 0.4, 1.0 and 2.0 GHz, every corner (row gain). model bench:
+       ``compression_transistors_db`` at -16 dBm, 1.03 dB at slow_cold.
    * - R8
      - The 32-code step after bit 6 left 4.6 mV at slow_hot (time constant 4.9 ns).
      - minor
@@ -110,7 +110,9 @@ landed netlists where they existed.
      - serious
      - The cubic is fitted from a clocked run from the LNA input with the LO at 1 GHz, and the model's
        compression is checked against one large-signal channel run.
-     - Not built yet. The rule stands in the model's row of ``signoff/pending``.
+     - model bench, every corner: the cubic from channel runs at -40 and -20 dBm (extracted LNA, LO 1 GHz),
+       ``compression_transistors_db`` beside ``compression_model_db`` at -16 dBm, and the planted fault
+       (degeneration shorted) that the iip3 row catches.
    * - S5
      - The plan's 0.40 V across R2 at 20 uA/um caps gm2 R2 near 4.5.
      - minor
@@ -132,4 +134,5 @@ landed netlists where they existed.
        -16 dBm beyond the output swing.
      - minor
      - Budget corrected to 9 mV. The second bears on the p1db stretch row only.
-     - cal: ``offset_mv``. The p1db figure comes with the model bench, not built yet.
+     - cal: ``offset_mv``. model bench: ``p1db_dbm`` (stretch row), and the transistors' compression at
+       -16 dBm, 1.03 dB at slow_cold, so the real 1 dB point there is near -16 dBm.

@@ -66,7 +66,8 @@ Every figure below comes from one run of `make test` (`.ci/run`, 29 minutes) on 
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V,
 -40 C). Every channel bench
 simulates the extracted layout of the LNA (Magic, capacitance only) with the other blocks as schematics, and the
-startup bench has no LNA. No figure comes from the model yet.
+startup bench has no LNA. The model rows come from `signoff sim signoff/rxfe.toml model` at each corner on
+commit e5e1db0 (same circuits), from the Verilog-A model fitted to channel runs with the extracted LNA.
 
 | row | limit | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|---|
@@ -85,6 +86,10 @@ startup bench has no LNA. No figure comes from the model yet.
 | residual offset after that sequence | within 12 mV | 0.11 mV | 0.18 mV (slow_cold) | extracted | `chan` |
 | receive-ready time after done | at most 150 ns | 114 ns | 156 ns (slow_hot), open | extracted | `chan` |
 | tone while muted, against reception | at most -30 dB | -49.3 dB | -46.2 dB (slow_hot) | extracted | `chan` |
+| IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -2.78 dBm | -4.67 dBm (slow_cold) | model, fitted to extracted | `model` |
+| model gain less the transistors', LO 1 GHz | within 1 dB | 0.001 dB | 0.002 dB (fast_cold) | model against extracted | `model` |
+| IIP3, stretch | at least -6 dBm | -2.78 dBm | -4.67 dBm (slow_cold) | model, fitted to extracted | `model` |
+| input 1 dB compression point, stretch | at least -16 dBm | -12.4 dBm | -14.2 dBm (slow_cold) | model, fitted to extracted | `model` |
 
 The drawn LNA itself (`signoff run signoff/lna.toml`, same run) passes DRC and LVS, and its noise figure with
 both transconductor pairs as load is 4.40 dB at slow_hot. Its layout fault is caught by LVS.
@@ -105,9 +110,42 @@ At the crossings of the ranges (`doc/crossings.md`) the lowest conversion gain i
 passives, LO 2 GHz), and the noise figure there is 5.01 dB, which stands in `signoff/pending`. Over 16 mismatch
 samples at slow_cold (`doc/mismatch.md`) the residual offset stays within 2.9 mV.
 
-A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree. The model rows (iip3,
-model_gain and the stretch rows), the logic's own bench and reset test stand in `signoff/pending`, with the
-receive-ready time and the crossing noise figure.
+A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree. The receive-ready time, the
+crossing noise figure and the run time of the longest benches stand in `signoff/pending`.
+
+## Model
+
+`model/rxfe.va` (OpenVAF) is the channel at baseband: a port resistance, a third-order term ahead of an ideal
+mixer on a unit cosine LO, the TIA pole as one RC, a conversion gain and an output offset. It is continuous
+time only. The `model` bench (`benches/model.tcl`) fits it at each corner from runs that it makes on the same
+netlists as the other benches, and then simulates the model for its own records:
+
+| run | on | gives |
+|---|---|---|
+| TIA closed loop, .ac, DAC at 1000000 | transistors | the pole (`fpole_mhz`) |
+| channel at -40 dBm, tone at 1.010 GHz, LO 1 GHz, clocked | transistors, extracted LNA | port resistance, gain, offset, and the transistors' small-signal gain |
+| the same at -20 dBm | transistors, extracted LNA | the third-order term `c3_per_v2`, from the gain ratio of the two runs |
+| the same at -16 dBm | transistors, extracted LNA | the transistors' compression at -16 dBm |
+| model at -40 dBm | model | `gain_error_db`, the model's gain less the transistors' |
+| model from -30 to 0 dBm in 1 dB steps | model | `p1db_dbm` and the model's compression at -16 dBm |
+| model with two tones at 1005 and 1006 MHz, -25 dBm each, 2 us | model | `iip3_dbm` (worse side) and the spectrum |
+
+The cubic comes from a clocked run from the LNA input, so it holds the LNA's own distortion and the drain swing
+of the transconductors in the open LO quarters. At slow_cold the transistors compress by 1.03 dB at -16 dBm and
+the model by 0.64 dB, so the model's 1 dB point (-14.2 dBm) is about 2 dB late there, because the real
+compression grows faster than a cubic above -20 dBm. The IIP3 rows rest on the cubic term fitted at -20 dBm.
+The fit code has its own tests (`tests/model_fit_test.tcl`).
+
+| corner | c3 (1/V^2) | pole (MHz) | gain, transistors / model (dB) | compression at -16 dBm, transistors / model (dB) | IIP3 (dBm) | P1dB (dBm) |
+|---|---|---|---|---|---|---|
+| typical | -20.2 | 154 | 26.809 / 26.811 | 0.51 / 0.41 | -2.78 | -12.4 |
+| slow_cold | -30.3 | 131 | 27.434 / 27.435 | 1.03 / 0.64 | -4.67 | -14.2 |
+| slow_hot | -24.7 | 122 | 25.083 / 25.084 | 0.68 / 0.56 | -4.11 | -13.7 |
+| fast_cold | -20.7 | 196 | 27.809 / 27.810 | 0.45 / 0.38 | -2.41 | -12.0 |
+
+These come from `signoff sim signoff/rxfe.toml model --corner CORNER` on commit e5e1db0. Its planted fault
+shorts the transconductor pair's degeneration (`tests/faults/gm_degeneration_shorted.patch`). At typical the
+fitted model then gives an IIP3 of -19 dBm, and the iip3 row fails.
 
 ## Logic flow
 
@@ -146,7 +184,7 @@ without decaps.
 
 ## Using it
 
-Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module, Verilator, Tcl,
+Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module, Verilator, OpenVAF, Tcl,
 OpenROAD-flow-scripts with `FLOW_HOME` set) and the `signoff` command are on the machine, and `PDK_ROOT` points
 at the kits (`/opt/pdk` by default).
 
@@ -175,4 +213,5 @@ limits and are never edited here. The layout scripts are Tcl, except `layout/ext
 | `signoff/` | the two sign-off configurations (`rxfe.toml` of kind models, `lna.toml` of kind analog), the locked limits and the pending list |
 | `runs/` | the crossing and mismatch runs (`runs/runs.mk`, `runs/crossings.toml`) and their report script |
 | `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
+| `model/` | the Verilog-A model of the channel |
 | `doc/` | the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |
