@@ -9,6 +9,7 @@ all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic
 include rtl/rtl.mk
 include layout/layout.mk
 include runs/runs.mk
+include runs/datasheet.mk
 
 # LNA netlist from its schematic
 # xschem wants a ~/.xschem folder, so it gets a home of its own under build/.
