@@ -28,6 +28,12 @@ let alna = db((v(xdut.lnap) - v(xdut.lnan))/v(rfin))
 meas ac lna_gain_db find alna at=1g
 echo "s11_db = $&s11max"
 
+* curves for the datasheet, left in the run folder
+set wr_singlescale
+set wr_vecnames
+let s11 = s11_db(v(rfin))
+wrdata lna_s11.txt s11
+
 noise v(xdut.lnap, xdut.lnan) vrf dec 40 400meg 2g
 setplot noise1
 let nf = nf_db(inoise_spectrum, 50)
@@ -35,6 +41,7 @@ let nfmax = vecmax(nf)
 let nfmin = vecmin(nf)
 echo "nf_db = $&nfmax"
 echo "nf_min_db = $&nfmin"
+wrdata lna_nf.txt nf
 .endc
 
 .end

@@ -104,6 +104,9 @@ let tloop = tian(-(ac1.v(oap) - ac1.v(oan))/(ac1.v(outip) - ac1.v(outin)), (2 + 
 source benches/pm.ngs
 let pm_dm = pm_loop
 let fc_dm = fc_loop
+set wr_singlescale
+set wr_vecnames
+wrdata tia_loop.txt tloop_db tloop_ph
 
 * TIA common-mode loop
 let tloop = tian(-ac3.v(pcm_amp)/ac3.v(pcm_core), -(1 + ac4.i(vcm))/ac4.i(vcm))
