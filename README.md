@@ -109,6 +109,9 @@ A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tre
 model_gain and the stretch rows), the logic's own bench, reset test and flow stand in `signoff/pending`, with
 the receive-ready time and the crossing noise figure.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating conditions, start-up sequence and
+these figures with their curves.
+
 ## Using it
 
 Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module, Verilator, Tcl) and the
@@ -119,7 +122,9 @@ Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 `doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
-and `make layout-png` draws `doc/lna_layout.png`.
+and `make layout-png` draws `doc/lna_layout.png`. `make datasheet-data` runs the datasheet's sweeps and writes
+their tables in `doc/plots/`, and `make datasheet-plots` draws the datasheet's plots from those tables (it needs
+matplotlib, `python3 -m pip install matplotlib`).
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -136,6 +141,6 @@ limits and are never edited here. The layout scripts are Tcl, except `layout/ext
 | `rtl/` | the SAR logic, its d_cosim wrapper and make rules |
 | `benches/` | ngspice decks, one for each bench in `signoff/`, and the measurement scripts they source |
 | `signoff/` | the two sign-off configurations (`rxfe.toml` of kind models, `lna.toml` of kind analog), the locked limits and the pending list |
-| `runs/` | the crossing and mismatch runs (`runs/runs.mk`, `runs/crossings.toml`) and their report script |
+| `runs/` | the crossing, mismatch and datasheet runs (`runs/runs.mk`, `runs/datasheet.mk`, `runs/crossings.toml`) and their report script |
 | `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the report script's tests and planted faults (`tests/faults/`) |
-| `doc/` | the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |
+| `doc/` | the datasheet and its plots (`doc/plots/`), the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |

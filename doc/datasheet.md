@@ -1,0 +1,213 @@
+# rxfe datasheet
+
+rxfe is a self-calibrating wideband zero-IF downconverter front end for IHP SG13G2 (sg13_lv devices). It takes
+0.4 to 2.0 GHz at a 50 ohm input and delivers a differential I output at baseband with at least 20 dB of voltage
+conversion gain. A noise-cancelling balun LNA drives source-degenerated transconductors for I and Q, which feed
+four-switch passive mixers on a 25% four-phase LO. Each mixer works into the virtual ground of an RC-feedback TIA
+on a two-stage Miller OTA. At start-up a 7-bit current DAC at the I TIA input is set by a successive-approximation
+search on the decisions of a StrongARM comparator, and the LNA stays muted until the search is done. The Q
+transconductor, mixer and TIA are built like the I ones and load the LNA, so every I figure is taken with the
+real load. The Q DAC is held at 1000000.
+
+The SAR logic (`rtl/sar_cal.sv`) is delivered beside the analog channel and drives its code and done inputs.
+
+## Pins
+
+The channel is the subcircuit `rxfe` in `cells/rxfe.spice`.
+
+| pin | direction | function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, 0.4 to 2.0 GHz, AC-coupled inside the LNA |
+| lo0, lo90, lo180, lo270 | input | four-phase LO, 25% duty, 0 to vdd (lo0 and lo180 drive the I mixer, lo90 and lo270 the Q mixer) |
+| clk | input | calibration clock, 40 MHz, 0 to vdd (the comparator decides while it is low) |
+| ibias | input | bias current, 100 uA into the pin |
+| d6 to d0 | input | offset DAC code from the SAR logic, d6 first. Mid-scale is 1000000, and a higher code steers more current into the I TIA input ifip |
+| done | input | LNA enable from the SAR logic, low to mute the LNA |
+| cmp | output | comparator decision, high when outip is above outin at the last clock |
+| outip, outin | output | I output, differential, common mode near vdd/2 |
+| outqp, outqn | output | Q output, built like I, its DAC held at 1000000 |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | |
+
+The SAR logic has the ports below.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | taken from the comparator's buffered clock (`xcmpi.clkbuf`), so logic and comparator see the same edge |
+| rst_n | input | asynchronous reset, active low, which parks the code at 1000000 |
+| cmp | input | comparator decision |
+| d[6:0] | output | DAC code |
+| done | output | asserted after the seventh decision, then held |
+
+## Operating conditions
+
+| parameter | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V (1.2 V nominal) |
+| temperature | -40 to 105 C |
+| RF and LO frequency | 0.4 to 2.0 GHz |
+| LO drive | rail to rail, 25% duty, from 50 ohm, edges of 50 ps or 6% of a period where that is shorter (30 ps at 2 GHz) |
+| calibration clock | 40 MHz, 200 ps edges, from 50 ohm |
+| bias current | 100 uA, from a source of 1 Mohm |
+| external load on the outputs | none (the 15 fF output routes and both comparators are inside `rxfe`) |
+
+Every figure is judged at the four locked corners of `signoff/rxfe.limits.toml`.
+
+| corner | MOS | vdd (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.2 | 27 | typical |
+| slow_cold | ss | 1.08 | -40 | wcs |
+| slow_hot | ss | 1.08 | 105 | wcs |
+| fast_cold | ff | 1.32 | -40 | bcs |
+
+## Electrical characteristics
+
+Each figure is marked with the netlist that made it and the run that it comes from. "Extracted" means the LNA
+from its extracted layout (Magic, capacitance only) with every other block as its schematic, which carries
+estimated wire loads. "Schematic" means every block as its schematic. "Model" means the Verilog-A model.
+
+| run | command | commit |
+|---|---|---|
+| CI | `.ci/run` on a clean clone (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | fc304e2 |
+| mismatch | `make mismatch`, the cal bench at slow_cold over 16 seeds (`doc/mismatch.md`) | 31bc2cf |
+| crossings | `make crossings`, each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) | 31bc2cf |
+| sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners | fc304e2 |
+| curves | `make datasheet-ac`, the lna bench at the four corners and the loop bench at typical and fast_cold, with their curves | e3ec08c |
+
+The worst corner is the one closest to the limit. Limits are the specification's unless marked as the
+project's own.
+
+| parameter | conditions | typical | worst corner | limit | netlist | run |
+|---|---|---|---|---|---|---|
+| conversion gain | LO 0.4 GHz, 10 MHz IF, -40 dBm | 27.65 dB | 26.49 dB (slow_hot, run sweep) | at least 20 dB | extracted | CI |
+| conversion gain | LO 1.0 GHz | 26.81 dB | 25.08 dB (slow_hot, run sweep) | at least 20 dB | extracted | CI |
+| conversion gain | LO 2.0 GHz | 24.60 dB | 21.94 dB (slow_hot) | at least 20 dB | extracted | CI |
+| LNA noise figure | highest over 0.4 to 1.89 GHz (see below), both transconductor pairs as load | 3.74 dB | 4.40 dB (slow_hot) | at most 5.0 dB | extracted | CI |
+| S11 | highest over 0.4 to 1.89 GHz (see below) | -8.42 dB | -8.26 dB (slow_hot) | at most -7 dB | extracted | CI |
+| supply power | LO 2.0 GHz, whole channel with the Q load | 24.61 mW | 30.46 mW (fast_cold, run sweep), not judged | at most 36 mW | extracted | CI |
+| TIA differential loop phase margin | mixer in one conducting phase | 61.6 deg | 61.1 deg (fast_cold) | at least 55 deg | extracted | CI |
+| TIA common-mode loop phase margin | | 113.5 deg | 102.1 deg (fast_cold) | at least 45 deg | extracted | CI |
+| transconductor drain common-mode loop phase margin | | 67.5 deg | 62.7 deg (fast_cold) | at least 45 deg | extracted | CI |
+| TIA output common mode over vdd | 2 us after a 1 us supply ramp, and from outputs started at vdd | 0.529 | 0.496 (slow_cold) | 0.4 to 0.6 | schematic | CI |
+| transconductor drain common mode over vdd | the same two runs | 0.597 | 0.592 (slow_hot) | 0.45 to 0.75 | schematic | CI |
+| residual offset after calibration | LO 1 GHz, -40 dBm tone at 1.040 GHz, 3 mismatch samples at slow_cold, slow_hot and fast_cold | not judged | 2.77 mV (slow_hot) | within 12 mV | extracted | CI |
+| search time | reset release to done, the same samples | not judged | 170.4 ns | at most 250 ns | extracted | CI |
+| residual offset after calibration | slow_cold, 15 seeds (one run failed in the bench's spare comparator) | | within 2.88 mV | within 12 mV | extracted | mismatch |
+| offset before trim | code 1000000, the same 15 seeds | | -72.8 mV, sigma 31.5 mV | printed only | extracted | mismatch |
+| calibrate, then receive | LO 1 GHz, tone at 1.010 GHz from the start | 26.83 dB | only typical is judged | at least 20 dB | extracted | CI |
+| residual offset after that sequence | | | 0.18 mV (slow_cold) | within 12 mV | extracted | CI |
+| receive-ready time | done to the point after which the output stays within 1 mV of the fitted offset and tone | 114.3 ns | 155.8 ns (slow_hot), 151.8 ns at slow_cold | at most 150 ns (the project's own) | extracted | CI |
+| tone while muted | Q output, against reception | -49.3 dB | -46.2 dB (slow_hot) | at most -30 dB (the project's own) | extracted | CI |
+| drawn LNA noise figure | `signoff/lna.toml`, highest over 0.4 to 1.89 GHz, both transconductor pairs as load | | 2.97 to 4.41 dB over the four corners | at most 5.0 dB | extracted | CI |
+
+The receive-ready time misses its 150 ns at slow_hot and slow_cold by 2 to 6 ns. It is listed in `signoff/pending`
+with its three recorded attempts (`doc/notes/receive-ready-time.md`), and the cal and chan benches read offset and
+gain only from 175 ns after done, so the figures above are taken after the ready point at every corner.
+
+The lna bench sweeps .ac and .noise at 40 points a decade from 0.4 GHz, so its last point is 1.89 GHz and the
+noise figure and S11 rows do not see 1.89 to 2.0 GHz. The drawn LNA bench (`benches/lna_drawn.sp`) sweeps the
+same way. This gap stands in `signoff/pending`. A copy of the lna bench with both sweeps taken to 2.05 GHz
+(commit e3ec08c with the two sweep ends changed, `signoff sim signoff/rxfe.toml lna --corner CORNER -j 1`) gave
+the same noise figures, whose highest point is at 0.4 GHz, and an S11 of -8.23 dB at typical and -8.10 dB at
+slow_hot at its last point of 2.005 GHz.
+
+The noise figures are from .noise of the LNA with both transconductor pairs as its load, not of the clocked
+channel. ngspice has no periodic noise analysis, so a noise figure of the whole channel with its mixers would be
+an estimate from .noise and is not given here.
+
+### Crossings of the ranges
+
+The locked corners pair slow transistors with slow passives. At the crossings that the ranges allow
+(`doc/crossings.md`, run crossings, extracted) the lowest conversion gain is 21.01 dB (ss, 1.08 V, 105 C, bcs
+passives, LO 2.0 GHz). The LNA noise figure there is 5.01 dB, which misses the specification's 5.0 dB and stands in
+`signoff/pending` (`doc/notes/lna-nf-ss-hot-bcs.md`).
+
+### Model
+
+The Verilog-A model and its command bench (`model`) are not built yet, so the rows below have no figure. They stand
+in `signoff/pending`.
+
+| parameter | conditions | typical | worst corner | limit | netlist | run |
+|---|---|---|---|---|---|---|
+| IIP3 | tones at 1005 and 1006 MHz, LO 1 GHz | not yet run | not yet run | at least -10 dBm (stretch -6 dBm) | model | |
+| input 1 dB compression point | LO 1 GHz | not yet run | not yet run | at least -16 dBm (stretch) | model | |
+| model gain less the transistors' | LO 1 GHz | not yet run | not yet run | within 1 dB | model against extracted | |
+
+## Start-up and calibration
+
+After the supply comes up the bias, the transconductor drain loops and the TIA common-mode loops settle on their
+own. The startup bench ramps vdd from zero in 1 us and reads both common modes 2 us later, and again with the TIA
+outputs started at vdd, which is the state that a PMOS input pair could otherwise stay in.
+
+While rst_n is low the code is 1000000 and done is low, so the LNA is muted. Two small switches pull the CS and CG
+gates to vss, while the LO, the transconductors, the mixers and the TIAs run as they do in reception. The channel
+therefore settles to the offset that will stay, with the antenna connected but the received signal held out. In
+the benches rst_n is released 30 ns after time zero with the LO and a -40 dBm tone already running.
+
+The search takes one bit per period of the 40 MHz clock. The logic samples the comparator on the rising edge of
+the clock and sets the next bit, and the TIA then settles for the high half of the period (12.5 ns) before the
+comparator decides while the clock is low. A high decision (outip above outin) clears the bit under trial. The
+first rising edge after reset release takes the decision on d6, and done rises on the edge of the seventh decision,
+six clock periods later. The code then holds until the next reset. The search time therefore depends on where
+reset release falls in the clock period. The benches release it 20 ns before a rising edge.
+
+| event | time | run |
+|---|---|---|
+| rst_n rises, code 1000000, LNA muted | 0 | |
+| first decision (d6) | first rising clock edge, 20 ns in the benches | |
+| done rises, LNA enabled | 170.4 ns after rst_n, the longest of the cal samples | CI |
+| ready to receive | 114.3 ns after done at typical, 151.8 ns at slow_cold, 155.8 ns at slow_hot | CI |
+
+When done rises the LNA gates come back to their bias and the LNA outputs step back to their reception level. Two
+holds keep the outputs near that level while muted and each lets go only once its own device carries 60% of its
+current again, so the transconductor gates see little of the release. The channel is ready to receive after the
+receive-ready time, and a tone received while muted is held far below its level in reception (both in the table
+of electrical characteristics).
+
+## Curves
+
+The curves below are made by `make datasheet-plots` (`doc/plots/plots.py`) from the small tables in `doc/plots/`,
+which `make datasheet-data` collects from the runs named under each plot.
+
+### Conversion gain against LO frequency
+
+![conversion gain against LO frequency at the four corners](plots/conv_gain.png)
+
+Extracted. Run sweep: `signoff sim signoff/rxfe.toml conv --corner CORNER --at flo=F -j 1` for F of 0.4, 0.7, 1.0,
+1.4 and 2.0 GHz at each corner, on an export of commit fc304e2 (`doc/plots/conv_gain.csv`). The IF is 10 MHz and the
+tone -40 dBm, with the DAC at 1000000.
+
+### LNA noise figure and S11
+
+![LNA noise figure and S11 against frequency at the four corners](plots/lna_nf_s11.png)
+
+Extracted. Run curves: the lna bench at each corner (`doc/plots/lna_nf_s11.csv`). The noise figure is from .noise
+of the LNA output with both transconductor pairs as load and the source resistor at 290 K. The curves end at
+1.89 GHz, the bench's last point.
+
+### TIA differential loop gain
+
+![TIA differential loop gain, magnitude and phase, at typical and fast_cold](plots/tia_loop.png)
+
+Extracted. Run curves: the loop bench at typical and at fast_cold, the corner with the lowest phase margin
+(`doc/plots/tia_loop.csv`). The loop is broken at the OTA outputs and the gain is found from voltage and current
+injection (Tian's method), with the mixer in one conducting phase.
+
+### Offset before and after trim
+
+![output offset before and after trim over the mismatch seeds at slow_cold](plots/offset_trim.png)
+
+Extracted. Run mismatch: the samples table of `doc/mismatch.md` (offset_before_mv and offset_mv, which the cal bench
+prints, collected by `runs/report.tcl`). Seed 10012 failed in the bench's spare comparator and has no point.
+
+### Two-tone output spectrum
+
+The model's two-tone record (`twotone.csv` in the model bench's run folder) is not yet run, so this plot is not
+made yet. Once it exists, `make datasheet-plots TWOTONE=RUN/twotone.csv` draws `plots/twotone.png`.
+
+### Layout
+
+![LNA layout](lna_layout.png)
+
+The LNA as drawn in Magic by `layout/lna.tcl` (`make layout-png`). The CS and CG devices and their replicas come from
+one unit finger (2.5 um / 0.13 um) in one common-centroid array.
