@@ -157,6 +157,8 @@ def main():
         sys.exit("usage: tables.py RUNS_FOLDER TARGET_FOLDER")
     runs, target = sys.argv[1:]
     try:
+        if not any(os.path.isdir(os.path.join(runs, bench)) for bench in ("conv", "ac")):
+            raise RunError(f"no datasheet runs in {runs}")
         conv_table(runs, target)
         ac_tables(runs, target)
     except RunError as error:
