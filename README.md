@@ -182,6 +182,9 @@ The settings that the kit needs are in `flow/config.mk`: a clock tree with clust
 fanout limit binds the tree too), tracks on the cells' grid, a routing layer adjustment of 0.3 and fill cells
 without decaps.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating conditions, start-up sequence and
+these figures with their curves.
+
 ## Using it
 
 Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module, Verilator, OpenVAF, Tcl,
@@ -194,6 +197,9 @@ at the kits (`/opt/pdk` by default).
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 `doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
 and `make layout-png` draws `doc/lna_layout.png`. `make flow` runs the flow script alone, outside its bench.
+`make datasheet-data` runs the datasheet's sweeps and writes their tables in `doc/plots/`, and
+`make datasheet-plots` draws the datasheet's plots from those tables (it needs matplotlib,
+`python3 -m pip install matplotlib`).
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -211,7 +217,7 @@ limits and are never edited here. The layout scripts are Tcl, except `layout/ext
 | `flow/` | the OpenROAD flow script of the SAR logic, its flow configuration and SDC |
 | `benches/` | ngspice decks for the benches in `signoff/`, and the measurement scripts they source |
 | `signoff/` | the two sign-off configurations (`rxfe.toml` of kind models, `lna.toml` of kind analog), the locked limits and the pending list |
-| `runs/` | the crossing and mismatch runs (`runs/runs.mk`, `runs/crossings.toml`) and their report script |
-| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
+| `runs/` | the crossing, mismatch and datasheet runs (`runs/runs.mk`, `runs/datasheet.mk`, `runs/crossings.toml`) and their report script |
 | `model/` | the Verilog-A model of the channel |
-| `doc/` | the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |
+| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script, of the model's fit (`tests/model_fit_test.tcl`) and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
+| `doc/` | the datasheet and its plots (`doc/plots/`), the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |
