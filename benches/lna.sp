@@ -22,7 +22,8 @@ Ccmp cmp 0 5f
 source benches/measure.ngs
 op
 
-ac dec 40 400meg 2g
+* 20 MHz steps, so both band edges are points
+ac lin 81 400meg 2g
 let s11max = vecmax(s11_db(v(rfin)))
 let alna = db((v(xdut.lnap) - v(xdut.lnan))/v(rfin))
 meas ac lna_gain_db find alna at=1g
@@ -34,7 +35,7 @@ set wr_vecnames
 let s11 = s11_db(v(rfin))
 wrdata lna_s11.txt s11
 
-noise v(xdut.lnap, xdut.lnan) vrf dec 40 400meg 2g
+noise v(xdut.lnap, xdut.lnan) vrf lin 81 400meg 2g
 setplot noise1
 let nf = nf_db(inoise_spectrum, 50)
 let nfmax = vecmax(nf)

@@ -35,7 +35,8 @@ Rdacq ib_dacq ssink 1k
 .control
 source benches/measure.ngs
 op
-noise v(lnap, lnan) vrf dec 40 400meg 2g
+* 20 MHz steps, so both band edges are points
+noise v(lnap, lnan) vrf lin 81 400meg 2g
 setplot noise1
 let nf = nf_db(inoise_spectrum, 50)
 let nfmax = vecmax(nf)

@@ -115,16 +115,16 @@ set log [run twotone "rxfe model bench: model, two tones at $twotone_dbm dBm eac
 set iip3 [fitted {modelfit::iip3 $twotone_dbm [figure $log tone_low_mv] [figure $log tone_high_mv] \
     [figure $log product_low_mv] [figure $log product_high_mv]}]
 
-# spectrum for the datasheet, up to 12 MHz
-set spectrum [open [file join $work twotone_spectrum.txt]]
+# line spectrum for the datasheet
+set channel [open $log]
 set table [open [file join $work twotone.csv] w]
 puts $table "frequency_hz,output_dbv"
-foreach line [split [read $spectrum] \n] {
-    if {[llength $line] == 2 && [string is double -strict [lindex $line 0]] && [lindex $line 0] <= 12e6} {
-        puts $table [join $line ,]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^spectrum (\S+) (\S+)$} $line -> frequency amplitude]} {
+        puts $table [format "%.6g,%.3f" $frequency [expr {20*log10($amplitude*1e-3)}]]
     }
 }
-close $spectrum
+close $channel
 close $table
 
 # figures

@@ -43,10 +43,15 @@ echo "tone_high_mv = $&tone_high_mv"
 echo "product_low_mv = $&product_low_mv"
 echo "product_high_mv = $&product_high_mv"
 
-* output spectrum up to 12 MHz for the datasheet
-let out = v(outp) - v(outn)
-set specwindow = blackman
-fft out
-let spectrum_db = db(mag(out))
-wrdata twotone_spectrum.txt spectrum_db
+* line spectrum for the datasheet, every multiple of the tone spacing up to 12 MHz
+let spacing = if2 - if1
+let order = 1
+while order <= 12
+  let fit_f = order*spacing
+  source benches/fit.ngs
+  let line_hz = fit_f
+  let line_mv = fit_amp*1e3
+  echo "spectrum $&line_hz $&line_mv"
+  let order = order + 1
+end
 .endc

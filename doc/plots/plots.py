@@ -155,8 +155,8 @@ def plot_twotone(folder, path):
         raise DataError(f"missing two-tone file {path}")
     with open(path) as handle:
         rows = list(csv.reader(handle))
-    if not rows or [field.strip() for field in rows[0]] != ["frequency_hz", "output_dbm"]:
-        raise DataError(f"{path}: expected the header frequency_hz,output_dbm")
+    if not rows or [field.strip() for field in rows[0]] != ["frequency_hz", "output_dbv"]:
+        raise DataError(f"{path}: expected the header frequency_hz,output_dbv")
     try:
         points = [(float(row[0]), float(row[1])) for row in rows[1:] if row]
     except (ValueError, IndexError):
@@ -169,7 +169,7 @@ def plot_twotone(folder, path):
               color="black", linewidth=1)
     ax.set_ylim(floor, max(point[1] for point in points) + 10)
     ax.set_xlabel("output frequency (MHz)")
-    ax.set_ylabel("output (dBm)")
+    ax.set_ylabel("differential output (dBV)")
     save(figure, os.path.join(folder, "twotone.png"))
 
 
