@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 XSCHEM_HOME := $(BUILD)/xschem/home
 
-.PHONY: all sim test measure-tests signoff clean
+.PHONY: all sim test measure-tests logic-bench signoff clean
 all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic
 
 include rtl/rtl.mk
@@ -24,6 +24,11 @@ sim: all
 
 measure-tests:
 	tclsh tests/run.tcl
+	tclsh tests/logic_test.tcl
+
+# SAR logic: Verilator testbench and Icarus reset test
+logic-bench:
+	tclsh benches/logic.tcl
 
 signoff: all
 	signoff run signoff/lna.toml
