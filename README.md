@@ -105,17 +105,38 @@ At the crossings of the ranges (`doc/crossings.md`) the lowest conversion gain i
 passives, LO 2 GHz), and the noise figure there is 5.01 dB, which stands in `signoff/pending`. Over 16 mismatch
 samples at slow_cold (`doc/mismatch.md`) the residual offset stays within 2.9 mV.
 
+The SAR logic has a command bench of its own, `logic` (`benches/logic.tcl`), which no analog corner bears on.
+It builds a Verilator testbench (`benches/logic_bench.cpp`) and an Icarus reset test (`benches/logic_reset.sv`)
+from `rtl/` and prints two figures. On this tree both are 0, and the bench takes about 7 s.
+
+| figure | row | counts |
+|---|---|---|
+| `logic.failures` | logic_bench | failed checks of the Verilator testbench |
+| `logic.unknown_outputs` | logic_reset | output bits that are X or Z in Icarus once reset has been asserted |
+
+The testbench drives the d_cosim wrapper, so the vector order is checked along with the search. Its channel
+model puts offset + 1 mV x (code - 64) on the output, and cmp is high when that lies above the comparator's
+own offset (0, +0.3 or -0.45 LSB). We take the ideal answer from the threshold rule, the last code whose output
+is not above the threshold, and check every decision against it. The offsets put the answer at each of the 128
+codes and three codes beyond either end, and lie just either side of every threshold. The testbench also checks
+1000000 in reset and over 500 clocks of held reset, all ones with cmp held low and all zeros with cmp held high,
+done after exactly seven decisions, and a reset in either clock phase of a search. Registers start random in
+Verilator (the same `--x-initial-edge` as the d_cosim library), and in Icarus every input and register starts X,
+so both see what the reset leaves behind. The logic fault (`tests/faults/sar_done_early.patch`) raises done
+one decision early and gives 3913 failures.
+
 A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree. The model rows (iip3,
-model_gain and the stretch rows), the logic's own bench, reset test and flow stand in `signoff/pending`, with
-the receive-ready time and the crossing noise figure.
+model_gain and the stretch rows) and the logic's flow stand in `signoff/pending`, with the receive-ready time
+and the crossing noise figure.
 
 ## Using it
 
-Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module, Verilator, Tcl) and the
+Set-up: the EDA tools (ngspice 45, xschem, Magic, KLayout with its Python module, Verilator, Icarus Verilog, Tcl) and the
 `signoff` command are on the machine, and `PDK_ROOT` points at the kits (`/opt/pdk` by default).
 
-    make sim     # main job: the chan bench at the typical corner (calibrate under a tone, then receive)
-    make test    # build, the measurement tests, then `signoff run` on signoff/lna.toml and signoff/rxfe.toml, and the pending list
+    make sim           # main job: the chan bench at the typical corner (calibrate under a tone, then receive)
+    make logic-bench   # the SAR logic's Verilator testbench and Icarus reset test
+    make test          # build, the measurement tests, then `signoff run` on signoff/lna.toml and signoff/rxfe.toml, and the pending list
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 `doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
@@ -134,8 +155,8 @@ limits and are never edited here. The layout scripts are Tcl, except `layout/ext
 | `cells/`, `xschem/` | the blocks |
 | `layout/` | the Magic script of the LNA, its make rules, and the scripts that mark the resistors and draw the picture |
 | `rtl/` | the SAR logic, its d_cosim wrapper and make rules |
-| `benches/` | ngspice decks, one for each bench in `signoff/`, and the measurement scripts they source |
+| `benches/` | ngspice decks, one for each bench in `signoff/`, the measurement scripts they source, and the logic bench |
 | `signoff/` | the two sign-off configurations (`rxfe.toml` of kind models, `lna.toml` of kind analog), the locked limits and the pending list |
 | `runs/` | the crossing and mismatch runs (`runs/runs.mk`, `runs/crossings.toml`) and their report script |
-| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the report script's tests and planted faults (`tests/faults/`) |
+| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script and of the logic bench's result lines, and planted faults (`tests/faults/`) |
 | `doc/` | the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |
