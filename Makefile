@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 XSCHEM_HOME := $(BUILD)/xschem/home
 
-.PHONY: all sim test measure-tests signoff clean flow
+.PHONY: all sim test measure-tests logic-bench signoff clean flow
 all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic $(BUILD)/model/rxfe.osdi
 
 include rtl/rtl.mk
@@ -32,6 +32,11 @@ measure-tests:
 	tclsh tests/flow_test.tcl
 	tclsh tests/run.tcl
 	tclsh tests/model_fit_test.tcl
+	tclsh tests/logic_test.tcl
+
+# SAR logic: Verilator testbench and Icarus reset test
+logic-bench:
+	tclsh benches/logic.tcl
 
 # SAR logic through the stock OpenROAD flow, in build/flow
 flow:
