@@ -11,9 +11,9 @@ AC_DIR := $(DATASHEET_DIR)/ac
 AC_RUNS := $(foreach corner,$(DATASHEET_CORNERS),$(AC_DIR)/$(corner)/lna.status) \
 	$(foreach corner,$(DATASHEET_LOOP_CORNERS),$(AC_DIR)/$(corner)/loop.status)
 
-.PHONY: datasheet-data datasheet-conv datasheet-conv-runs datasheet-ac datasheet-ac-runs datasheet-tables datasheet-plots
+.PHONY: datasheet-data datasheet-conv datasheet-conv-runs datasheet-ac datasheet-ac-runs datasheet-model datasheet-tables datasheet-plots
 
-datasheet-data: datasheet-conv datasheet-ac
+datasheet-data: datasheet-conv datasheet-ac datasheet-model
 
 # conversion gain over the LO range, three runs at a time
 # Each sweep runs on its own export of HEAD, so the tables name the commit that made them.
@@ -42,9 +42,18 @@ $(AC_DIR)/%.status:
 	@mkdir -p $(@D)
 	@$(call run_bench,$(AC_DIR)/tree,signoff/rxfe.toml $(*F) --corner $(*D) -j 1 --out $(abspath $(AC_DIR))/$*,$(AC_DIR)/$*)
 
+# the model's two-tone record at typical
+MODEL_DIR := $(DATASHEET_DIR)/model
+datasheet-model:
+	rm -rf $(MODEL_DIR)
+	$(call export_tree,$(MODEL_DIR)/tree)
+	@mkdir -p $(MODEL_DIR)
+	@$(call run_bench,$(MODEL_DIR)/tree,signoff/rxfe.toml model --corner typical -j 1 --out $(abspath $(MODEL_DIR))/typical,$(MODEL_DIR)/typical)
+	$(MAKE) --no-print-directory datasheet-tables
+
 # committed tables and plots
 datasheet-tables:
 	python3 doc/plots/tables.py $(DATASHEET_DIR) doc/plots
 
 datasheet-plots:
-	python3 doc/plots/plots.py doc/plots $(if $(TWOTONE),--twotone $(TWOTONE))
+	python3 doc/plots/plots.py doc/plots

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots in doc/plots/ from its committed tables, doc/mismatch.md and the model's two-tone file."""
+"""Datasheet plots in doc/plots/ from its committed tables and doc/mismatch.md."""
 
 import argparse
 import csv
@@ -150,23 +150,14 @@ def plot_offset(folder, mismatch):
     save(figure, os.path.join(folder, "offset_trim.png"))
 
 
-def plot_twotone(folder, path):
-    if not os.path.isfile(path):
-        raise DataError(f"missing two-tone file {path}")
-    with open(path) as handle:
-        rows = list(csv.reader(handle))
-    if not rows or [field.strip() for field in rows[0]] != ["frequency_hz", "output_dbv"]:
-        raise DataError(f"{path}: expected the header frequency_hz,output_dbv")
-    try:
-        points = [(float(row[0]), float(row[1])) for row in rows[1:] if row]
-    except (ValueError, IndexError):
-        raise DataError(f"{path}: unreadable row")
-    if len(points) < 2:
-        raise DataError(f"{path}: fewer than two points")
+def plot_twotone(folder):
+    path = os.path.join(folder, "twotone.csv")
+    table = read_table(path, ["frequency_hz", "output_dbv"])
+    points = sorted((float(frequency), values[0][0]) for frequency, values in table.items())
     floor = min(point[1] for point in points) - 10
     figure, ax = new_axes()
     ax.vlines([point[0] / 1e6 for point in points], floor, [point[1] for point in points],
-              color="black", linewidth=1)
+              color="black", linewidth=1.5)
     ax.set_ylim(floor, max(point[1] for point in points) + 10)
     ax.set_xlabel("output frequency (MHz)")
     ax.set_ylabel("differential output (dBV)")
@@ -177,17 +168,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", help="folder of the tables, where the plots go")
     parser.add_argument("--mismatch", default="doc/mismatch.md")
-    parser.add_argument("--twotone", help="twotone.csv from a run of the model bench")
     options = parser.parse_args()
     try:
         plot_gain(options.folder)
         plot_lna(options.folder)
         plot_loop(options.folder)
         plot_offset(options.folder, options.mismatch)
-        if options.twotone:
-            plot_twotone(options.folder, options.twotone)
-        else:
-            print("skipped twotone.png: no two-tone file given (--twotone RUN/twotone.csv from the model bench)")
+        plot_twotone(options.folder)
     except DataError as error:
         sys.exit(f"plots.py: {error}")
 
