@@ -72,7 +72,10 @@ estimated wire loads. "Schematic" means every block as its schematic. "Model" me
 | mismatch | `make mismatch`, the cal bench at slow_cold over 16 seeds (`doc/mismatch.md`) | 31bc2cf |
 | crossings | `make crossings`, each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) | 31bc2cf |
 | sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners | fc304e2 |
-| curves | `make datasheet-ac`, the lna bench at the four corners and the loop bench at typical and fast_cold, with their curves | e3ec08c |
+| curves | `make datasheet-ac`, the lna bench at the four corners and the loop bench at typical and fast_cold, with their curves | b346e71 |
+| lna | `signoff sim signoff/rxfe.toml lna --corner CORNER` and `signoff sim signoff/lna.toml lna --corner CORNER` at the four corners, after the sweeps were taken to 2.0 GHz | 43bd45a |
+| model | `signoff sim signoff/rxfe.toml model --corner CORNER` at the four corners | e5e1db0 |
+| two-tone | `make datasheet-model`, the model bench at typical, with its two-tone record | 20e9f79 |
 
 The worst corner is the one closest to the limit. Limits are the specification's unless marked as the
 project's own.
@@ -82,8 +85,8 @@ project's own.
 | conversion gain | LO 0.4 GHz, 10 MHz IF, -40 dBm | 27.65 dB | 26.49 dB (slow_hot, run sweep) | at least 20 dB | extracted | CI |
 | conversion gain | LO 1.0 GHz | 26.81 dB | 25.08 dB (slow_hot, run sweep) | at least 20 dB | extracted | CI |
 | conversion gain | LO 2.0 GHz | 24.60 dB | 21.94 dB (slow_hot) | at least 20 dB | extracted | CI |
-| LNA noise figure | highest over 0.4 to 1.89 GHz (see below), both transconductor pairs as load | 3.74 dB | 4.40 dB (slow_hot) | at most 5.0 dB | extracted | CI |
-| S11 | highest over 0.4 to 1.89 GHz (see below) | -8.42 dB | -8.26 dB (slow_hot) | at most -7 dB | extracted | CI |
+| LNA noise figure | highest over 0.4 to 2.0 GHz, both transconductor pairs as load | 3.74 dB | 4.40 dB (slow_hot) | at most 5.0 dB | extracted | lna |
+| S11 | highest over 0.4 to 2.0 GHz | -8.24 dB | -8.11 dB (slow_hot) | at most -7 dB | extracted | lna |
 | supply power | LO 2.0 GHz, whole channel with the Q load | 24.61 mW | 30.46 mW (fast_cold, run sweep), not judged | at most 36 mW | extracted | CI |
 | TIA differential loop phase margin | mixer in one conducting phase | 61.6 deg | 61.1 deg (fast_cold) | at least 55 deg | extracted | CI |
 | TIA common-mode loop phase margin | | 113.5 deg | 102.1 deg (fast_cold) | at least 45 deg | extracted | CI |
@@ -98,18 +101,15 @@ project's own.
 | residual offset after that sequence | | | 0.18 mV (slow_cold) | within 12 mV | extracted | CI |
 | receive-ready time | done to the point after which the output stays within 1 mV of the fitted offset and tone | 114.3 ns | 155.8 ns (slow_hot), 151.8 ns at slow_cold | at most 150 ns (the project's own) | extracted | CI |
 | tone while muted | Q output, against reception | -49.3 dB | -46.2 dB (slow_hot) | at most -30 dB (the project's own) | extracted | CI |
-| drawn LNA noise figure | `signoff/lna.toml`, highest over 0.4 to 1.89 GHz, both transconductor pairs as load | | 2.97 to 4.41 dB over the four corners | at most 5.0 dB | extracted | CI |
+| drawn LNA noise figure | `signoff/lna.toml`, highest over 0.4 to 2.0 GHz, both transconductor pairs as load | | 2.98 to 4.41 dB over the four corners | at most 5.0 dB | extracted | lna |
 
 The receive-ready time misses its 150 ns at slow_hot and slow_cold by 2 to 6 ns. It is listed in `signoff/pending`
 with its three recorded attempts (`doc/notes/receive-ready-time.md`), and the cal and chan benches read offset and
 gain only from 175 ns after done, so the figures above are taken after the ready point at every corner.
 
-The lna bench sweeps .ac and .noise at 40 points a decade from 0.4 GHz, so its last point is 1.89 GHz and the
-noise figure and S11 rows do not see 1.89 to 2.0 GHz. The drawn LNA bench (`benches/lna_drawn.sp`) sweeps the
-same way. This gap stands in `signoff/pending`. A copy of the lna bench with both sweeps taken to 2.05 GHz
-(commit e3ec08c with the two sweep ends changed, `signoff sim signoff/rxfe.toml lna --corner CORNER -j 1`) gave
-the same noise figures, whose highest point is at 0.4 GHz, and an S11 of -8.23 dB at typical and -8.10 dB at
-slow_hot at its last point of 2.005 GHz.
+The lna benches sweep .ac and .noise in 20 MHz steps, so both band edges are points. Before that change they
+stopped at 1.89 GHz (`doc/notes/lna-sweep-band-edge.md`), which is why the CI run of fc304e2 read an S11 of
+-8.42 dB at typical. S11 is highest at the 2.0 GHz end, and the noise figure at the 0.4 GHz end.
 
 The noise figures are from .noise of the LNA with both transconductor pairs as its load, not of the clocked
 channel. ngspice has no periodic noise analysis, so a noise figure of the whole channel with its mixers would be
@@ -124,14 +124,20 @@ passives, LO 2.0 GHz). The LNA noise figure there is 5.01 dB, which misses the s
 
 ### Model
 
-The Verilog-A model and its command bench (`model`) are not built yet, so the rows below have no figure. They stand
-in `signoff/pending`.
+The Verilog-A model (`model/rxfe.va`) is fitted at each corner by the model bench from channel runs on
+transistors with the extracted LNA, clocked with the LO at 1 GHz: a -40 dBm run for the gain and a -20 dBm run for
+the third-order term, and a -16 dBm run to compare compression. Its records are then simulated on the model.
 
 | parameter | conditions | typical | worst corner | limit | netlist | run |
 |---|---|---|---|---|---|---|
-| IIP3 | tones at 1005 and 1006 MHz, LO 1 GHz | not yet run | not yet run | at least -10 dBm (stretch -6 dBm) | model | |
-| input 1 dB compression point | LO 1 GHz | not yet run | not yet run | at least -16 dBm (stretch) | model | |
-| model gain less the transistors' | LO 1 GHz | not yet run | not yet run | within 1 dB | model against extracted | |
+| IIP3 | tones at 1005 and 1006 MHz, -25 dBm each, LO 1 GHz, worse side | -2.78 dBm | -4.67 dBm (slow_cold) | at least -10 dBm (stretch -6 dBm) | model | model |
+| input 1 dB compression point | LO 1 GHz, tone at 1.010 GHz | -12.4 dBm | -14.2 dBm (slow_cold) | at least -16 dBm (stretch) | model | model |
+| model gain less the transistors' | LO 1 GHz, -40 dBm | 0.001 dB | 0.002 dB (fast_cold) | within 1 dB | model against extracted | model |
+| compression at -16 dBm | LO 1 GHz, tone at 1.010 GHz | 0.51 dB | 1.03 dB (slow_cold) | printed only | extracted | model |
+| compression at -16 dBm | the same, on the model | 0.41 dB | 0.64 dB (slow_cold) | printed only | model | model |
+
+The transistors compress faster than the cubic above -20 dBm, so the model's 1 dB point is late by about 2 dB at
+slow_cold, where the transistors lose 1.03 dB at -16 dBm. The real 1 dB point there is near -16 dBm.
 
 ## Start-up and calibration
 
@@ -182,8 +188,7 @@ tone -40 dBm, with the DAC at 1000000.
 ![LNA noise figure and S11 against frequency at the four corners](plots/lna_nf_s11.png)
 
 Extracted. Run curves: the lna bench at each corner (`doc/plots/lna_nf_s11.csv`). The noise figure is from .noise
-of the LNA output with both transconductor pairs as load and the source resistor at 290 K. The curves end at
-1.89 GHz, the bench's last point.
+of the LNA output with both transconductor pairs as load and the source resistor at 290 K.
 
 ### TIA differential loop gain
 
@@ -202,8 +207,11 @@ prints, collected by `runs/report.tcl`). Seed 10012 failed in the bench's spare 
 
 ### Two-tone output spectrum
 
-The model's two-tone record (`twotone.csv` in the model bench's run folder) is not yet run, so this plot is not
-made yet. Once it exists, `make datasheet-plots TWOTONE=RUN/twotone.csv` draws `plots/twotone.png`.
+![the model's differential output with two tones at 1005 and 1006 MHz](plots/twotone.png)
+
+Model. Run two-tone: the model's record at typical (`doc/plots/twotone.csv`), two tones of -25 dBm each at 1005 and
+1006 MHz with the LO at 1 GHz, fitted at every multiple of 1 MHz over 2 us. The tones come out at 5 and 6 MHz and
+the third-order products at 4 and 7 MHz, 44.4 dB down. The floor near -110 dBV is the simulation's own residue.
 
 ### Layout
 

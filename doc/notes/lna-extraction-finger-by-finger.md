@@ -18,3 +18,7 @@ commit 72380c3 (29 minutes in all), with eight runs on the machine at once, agai
 the longest run. That
 aim is missed and stands open. A wider time step (20 ps, 17% less CPU) was measured on chan but not taken,
 because it moved the averaged residue of the ready rule by 0.35 mV.
+
+A third attempt changed the solver. ngspice uses Sparse 1.3 here, and KLU is often faster on circuits of this size.
+The deck of the model bench's -40 dBm channel run (70 ns, typical, extracted LNA) took 77.4 s of CPU with Sparse
+and 81.9 s with KLU (`.option klu`), with the same gain to 0.0001 dB, so the solver stays.
