@@ -96,7 +96,8 @@ landed netlists where they existed.
      - Output holds (a resistor and switch on each LNA output) keep the outputs near their reception DC while
        muted. Each hold is switched by an inverter on its own device's gate, so it lets go only as that device
        turns on. The CS gate bias is 2 kohm, the CG gate filter 3 kohm, and the replica chains run at 200 uA, so
-       the gates recover in tens of ns.
+       the gates recover in tens of ns. The transconductor coupling capacitors are 0.75 pF, so the step that
+       still reaches the pair's gates decays in about 16 ns.
      - chan: ``ready_ns``, done to the last point where the output, less the fitted offset and tone, lies more
        than 1 mV from zero, every corner (own row ready, 150 ns).
    * - S3

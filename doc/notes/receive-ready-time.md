@@ -40,4 +40,14 @@ the holds let go made the residue worse (1.4 mV still at 150 ns), and a drain co
 a residue of 1 to 3 mV from 90 to 150 ns after done, while the CS gate settles from the step that the input node
 (x) couples into it as the CG current comes up, and while the transconductor drains settle. The late windows of cal
 and chan now start 175 ns after done, so the offset and gain are read after the ready point at every corner, and
-the ready row (150 ns) stays open in `signoff/pending` with its best figure.
+the ready row (150 ns) stayed open in `signoff/pending` with its best figure.
+
+A fourth step closed it. What was left at the slow corners is set by the transconductor gates. Each LNA output
+still steps by 20 to 60 mV when the holds let go, the coupling capacitors hand that step to the pair's gates,
+and those recover through the 20 kohm gate bias resistors and the 1.5 pF coupling capacitors, about 30 ns a time
+constant. One output feeds the positive gate and the other the negative, so the step is differential, and the
+pair turns what is left of it into output (a gain of about 6 from gate to output). Halving the coupling
+capacitors' area (0.75 pF) halves that time constant, costs 0.17 dB of conversion gain at slow_hot and 2.0 GHz
+(21.77 dB) and leaves the noise figure where it was (4.40 dB at slow_hot), because the gate resistors and their
+noise are unchanged. `signoff sim signoff/rxfe.toml chan` on a copy with that change (extracted LNA) gave a ready
+point 124.6 ns after done at slow_cold and 116.4 ns at slow_hot, against 151.8 and 155.8 ns before.
