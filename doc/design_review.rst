@@ -31,7 +31,7 @@ eased. The last column names the bench (``signoff/rxfe.toml``) or run whose figu
      - serious
      - 0.75 mA and 2.25 mS a side, hold capacitor 0.4 pF or less, active drain CM loop at 0.6 vdd, gain in Rf.
      - conv bench: ``drain_swing_mvpp`` at 0.4 GHz. model bench: IIP3 from the cubic fitted to clocked channel
-       runs, -4.67 dBm at slow_cold (row iip3), and the transistors' compression at -16 dBm.
+       runs, -4.69 dBm at slow_cold in the CI run of c9732ef (row iip3), and the transistors' compression at -16 dBm.
    * - R4
      - Mirror-set gates at 1.07 V (transconductor) and 1.02 V (CG) at 1.08 V and -40 C.
      - serious
@@ -53,7 +53,7 @@ eased. The last column names the bench (``signoff/rxfe.toml``) or run whose figu
      - serious
      - Gain plan of 24 dB typical, 21.5 dB lowest corner, 27 dB highest, every loss listed, Rf set last.
      - conv bench: ``gain_db`` at 0.4, 1.0 and 2.0 GHz, every corner (row gain). model bench:
-       ``compression_transistors_db`` at -16 dBm, 1.03 dB at slow_cold.
+       ``compression_transistors_db`` at -16 dBm, 1.07 dB at slow_cold (CI run of c9732ef).
    * - R8
      - The 32-code step after bit 6 left 4.6 mV at slow_hot (time constant 4.9 ns).
      - minor
@@ -136,4 +136,4 @@ landed netlists where they existed.
      - minor
      - Budget corrected to 9 mV. The second bears on the p1db stretch row only.
      - cal: ``offset_mv``. model bench: ``p1db_dbm`` (stretch row), and the transistors' compression at
-       -16 dBm, 1.03 dB at slow_cold, so the real 1 dB point there is near -16 dBm.
+       -16 dBm, 1.07 dB at slow_cold, so the real 1 dB point there is near -16 dBm.

@@ -28,11 +28,10 @@ both TIAs sit at the same input common mode.
 
 The search runs with the antenna connected, so the LNA is muted until done rises. While its enable (`en`, driven
 by done) is low, two small switches pull the CS and CG gates to vss and both devices turn off, while the
-transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the output 46 to 50 dB down.
+transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the output 47 to 50 dB down.
 Two holds keep the LNA outputs near their reception level while muted, and each lets go only once its own device
 carries 60% of its current again, so the transconductor gates see little of the release. The channel is ready to
-receive 114 ns after done at typical and 152 to 156 ns at the slow corners (the receive-ready time, see
-Results).
+receive 106 ns after done at typical and 125 ns at the slowest corner (the receive-ready time, see Results).
 
 The LNA is drawn in Magic (`layout/lna.tcl`). Its CS and CG devices and their replicas come from one unit finger
 (2.5 um / 0.13 um) in one common-centroid array, and Rb and its replica from one rppd unit. Every channel bench
@@ -61,57 +60,69 @@ d_cosim and Verilator (`rtl/sar_cal_cosim.sv` has one input vector {clk, rst_n, 
 
 ## Results
 
-Every figure below comes from one run of `make test` (`.ci/run`, 29 minutes) on a clean clone of commit
-72380c3, whose circuits and benches are those of this tree. Each bench ran at the four locked corners: typical
-(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V,
--40 C). Every channel bench
-simulates the extracted layout of the LNA (Magic, capacitance only) with the other blocks as schematics, and the
-startup bench has no LNA. The model rows come from `signoff sim signoff/rxfe.toml model` at each corner on
-commit e5e1db0 (same circuits), from the Verilog-A model fitted to channel runs with the extracted LNA.
+Every figure below comes from one run of `make test` (`.ci/run`, 37 minutes on 8 cores) on a clean clone of
+commit c9732ef, whose circuits and benches are those of this tree. Each bench ran at the four locked corners:
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff,
+1.32 V, -40 C). Every channel bench simulates the extracted layout of the LNA (Magic, capacitance only) with the
+other blocks as schematics, and the startup bench has no LNA. The model rows come from the Verilog-A model fitted
+at each corner to channel runs with the extracted LNA. Both configurations end in SIGNOFF PASS.
 
 | row | limit | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|---|
-| conversion gain, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 27.7 / 26.8 / 24.6 dB | 21.9 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
-| LNA noise figure, highest over 0.4 to 2.0 GHz | at most 5.0 dB | 3.74 dB | 4.40 dB (slow_hot) | extracted | `lna` |
-| S11, highest over 0.4 to 2.0 GHz | at most -7 dB | -8.42 dB | -8.26 dB (slow_hot) | extracted | `lna` |
-| TIA loop phase margin | at least 55 deg | 61.6 deg | 61.1 deg (fast_cold) | extracted | `loop` |
-| TIA common-mode loop phase margin | at least 45 deg | 114 deg | 102 deg (fast_cold) | extracted | `loop` |
-| transconductor drain loop phase margin | at least 45 deg | 67.5 deg | 62.7 deg (fast_cold) | extracted | `loop` |
-| TIA output common mode over vdd after start-up | 0.4 to 0.6 | 0.529 | 0.496 (slow_cold) | none | `startup` |
+| conversion gain, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 27.5 / 26.7 / 24.6 dB | 22.0 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
+| LNA noise figure, highest over 0.4 to 2.0 GHz | at most 5.0 dB | 3.75 dB | 4.41 dB (slow_hot) | extracted | `lna` |
+| S11, highest over 0.4 to 2.0 GHz | at most -7 dB | -8.19 dB | -8.03 dB (slow_hot) | extracted | `lna` |
+| TIA loop phase margin | at least 55 deg | 61.9 deg | 61.4 deg (fast_cold) | extracted | `loop` |
+| TIA common-mode loop phase margin | at least 45 deg | 113 deg | 102 deg (fast_cold) | extracted | `loop` |
+| transconductor drain loop phase margin | at least 45 deg | 66.8 deg | 61.8 deg (fast_cold) | extracted | `loop` |
+| TIA output common mode over vdd after start-up | 0.4 to 0.6 | 0.529 | 0.538 (fast_cold), 0.496 (slow_cold) | none | `startup` |
 | transconductor drain common mode over vdd | 0.45 to 0.75 | 0.597 | 0.592 (slow_hot) | none | `startup` |
-| residual offset under a -40 dBm tone, 3 mismatch samples | within 12 mV | not a row corner | 2.77 mV (slow_hot) | extracted | `cal` |
+| residual offset under a -40 dBm tone, 3 mismatch samples | within 12 mV | not a row corner | 2.35 mV (fast_cold) | extracted | `cal` |
 | search time | at most 250 ns | not a row corner | 170.4 ns | extracted | `cal` |
 | supply power, LO 2 GHz | at most 36 mW | 24.6 mW | only typical is a row | extracted | `conv` |
-| calibrate under a tone at 1.010 GHz, then receive it | at least 20 dB | 26.8 dB | only typical is a row | extracted | `chan` |
-| residual offset after that sequence | within 12 mV | 0.11 mV | 0.18 mV (slow_cold) | extracted | `chan` |
-| receive-ready time after done | at most 150 ns | 114 ns | 156 ns (slow_hot), open | extracted | `chan` |
-| tone while muted, against reception | at most -30 dB | -49.3 dB | -46.2 dB (slow_hot) | extracted | `chan` |
-| IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -2.78 dBm | -4.67 dBm (slow_cold) | model, fitted to extracted | `model` |
-| model gain less the transistors', LO 1 GHz | within 1 dB | 0.001 dB | 0.002 dB (fast_cold) | model against extracted | `model` |
-| IIP3, stretch | at least -6 dBm | -2.78 dBm | -4.67 dBm (slow_cold) | model, fitted to extracted | `model` |
-| input 1 dB compression point, stretch | at least -16 dBm | -12.4 dBm | -14.2 dBm (slow_cold) | model, fitted to extracted | `model` |
+| calibrate under a tone at 1.010 GHz, then receive it | at least 20 dB | 26.7 dB | only typical is a row | extracted | `chan` |
+| residual offset after that sequence | within 12 mV | 0.08 mV | 0.23 mV (slow_cold) | extracted | `chan` |
+| receive-ready time after done (own row) | at most 150 ns | 106 ns | 125 ns (slow_cold) | extracted | `chan` |
+| tone while muted, against reception (own row) | at most -30 dB | -49.6 dB | -46.8 dB (slow_hot) | extracted | `chan` |
+| IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -2.74 dBm | -4.69 dBm (slow_cold) | model, fitted to extracted | `model` |
+| model gain less the transistors', LO 1 GHz | within 1 dB | 0.002 dB | 0.002 dB (typical, fast_cold) | model against extracted | `model` |
+| IIP3, stretch | at least -6 dBm | -2.74 dBm | -4.69 dBm (slow_cold) | model, fitted to extracted | `model` |
+| input 1 dB compression point, stretch | at least -16 dBm | -12.3 dBm | -14.2 dBm (slow_cold) | model, fitted to extracted | `model` |
+| SAR logic testbench failures, Verilator | 0 | 0 | no corners | none | `logic` |
+| unknown outputs after reset, Icarus | 0 | 0 | no corners | none | `logic` |
+| routing violations, OpenROAD flow | 0 | 0 | no corners | none | `flow` |
+| setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 1.081 / 0.126 ns | worst of both corners | none | `flow` |
 
 The drawn LNA itself (`signoff run signoff/lna.toml`, same run) passes DRC and LVS, and its noise figure with
-both transconductor pairs as load is 4.40 dB at slow_hot. Its layout fault is caught by LVS.
+both transconductor pairs as load is 2.98 to 4.41 dB over the corners (slow_hot highest). Each planted fault is
+caught: the swapped CMFB inputs by the startup row, the shorted degeneration by the iip3 row (-20.6 to -12.2 dBm),
+the early done by the logic bench (3913 failures) and the missing output column of the LNA layout by LVS.
 
 Figures that the rows do not judge, from the same runs:
 
 | figure | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|
-| offset before trim (code 1000000), 3 mismatch samples | not run | 40.6 mV (slow_cold) | extracted | `cal` |
+| offset before trim (code 1000000), 3 mismatch samples | not run | 40.5 mV (slow_cold) | extracted | `cal` |
 | comparator decision on 0.5 mV or less, with mismatch | not run | 2.87 ns (slow_hot) | extracted | `cal` |
-| receive-ready time in cal (40 MHz IF) | not run | 132 ns (slow_cold) | extracted | `cal` |
+| receive-ready time in cal (40 MHz IF) | not run | 127 ns (slow_cold) | extracted | `cal` |
 | smallest vdd less a mirror-set NMOS gate | 0.446 V | 0.261 V (slow_cold) | extracted | `loop` |
 | I and Q TIA input common mode | 0.366 V, 0.366 V | 0.292 V, 0.292 V (slow_hot) | extracted | `loop` |
-| transconductor drain swing at -40 dBm, LO 0.4 GHz | 72 mV pp | 86 mV pp (fast_cold) | extracted | `conv` |
-| LNA differential voltage gain at 1 GHz | 16.8 dB | 16.0 dB (slow_hot) | extracted | `lna` |
+| transconductor drain swing at -40 dBm, LO 0.4 GHz | 70 mV pp | 84 mV pp (fast_cold) | extracted | `conv` |
+| LNA differential voltage gain at 1 GHz | 16.9 dB | 16.1 dB (slow_hot) | extracted | `lna` |
 
-At the crossings of the ranges (`doc/crossings.md`) the lowest conversion gain is 21.0 dB (ss, 1.08 V, 105 C, bcs
-passives, LO 2 GHz), and the noise figure there is 5.01 dB, which stands in `signoff/pending`. Over 16 mismatch
-samples at slow_cold (`doc/mismatch.md`) the residual offset stays within 2.9 mV.
+Run times in that CI run, one thread a run and eight at once: cal 533 to 615 s, chan 586 to 673 s, model 276 to
+292 s, conv 69 to 140 s, loop 8 to 17 s, startup 6 to 8 s, lna 4 to 6 s, logic 5 s, flow 40 s; the three rxfe
+faults took 580 s together. The longest run (chan at fast_cold, 11 minutes) and the whole CI (37 minutes) are
+over the 10 and 30 minutes aimed at, which stands in `signoff/pending`.
 
-A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree. The receive-ready time, the
-crossing noise figure and the run time of the longest benches stand in `signoff/pending`.
+At the crossings of the ranges (`doc/crossings.md`, commit 31bc2cf, before the transconductor coupling
+capacitors were halved) the lowest conversion gain is 21.0 dB (ss, 1.08 V, 105 C, bcs passives, LO 2 GHz), and
+the noise figure there is 5.01 dB. That crossing was run again on c9732ef (`signoff sim runs/crossings.toml conv
+--corner ss_hot_bcs --at flo=2e9` and the same for lna): 20.94 dB and 5.02 dB. The noise figure there stands in
+`signoff/pending`. Over 16 mismatch samples at slow_cold
+(`doc/mismatch.md`, the same commit) the residual offset stays within 2.9 mV.
+
+A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree.
 
 ## Model
 
@@ -131,21 +142,21 @@ netlists as the other benches, and then simulates the model for its own records:
 | model with two tones at 1005 and 1006 MHz, -25 dBm each, 2 us | model | `iip3_dbm` (worse side) and the spectrum |
 
 The cubic comes from a clocked run from the LNA input, so it holds the LNA's own distortion and the drain swing
-of the transconductors in the open LO quarters. At slow_cold the transistors compress by 1.03 dB at -16 dBm and
-the model by 0.64 dB, so the model's 1 dB point (-14.2 dBm) is about 2 dB late there, because the real
+of the transconductors in the open LO quarters. At slow_cold the transistors compress by 1.07 dB at -16 dBm and
+the model by 0.65 dB, so the model's 1 dB point (-14.2 dBm) is about 2 dB late there, because the real
 compression grows faster than a cubic above -20 dBm. The IIP3 rows rest on the cubic term fitted at -20 dBm.
 The fit code has its own tests (`tests/model_fit_test.tcl`).
 
 | corner | c3 (1/V^2) | pole (MHz) | gain, transistors / model (dB) | compression at -16 dBm, transistors / model (dB) | IIP3 (dBm) | P1dB (dBm) |
 |---|---|---|---|---|---|---|
-| typical | -20.2 | 154 | 26.809 / 26.811 | 0.51 / 0.41 | -2.78 | -12.4 |
-| slow_cold | -30.3 | 131 | 27.434 / 27.435 | 1.03 / 0.64 | -4.67 | -14.2 |
-| slow_hot | -24.7 | 122 | 25.083 / 25.084 | 0.68 / 0.56 | -4.11 | -13.7 |
-| fast_cold | -20.7 | 196 | 27.809 / 27.810 | 0.45 / 0.38 | -2.41 | -12.0 |
+| typical | -19.9 | 154 | 26.684 / 26.686 | 0.52 / 0.41 | -2.74 | -12.3 |
+| slow_cold | -30.3 | 131 | 27.356 / 27.357 | 1.07 / 0.65 | -4.69 | -14.2 |
+| slow_hot | -24.6 | 122 | 24.996 / 24.997 | 0.69 / 0.57 | -4.13 | -13.7 |
+| fast_cold | -20.1 | 196 | 27.641 / 27.643 | 0.44 / 0.37 | -2.30 | -11.9 |
 
-These come from `signoff sim signoff/rxfe.toml model --corner CORNER` on commit e5e1db0. Its planted fault
-shorts the transconductor pair's degeneration (`tests/faults/gm_degeneration_shorted.patch`). At typical the
-fitted model then gives an IIP3 of -19 dBm, and the iip3 row fails.
+These come from the model bench in the CI run of commit c9732ef. Its planted fault shorts the transconductor
+pair's degeneration (`tests/faults/gm_degeneration_shorted.patch`). The fitted model then gives an IIP3 of
+-20.6 to -12.2 dBm over the corners, and the iip3 row fails.
 
 ## Logic bench
 

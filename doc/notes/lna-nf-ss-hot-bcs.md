@@ -19,3 +19,7 @@ Each change below was run on the lna deck that signoff wrote (schematic LNA, slo
 
 Fix: none yet. The ready row already misses by a few ns at the slow corners, and every change that buys noise
 figure slows the gates' recovery. The crossing miss is listed in `signoff/pending`.
+
+With the transconductor coupling capacitors halved (commit c9732ef), the same crossing reads 5.02 dB and the ready
+row has about 25 ns of margin at slow_cold (124.5 ns). R3 and R5 could then be raised again to buy noise figure,
+but both sit in the drawn LNA, so that change needs the layout redrawn and checked, and it was not made.
