@@ -106,7 +106,6 @@ foreach level $sweep_dbm {
     set log [run model_sweep$level "rxfe model bench: model at $level dBm" \
         [concat $parameters [list ".param prf=$level"]] benches/model_tone.inc]
     lappend gains [figure $log gain_db]
-    set model_gain($level) [lindex $gains end]
 }
 set p1db [fitted {modelfit::p1db $levels $gains}]
 
@@ -130,7 +129,7 @@ close $table
 # figures
 set gain_transistors [expr {20*log10($output(small)/$port(small))}]
 set compression_transistors [expr {$gain_transistors - 20*log10($output(check)/$port(check))}]
-set compression_model [expr {$gain_model - $model_gain($check_dbm)}]
+set compression_model [expr {$gain_model - [lindex $gains [lsearch -exact $levels $check_dbm]]}]
 
 puts [format "rin_ohm = %.2f" $rin]
 puts [format "gain_vv = %.4f" $gain]

@@ -14,23 +14,11 @@ save v(rfin) v(outip) v(outin) v(tap_flo) v(tap_frf)
 tran 10p 70n 30n
 linearize v(rfin) v(outip) v(outin) v(tap_flo) v(tap_frf)
 
-* tone at the port
+* tone at the port and at the output
 let fit_t = time
-let fit_x = v(rfin)
-let fit_f = v(tap_frf)[0]
-source benches/fit.ngs
-let vin_mv = fit_amp*1e3
-
-* IF at the output
-let fit_x = v(outip) - v(outin)
-let fit_f = v(tap_frf)[0] - v(tap_flo)[0]
-source benches/fit.ngs
-let vout_mv = fit_amp*1e3
-let offset_mv = fit_off*1e3
-let gain = db(vout_mv/vin_mv)
-
-echo "vin_mv = $&vin_mv"
-echo "vout_mv = $&vout_mv"
-echo "offset_mv = $&offset_mv"
-echo "gain_db = $&gain"
+let tone_port = v(rfin)
+let tone_out = v(outip) - v(outin)
+let tone_frf = v(tap_frf)[0]
+let tone_fif = v(tap_frf)[0] - v(tap_flo)[0]
+source benches/tone_gain.ngs
 .endc

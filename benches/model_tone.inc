@@ -20,20 +20,9 @@ tran 10p 130n 30n 10p
 linearize v(rf) v(outp) v(outn) v(tap_frf) v(tap_flo)
 
 let fit_t = time
-let fit_x = v(rf)
-let fit_f = v(tap_frf)[0]
-source benches/fit.ngs
-let vin_mv = fit_amp*1e3
-
-let fit_x = v(outp) - v(outn)
-let fit_f = v(tap_frf)[0] - v(tap_flo)[0]
-source benches/fit.ngs
-let vout_mv = fit_amp*1e3
-let offset_mv = fit_off*1e3
-let gain = db(vout_mv/vin_mv)
-
-echo "vin_mv = $&vin_mv"
-echo "vout_mv = $&vout_mv"
-echo "offset_mv = $&offset_mv"
-echo "gain_db = $&gain"
+let tone_port = v(rf)
+let tone_out = v(outp) - v(outn)
+let tone_frf = v(tap_frf)[0]
+let tone_fif = v(tap_frf)[0] - v(tap_flo)[0]
+source benches/tone_gain.ngs
 .endc
