@@ -3,8 +3,8 @@ SHELL := /bin/bash
 BUILD := build
 XSCHEM_HOME := $(BUILD)/xschem/home
 
-.PHONY: all sim test measure-tests logic-bench signoff clean flow
-all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds logic $(BUILD)/model/rxfe.osdi
+.PHONY: all sim test measure-tests logic-bench signoff clean flow core-minutes
+all: $(BUILD)/xschem/lna.spice $(BUILD)/layout/lna.gds $(BUILD)/extracted/lna_merged.spice logic $(BUILD)/model/rxfe.osdi
 
 include rtl/rtl.mk
 include layout/layout.mk
@@ -29,6 +29,8 @@ sim: all
 	signoff sim signoff/rxfe.toml chan --corner typical
 
 measure-tests:
+	tclsh tests/merge_test.tcl
+	tclsh tests/core_minutes_test.tcl
 	tclsh tests/flow_test.tcl
 	tclsh tests/run.tcl
 	tclsh tests/model_fit_test.tcl
@@ -52,6 +54,10 @@ test: all measure-tests report-tests
 	signoff run signoff/lna.toml || status=1; \
 	signoff run signoff/rxfe.toml || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# core-minutes of each bench in the last signoff runs, for the README
+core-minutes:
+	tclsh runs/core_minutes.tcl $(BUILD)/signoff/rxfe $(BUILD)/signoff/lna
 
 clean:
 	rm -rf $(BUILD)

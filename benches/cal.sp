@@ -6,37 +6,17 @@ rxfe offset calibration under a -40 dBm tone at 1.040 GHz with the LO at 1 GHz
 .include benches/logic.inc
 .include cells/rxfe.spice
 
-* A spare comparator, its own mismatch sample, sees a staircase from -8 mV in 0.5 mV steps on an 80 MHz
-* clock. It flips once, in the period when the input first passes its offset, so that decision is made on
-* 0.5 mV or less. Its latch starts from the operating point, so the flip is looked for only after the first
-* decision, which sets it low.
-Vclkr sclkr 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
-Rclkr sclkr clkr 50
-Bstair stair 0 v=-8m + 0.5m*floor((time + 11.5n)/12.5n)
-Vcmr cmr 0 {vdd/2}
-Rresp cmr resp 200
-Rresn cmr resn 200
-Bresp resp 0 i=-v(stair)/400
-Bresn resn 0 i=v(stair)/400
-xres resp resn clkr outr vdd 0 cmp
-Coutr outr 0 5f
-
 .control
-save v(outip) v(outin) v(done) v(d5) v(outr) v(clkr) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
+save v(outip) v(outin) v(done) v(d5) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 * With code models present ngspice drops trtol to 1 unless xtrtol says otherwise, which doubled the steps.
 set xtrtol=20
-* Done rises near 200 ns, so the late window starts about 175 ns after it, 25 ns beyond the
-* receive-ready time that the channel is allowed.
-tran 10p 400n
-linearize v(outip) v(outin) v(done) v(d5) v(outr) v(clkr) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
+* Done rises near 200 ns, so the late window starts about 150 ns after it, at the receive-ready time that
+* the channel is allowed.
+tran 20p 375n
+linearize v(outip) v(outin) v(done) v(d5) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 let half = v(vdd)[0]/2
 meas tran tdone when v(done)=half rise=1
 let search = (tdone - v(tap_trel)[0])*1e9
-
-* spare comparator: its flip, and the falling clock edge that started that decision
-meas tran tflip when v(outr)=half rise=1 from=12.5n
-meas tran tstart when v(clkr)=half fall=last from=0 to=tflip
-let resolve = (tflip - tstart)*1e9
 
 * The first decision sets d5 for trial, so the code is 1000000 until d5 rises.
 meas tran tfirst when v(d5)=half rise=1
@@ -69,7 +49,6 @@ source benches/ready.ngs
 let ready = (ready_at - tdone)*1e9
 let after = fit_off*1e3
 
-echo "cmp_resolve_ns = $&resolve"
 echo "search_ns = $&search"
 echo "offset_before_mv = $&before"
 echo "ready_ns = $&ready"

@@ -10,9 +10,9 @@ rxfe channel: offset search under a -40 dBm tone at 1.010 GHz with the LO at 1 G
 save v(rfin) v(outip) v(outin) v(outqp) v(outqn) v(done) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 * With code models present ngspice drops trtol to 1 unless xtrtol says otherwise, which doubled the steps.
 set xtrtol=20
-* Done rises near 200 ns, so the late window starts about 175 ns after it, 25 ns beyond the
-* receive-ready time that the channel is allowed.
-tran 10p 475n
+* Done rises near 200 ns, so the late window starts about 150 ns after it, at the receive-ready time that
+* the channel is allowed.
+tran 20p 450n
 linearize v(rfin) v(outip) v(outin) v(outqp) v(outqn) v(done) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 let half = v(vdd)[0]/2
 meas tran tdone when v(done)=half rise=1

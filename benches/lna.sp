@@ -34,6 +34,7 @@ set wr_singlescale
 set wr_vecnames
 let s11 = s11_db(v(rfin))
 wrdata lna_s11.txt s11
+wrdata lna_gain.txt alna
 
 noise v(xdut.lnap, xdut.lnan) vrf lin 81 400meg 2g
 setplot noise1

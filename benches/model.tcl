@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# rxfe model bench: transistor runs at one corner, the Verilog-A model fitted to them, and its own records
+# rxfe model bench: the Verilog-A model composed from block runs at one corner, checked against the channel
 
 source [file join [file dirname [info script]] modelfit.tcl]
 
@@ -16,12 +16,13 @@ set pdk [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 # levels, dBm
 set small_dbm -40
 set fit_dbm -20
-set check_dbm -16
-set twotone_dbm -25
+set twotone_levels {-35 -40 -45 -50 -55}
 set sweep_dbm [list]
 for {set level -30} {$level <= 0} {incr level} {
     lappend sweep_dbm $level
 }
+set flo 1e9
+set fif 10e6
 
 # model, compiled for this run
 if {[catch {exec openvaf [file join $root model rxfe.va] -o [file join $work rxfe.osdi] 2>@1} message]} {
@@ -67,21 +68,6 @@ proc figure {log name} {
     return $value
 }
 
-set transistors [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-
-# transistor runs
-set log [run tia "rxfe model bench: TIA pole" $transistors benches/model_tia.inc]
-set fpole [figure $log fpole_hz]
-
-foreach {name level} [list small $small_dbm fit $fit_dbm check $check_dbm] {
-    set log [run $name "rxfe model bench: channel at $level dBm" \
-        [concat $transistors [list ".param prf=$level"]] benches/model_chan.inc]
-    set port($name) [expr {[figure $log vin_mv]*1e-3}]
-    set output($name) [expr {[figure $log vout_mv]*1e-3}]
-    set offset($name) [expr {[figure $log offset_mv]*1e-3}]
-}
-
-# model parameters
 proc fitted {script} {
     if {[catch {uplevel 1 $script} value]} {
         puts stderr "model bench: fit failed: $value"
@@ -89,26 +75,101 @@ proc fitted {script} {
     }
     return $value
 }
-set rin [fitted {modelfit::port_resistance $port(small) [modelfit::emf $small_dbm]}]
-set gain [fitted {modelfit::dc_gain [expr {$output(small)/$port(small)}] 10e6 $fpole}]
-set c3 [fitted {modelfit::cubic $port(small) $output(small) $port(fit) $output(fit)}]
-set parameters [list ".param rin=$rin gain=$gain c3=$c3 fpole=$fpole offset=$offset(small)"]
 
-# model runs
-set log [run model_small "rxfe model bench: model at $small_dbm dBm" \
-    [concat $parameters [list ".param prf=$small_dbm"]] benches/model_tone.inc]
-set gain_model [figure $log gain_db]
+set transistors [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
 
-set levels [list $small_dbm]
-set gains [list $gain_model]
-foreach level $sweep_dbm {
-    lappend levels $level
-    set log [run model_sweep$level "rxfe model bench: model at $level dBm" \
-        [concat $parameters [list ".param prf=$level"]] benches/model_tone.inc]
-    lappend gains [figure $log gain_db]
+# channel on transistors at one level, from the conv bench's deck
+proc channel_run {name level} {
+    global transistors flo fif
+    set log [run $name "rxfe model bench: channel at $level dBm" [concat $transistors \
+        [list ".param flo=$flo frf={flo+$fif} prf=$level ton=0"]] benches/conv.inc]
+    return [list [expr {[figure $log vin_mv]*1e-3}] [expr {[figure $log vout_mv]*1e-3}]]
 }
+
+# model at one level
+proc model_gain {name level} {
+    global parameters
+    set log [run $name "rxfe model bench: model at $level dBm" \
+        [concat $parameters [list ".param prf=$level"]] benches/model_tone.inc]
+    return [figure $log gain_db]
+}
+
+# blocks
+set log [run tia "rxfe model bench: TIA pole" $transistors benches/model_tia.inc]
+set fpole [figure $log fpole_hz]
+
+set log [run lna "rxfe model bench: LNA with both transconductor pairs" \
+    [concat $transistors [list ".param frf=[expr {$flo + $fif}]"]] benches/model_lna.inc]
+foreach name {lnap_dc lnan_dc lna_gain_vv port_ratio zout_p_ohm zout_p_ff zout_n_ohm zout_n_ff} {
+    set lna($name) [figure $log $name]
+}
+foreach name {zout_p_ohm zout_n_ohm} {
+    fitted {modelfit::positive $lna($name)}
+}
+if {$lna(port_ratio) >= 1} {
+    puts stderr "model bench: port ratio $lna(port_ratio) is not below 1"
+    exit 1
+}
+
+# the path gets the differential tone that the LNA hands it at the small level
+set vsrc [expr {$lna(lna_gain_vv)*$lna(port_ratio)*[modelfit::emf $small_dbm]}]
+set path_lines [list ".param flo=$flo frf={flo+$fif} vsrc=$vsrc"]
+foreach name {lnap_dc lnan_dc zout_p_ohm zout_p_ff zout_n_ohm zout_n_ff} {
+    lappend path_lines ".param $name=$lna($name)"
+}
+set log [run path "rxfe model bench: transconductor, mixer and TIA" [concat $transistors $path_lines] \
+    benches/model_path.inc]
+set path_gain [expr {[figure $log vout_mv]/[figure $log vin_mv]}]
+set offset [expr {[figure $log offset_mv]*1e-3}]
+
+# composed model
+set rin [fitted {modelfit::port_resistance $lna(port_ratio) 1.0}]
+set gain [fitted {modelfit::dc_gain [expr {$lna(lna_gain_vv)*$path_gain}] $fif $fpole}]
+
+# Odd terms from the channel: a third-order term from -20 dBm first, then one more run 1.5 dB under the 1 dB
+# point that this term alone gives. The transistors compress faster than a cubic above -20 dBm, so the real
+# 1 dB point lies under the cubic's, and the two large runs then sit either side of it or close to it.
+lassign [channel_run small $small_dbm] port(small) output(small)
+lassign [channel_run fit $fit_dbm] port(fit) output(fit)
+set c3_alone [fitted {modelfit::cubic $port(small) $output(small) $port(fit) $output(fit)}]
+if {$c3_alone >= 0} {
+    puts stderr "model bench: the channel does not compress at $fit_dbm dBm (c3 = $c3_alone)"
+    exit 1
+}
+set amplitude [expr {sqrt((pow(10, -0.05) - 1)/(0.75*$c3_alone))}]
+set second_dbm [expr {max($fit_dbm + 2.0,
+    10*log10(pow($amplitude*(50 + $rin)/$rin, 2)/(8*50*1e-3)) - 1.5)}]
+set second_dbm [format %.2f $second_dbm]
+lassign [channel_run second $second_dbm] port(second) output(second)
+lassign [fitted {modelfit::odd_terms $port(small) $output(small) $port(fit) $output(fit) \
+    $port(second) $output(second)}] c3 c5
+
+set parameters [list ".param rin=$rin gain=$gain c3=$c3 c5=$c5 fpole=$fpole offset=$offset"]
+
+# model: gain, then its 1 dB point from a 1 dB sweep, refined in 0.1 dB steps
+set gain_model [model_gain model_small $small_dbm]
+set sweep [dict create $small_dbm $gain_model]
+foreach level $sweep_dbm {
+    dict set sweep $level [model_gain model_sweep$level $level]
+}
+set coarse [fitted {modelfit::p1db [dict keys $sweep] [dict values $sweep]}]
+set start [expr {floor($coarse)}]
+for {set step 1} {$step < 10} {incr step} {
+    set level [format %.1f [expr {$start + 0.1*$step}]]
+    dict set sweep $level [model_gain model_fine$level $level]
+}
+set levels [lsort -real [dict keys $sweep]]
+set gains [lmap level $levels {dict get $sweep $level}]
 set p1db [fitted {modelfit::p1db $levels $gains}]
 
+# the transistors at the model's 1 dB point
+lassign [channel_run check [format %.2f $p1db]] port(check) output(check)
+set gain_transistors [expr {20*log10($output(small)/$port(small))}]
+set compression_check [expr {$gain_transistors - 20*log10($output(check)/$port(check))}]
+
+# two tones where the fifth-order term adds under 0.1 dB to the product
+set twotone_dbm [fitted {modelfit::twotone_level $c3 $c5 $rin $twotone_levels 0.1}]
+set fifth_share [fitted {modelfit::fifth_share_db $c3 $c5 [modelfit::port_amplitude $twotone_dbm $rin]}]
 set log [run twotone "rxfe model bench: model, two tones at $twotone_dbm dBm each" \
     [concat $parameters [list ".param prf=$twotone_dbm"]] benches/model_twotone.inc]
 set iip3 [fitted {modelfit::iip3 $twotone_dbm [figure $log tone_low_mv] [figure $log tone_high_mv] \
@@ -126,20 +187,35 @@ foreach line [split [read $channel] \n] {
 close $channel
 close $table
 
-# figures
-set gain_transistors [expr {20*log10($output(small)/$port(small))}]
-set compression_transistors [expr {$gain_transistors - 20*log10($output(check)/$port(check))}]
-set compression_model [expr {$gain_model - [lindex $gains [lsearch -exact $levels $check_dbm]]}]
+# compression curves of both, for the datasheet
+set table [open [file join $work compression.csv] w]
+puts $table "source,level_dbm,port_mv,gain_db"
+foreach name {small fit second check} {
+    set level [dict get [list small $small_dbm fit $fit_dbm second $second_dbm check [format %.2f $p1db]] $name]
+    puts $table [format "transistors,%s,%.4f,%.4f" $level [expr {$port($name)*1e3}] \
+        [expr {20*log10($output($name)/$port($name))}]]
+}
+foreach level $levels gain_level $gains {
+    puts $table [format "model,%s,%.4f,%.4f" $level [expr {[modelfit::port_amplitude $level $rin]*1e3}] $gain_level]
+}
+close $table
 
+# figures
+puts [format "lna_gain_db = %.3f" [expr {20*log10($lna(lna_gain_vv))}]]
+puts [format "path_gain_db = %.3f" [expr {20*log10($path_gain)}]]
 puts [format "rin_ohm = %.2f" $rin]
 puts [format "gain_vv = %.4f" $gain]
 puts [format "c3_per_v2 = %.4f" $c3]
+puts [format "c5_per_v4 = %.2f" $c5]
+puts [format "c3_alone_per_v2 = %.4f" $c3_alone]
 puts [format "fpole_mhz = %.2f" [expr {$fpole*1e-6}]]
-puts [format "offset_mv = %.3f" [expr {$offset(small)*1e3}]]
+puts [format "offset_mv = %.3f" [expr {$offset*1e3}]]
 puts [format "gain_transistors_db = %.3f" $gain_transistors]
 puts [format "gain_model_db = %.3f" $gain_model]
 puts [format "gain_error_db = %.3f" [expr {$gain_model - $gain_transistors}]]
-puts [format "compression_transistors_db = %.3f" $compression_transistors]
-puts [format "compression_model_db = %.3f" $compression_model]
-puts [format "iip3_dbm = %.2f" $iip3]
+puts [format "second_fit_dbm = %.2f" $second_dbm]
 puts [format "p1db_dbm = %.2f" $p1db]
+puts [format "p1db_compression_db = %.3f" $compression_check]
+puts [format "twotone_dbm = %.1f" $twotone_dbm]
+puts [format "iip3_fifth_share_db = %.4f" $fifth_share]
+puts [format "iip3_dbm = %.2f" $iip3]

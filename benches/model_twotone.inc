@@ -9,7 +9,7 @@ Vrf1 srf1 0 sin(0 {emf} {f1})
 Vrf2 srf srf1 sin(0 {emf} {f2})
 Rrf srf rf 50
 Nchan rf lo outp outn rxfe_model
-.model rxfe_model rxfe rin={rin} gain={gain} c3={c3} fpole={fpole} offset={offset}
+.model rxfe_model rxfe rin={rin} gain={gain} c3={c3} c5={c5} fpole={fpole} offset={offset}
 Rloadp outp 0 1meg
 Rloadn outn 0 1meg
 Vtap_flo tap_flo 0 {flo}

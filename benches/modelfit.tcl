@@ -98,3 +98,61 @@ proc modelfit::p1db {levels gains} {
     }
     error "gain never falls 1 dB up to [lindex $levels end] dBm"
 }
+
+# Third- and fifth-order terms of y = x + c3 x^3 + c5 x^5 at the port, from a small run and two large runs.
+# A tone of amplitude a comes out as G a (1 + p a^2 + q a^4), with p = 3/4 c3 and q = 5/8 c5, so each large
+# run's gain ratio r to the small run gives p (a^2 - r a0^2) + q (a^4 - r a0^4) = r - 1.
+proc modelfit::odd_terms {small_in small_out first_in first_out second_in second_out} {
+    positive $small_in $small_out $first_in $first_out $second_in $second_out
+    if {$first_in <= 2*$small_in} {
+        error "first large run ($first_in) is not well above the small run ($small_in)"
+    }
+    if {$second_in <= 1.1*$first_in} {
+        error "second large run ($second_in) is not well above the first ($first_in)"
+    }
+    set rows {}
+    foreach {input output} [list $first_in $first_out $second_in $second_out] {
+        set ratio [expr {($output/$input)/($small_out/$small_in)}]
+        lappend rows [list [expr {$input**2 - $ratio*$small_in**2}] [expr {$input**4 - $ratio*$small_in**4}] \
+            [expr {$ratio - 1}]]
+    }
+    lassign [lindex $rows 0] a11 a12 b1
+    lassign [lindex $rows 1] a21 a22 b2
+    set determinant [expr {$a11*$a22 - $a12*$a21}]
+    if {$determinant == 0} {
+        error "the two large runs do not separate the third and fifth orders"
+    }
+    set p [expr {($b1*$a22 - $a12*$b2)/$determinant}]
+    set q [expr {($a11*$b2 - $b1*$a21)/$determinant}]
+    return [list [expr {4.0*$p/3}] [expr {8.0*$q/5}]]
+}
+
+# port amplitude of an available power in dBm, from a 50 ohm source into rin
+proc modelfit::port_amplitude {dbm rin} {
+    positive $rin
+    return [expr {[emf $dbm]*$rin/(50.0 + $rin)}]
+}
+
+# With two tones of amplitude a each, the third-order product is 3/4 c3 a^3 and the fifth-order term adds
+# 25/8 c5 a^5 to it. This is the size of that addition in dB.
+proc modelfit::fifth_share_db {c3 c5 amplitude} {
+    if {![string is double -strict $c3] || $c3 == 0} {
+        error "no third-order term ($c3)"
+    }
+    set share [expr {1 + 25.0*$c5*$amplitude**2/(6.0*$c3)}]
+    if {$share <= 0} {
+        error "the fifth-order term outweighs the third at $amplitude V"
+    }
+    return [expr {20*log10($share)}]
+}
+
+# highest of the levels (dBm) at which the fifth-order term moves the two-tone product by less than limit_db
+proc modelfit::twotone_level {c3 c5 rin levels limit_db} {
+    foreach level [lsort -real -decreasing $levels] {
+        set amplitude [port_amplitude $level $rin]
+        if {$amplitude*$amplitude*abs($c5) < 6.0*abs($c3)/25 && abs([fifth_share_db $c3 $c5 $amplitude]) < $limit_db} {
+            return $level
+        }
+    }
+    error "the fifth-order term moves the product by $limit_db dB or more at every level in $levels"
+}

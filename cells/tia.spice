@@ -5,8 +5,12 @@
 .subckt tia_fb outp outn inp inn ibias vdd vss
 
 * feedback
-XRFP outp inn vss rppd w=2u l=23.71u ; Rf, 3.1 kohm
-XRFN outn inp vss rppd w=2u l=23.71u ; Rf, 3.1 kohm
+* Half of Rf is rsil (+3100 ppm/K), so Rf falls 11% at -40 C and rises 13% at 105 C. That takes 0.7 dB of
+* gain off the cold corners, where the output swing sets the 1 dB point, and adds 0.8 dB at slow_hot.
+XRFP outp rfp_mid vss rppd w=2u l=11.72u ; Rf, rppd half, 1.55 kohm
+XRSP rfp_mid inn vss rsil w=1u l=224.5u ; Rf, rsil half, 1.55 kohm at 27 C
+XRFN outn rfn_mid vss rppd w=2u l=11.72u ; Rf, rppd half, 1.55 kohm
+XRSN rfn_mid inp vss rsil w=1u l=224.5u ; Rf, rsil half, 1.55 kohm at 27 C
 XCFP inn outp cap_cmim w=16.01u l=16.01u ; Cf, Rf Cf 1.2 ns
 XCFN inp outn cap_cmim w=16.01u l=16.01u ; Cf, Rf Cf 1.2 ns
 XCBFP outp vss cparasitic c=8f ; bottom plate

@@ -1,4 +1,4 @@
-// rxfe channel at baseband: gain, third-order term, TIA pole and output offset
+// rxfe channel at baseband: gain, third- and fifth-order terms, TIA pole and output offset
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -12,8 +12,9 @@ module rxfe(rf, lo, outp, outn);
   // conversion gain, matched port to differential output, at low IF
   parameter real gain = 20.0 from (0:inf);
 
-  // third-order term of the RF path, per square volt at the port
+  // third- and fifth-order terms of the RF path, per square and fourth-power volt at the port
   parameter real c3 = 0.0;
+  parameter real c5 = 0.0;
 
   // TIA closed-loop pole
   parameter real fpole = 60e6 from (0:inf);
@@ -26,9 +27,9 @@ module rxfe(rf, lo, outp, outn);
   analog begin
     I(rf) <+ V(rf)/rin;
 
-    // compression ahead of the mixer, so the third-order products land in band
+    // compression ahead of the mixer, so the odd-order products land in band
     x = V(rf);
-    y = x + c3*x*x*x;
+    y = x + c3*x*x*x + c5*x*x*x*x*x;
 
     // mixing with a unit cosine LO, which leaves the IF at unit amplitude
     V(mix) <+ 2.0*y*V(lo);

@@ -503,6 +503,7 @@ set report::crossing_figures {
     {"TIA output CM over vdd, outputs from vdd" startup cm_ratio 1 {} startup}
     {"drain CM over vdd, supply ramp" startup gm_cm_ratio 0 {} startup_gm}
     {"drain CM over vdd, drains from vdd" startup gm_cm_ratio 1 {} startup_gm}
+    {"comparator decision on 0.5 mV or less, nominal (ns)" cmp resolve_ns 0 {} ""}
 }
 
 # label, printed name, limit row
@@ -510,7 +511,6 @@ set report::cal_figures {
     {"offset before trim (mV)" offset_before_mv ""}
     {"residual offset" offset_mv offset}
     {"search time" search_ns search_time}
-    {"comparator decision on 0.5 mV or less (ns)" cmp_resolve_ns ""}
 }
 
 proc report::limit_of {row} {

@@ -11,7 +11,7 @@ CROSSING_CONFIG := runs/crossings.toml
 CROSSING_DIR := $(BUILD)/crossings
 CROSSING_TREE := $(CROSSING_DIR)/tree
 CROSSINGS := slow_cold ff_hot_bcs ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
-CROSSING_BENCHES := cal conv startup loop lna
+CROSSING_BENCHES := cal conv startup loop lna cmp
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSING_DIR)/$(crossing)/$(bench).status))
 
 MISMATCH_DIR := $(BUILD)/mismatch

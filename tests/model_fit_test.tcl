@@ -59,6 +59,45 @@ fails cubic_levels_swapped {modelfit::cubic 0.08 1.6 0.002 0.04}
 fails cubic_negative {modelfit::cubic 0.002 -0.04 0.08 1.6}
 fails cubic_garbled {modelfit::cubic 0.002 x 0.08 1.6}
 
+# A known fifth-order polynomial, y = G (x + c3 x^3 + c5 x^5): a tone of amplitude a comes out as
+# G (a + 3/4 c3 a^3 + 5/8 c5 a^5).
+proc fundamental5 {gain c3 c5 amplitude} {
+    expr {$gain*($amplitude + 0.75*$c3*pow($amplitude, 3) + 0.625*$c5*pow($amplitude, 5))}
+}
+foreach {name c3 c5} {both_compressive -20.0 -12000.0 fifth_expansive -30.0 5000.0 third_expansive 8.0 -2000.0} {
+    set runs {}
+    foreach amplitude {0.003 0.03 0.06} {
+        lappend runs $amplitude [fundamental5 20 $c3 $c5 $amplitude]
+    }
+    lassign [modelfit::odd_terms {*}$runs] got3 got5
+    near odd_c3_$name $got3 $c3 [expr {1e-6*abs($c3)}]
+    near odd_c5_$name $got5 $c5 [expr {1e-6*abs($c5)}]
+}
+near odd_cubic_only [lindex [modelfit::odd_terms 0.003 [fundamental5 20 -20 0 0.003] 0.03 [fundamental5 20 -20 0 0.03] \
+    0.06 [fundamental5 20 -20 0 0.06]] 1] 0 1e-3
+fails odd_large_runs_swapped {modelfit::odd_terms 0.003 0.06 0.06 1.1 0.03 0.59}
+fails odd_first_not_large {modelfit::odd_terms 0.003 0.06 0.005 0.1 0.06 1.1}
+fails odd_garbled {modelfit::odd_terms 0.003 0.06 0.03 nan 0.06 1.1}
+
+# port amplitude: a 50 ohm port takes half the e.m.f.
+near port_amplitude_matched [modelfit::port_amplitude 0 50] 0.316228 1e-6
+near port_amplitude_high [modelfit::port_amplitude -20 150] 0.0474342 1e-7
+
+# Fifth-order share of the two-tone product: 25/8 c5 a^5 against 3/4 c3 a^3, so 1 + 25 c5 a^2/(6 c3).
+near fifth_share_adds [modelfit::fifth_share_db -20 -12000 0.01] [expr {20*log10(1.25)}] 1e-9
+near fifth_share_takes [modelfit::fifth_share_db -20 12000 0.01] [expr {20*log10(0.75)}] 1e-9
+fails fifth_share_no_cubic {modelfit::fifth_share_db 0 -12000 0.01}
+fails fifth_share_outweighs {modelfit::fifth_share_db -20 12000 0.03}
+
+# Level choice. At 50 ohm, -40 dBm is 3.162 mV at the port, which gives a share of 0.214 dB with
+# c3 = -20 and c5 = -12000, and -45 dBm gives 0.068 dB.
+near level_first_below [modelfit::twotone_level -20 -12000 50 {-35 -40 -45 -50} 0.1] -45 1e-9
+near level_any_order [modelfit::twotone_level -20 -12000 50 {-50 -45 -35 -40} 0.1] -45 1e-9
+near level_highest [modelfit::twotone_level -20 -100 50 {-40 -35 -45} 0.1] -35 1e-9
+near level_expansive_fifth [modelfit::twotone_level -20 12000 50 {-35 -40 -45 -50} 0.1] -45 1e-9
+fails level_none {modelfit::twotone_level -20 -12000 50 {-30 -35} 0.1}
+fails level_no_cubic {modelfit::twotone_level 0 -12000 50 {-35 -40} 0.1}
+
 # one pole
 near dc_gain_at_pole [modelfit::dc_gain 10 60e6 60e6] 14.1421 1e-4
 near dc_gain_low_if [modelfit::dc_gain 10 10e6 60e6] 10.1379 1e-4

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs, ready.ngs and pm.ngs) on circuits with known answers.
+# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs, tone_port.ngs, tone_gain.ngs, ready.ngs and pm.ngs) on circuits with known answers.
 # Run from the project root. A case listed in tests/misses is reported and does not fail the run.
 
 # case, then figure, expected value, tolerance; a case marked "error" must fail in ngspice
@@ -50,7 +50,16 @@ set cases {
         pm_first_deg 45.731 0.5
         fc_first_hz 4.7811e6 5e4
     }
+    tone_gain.sp {
+        port_raw_mv 4.0 0.004
+        vin_mv 4.0 0.004
+        vout_mv 80.0 0.01
+        offset_mv -20.0 0.01
+        gain_db 26.0206 0.005
+    }
     fit_missing.sp error
+    tone_gain_no_port.sp error
+    tone_port_missing.sp error
     fit_no_frequency.sp error
     fit_stale.sp error
     ready_late_window.sp error

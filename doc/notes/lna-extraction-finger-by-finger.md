@@ -3,22 +3,58 @@
 With the drawn LNA in the channel, chan took about 14 minutes of CPU at slow_cold against 5 minutes on the
 schematic (`signoff sim signoff/rxfe.toml chan`, eight to twelve runs on the machine at once).
 
-Cause: Magic extracts each of the array's 220 fingers as a device of its own, so the channel gained about 200 PSP
-instances, 14 of them shorted dummies. The LNA schematic has one instance for each device.
+Cause: Magic extracts each of the array's 216 fingers as a device of its own, so the channel gained about 180 PSP
+instances, 14 of them shorted dummies. The LNA schematic has one instance for each device, and PSP evaluation
+takes most of a channel transient's CPU.
 
-A script that merged the fingers sharing all four nets into one device with ng fingers (as LVS does) was tried and
-dropped. The merged devices carry the same current and transconductance, but about 25% less gate capacitance, because
-the kit simulates a single-finger instance with its own edge terms. Four unit fingers in parallel gave 12.2 fF of
-gate capacitance at 1 GHz against 9.2 fF for one device with ng = 4 and the same junction areas (tt, 0.6 V). The
-merged LNA then read 0.5 dB more gain and 1 dB better S11 at slow_hot than Magic's own netlist, so the benches keep
-signoff's finger-by-finger extraction, which is the pessimistic one, and take its CPU cost.
+A first merge joined the fingers that share all four nets into one device with ng fingers, as LVS does. It was
+dropped. The merged devices carry the same current and transconductance, but about 25% less gate capacitance,
+because the kit simulates a single-finger instance with its own edge terms. Four unit fingers in parallel gave
+12.2 fF of gate capacitance at 1 GHz against 9.2 fF for one device with ng = 4 (tt, 0.6 V), and that LNA read
+0.5 dB more gain and 1 dB better S11 at slow_hot than Magic's own netlist.
 
-With Magic's netlist the chan runs took 11 to 13 minutes and the cal runs 11 to 13 minutes in the `.ci/run` of
-commit 72380c3 (29 minutes in all), with eight runs on the machine at once, against the 10 minutes aimed at for
-the longest run. That
-aim is missed and stands open. A wider time step (20 ps, 17% less CPU) was measured on chan but not taken,
-because it moved the averaged residue of the ready rule by 0.35 mV.
+Fix: `layout/merge_fingers.tcl` (`make lna-merged`) takes Magic's finger-by-finger netlist from `signoff
+extract` and replaces each group of unit fingers that agree in all four nets and in every parameter (w, l and
+the junction areas and perimeters) with one unit-finger instance with m. The kit passes m to PSP as its
+multiplier, so each finger keeps its own edge charge. A finger drawn the other way round (drain and source
+swapped) stays in a group of its own, so every junction area stays on the net that Magic put it on. The 216
+fingers become 39 instances. Wiring capacitance, resistors and capacitors are copied unchanged. The channel
+benches of `signoff/rxfe.toml` simulate this netlist (`extracted` in the LNA's cell). LVS and the LNA's own
+configuration keep Magic's netlist.
 
-A third attempt changed the solver. ngspice uses Sparse 1.3 here, and KLU is often faster on circuits of this size.
-The deck of the model bench's -40 dBm channel run (70 ns, typical, extracted LNA) took 77.4 s of CPU with Sparse
-and 81.9 s with KLU (`.option klu`), with the same gain to 0.0001 dB, so the solver stays.
+## Agreement
+
+`tclsh runs/fingers.tcl build/fingers build/fingers.md` ran the lna bench at the four locked corners and the
+conv bench at slow_hot with the LO at 2.0 GHz on both netlists, on this tree with one run at a time. The
+largest difference of each curve over 0.4 to 2.0 GHz (81 points) is below.
+
+| corner | LNA gain | S11 | NF |
+|---|---|---|---|
+| typical | +0.0033 dB | +0.0013 dB | -0.0015 dB |
+| slow_cold | +0.0045 dB | +0.0015 dB | -0.0016 dB |
+| slow_hot | +0.0034 dB | +0.0010 dB | -0.0017 dB |
+| fast_cold | +0.0030 dB | +0.0015 dB | -0.0011 dB |
+
+Each is the merged netlist less Magic's and lies at 2.0 GHz (1.98 GHz for S11 at fast_cold). Both netlists give
+conv 21.967 dB and 19.493 mW at slow_hot and 2.0 GHz. Every difference is well within the 0.05 dB that the merge
+must hold.
+
+## CPU
+
+| run | Magic's netlist | merged |
+|---|---|---|
+| conv, slow_hot, LO 2.0 GHz | 248.9 s | 191.7 s |
+| chan, typical | CHAN_FINGERS s | 944 s |
+
+Each is one `signoff sim` run alone on its core, with user and system time counted.
+
+## Mismatch
+
+An m copy shares one mismatch draw. The kit scales the threshold term with the total gate area of the copy,
+but not the width and length terms, so the copy overstates the mismatch of a device drawn as many fingers
+(kit-notes: 4.2% drain current sigma for one finger with m = 4 against 3.5% for four fingers apart). No row
+over mismatch rests on the LNA's. Its outputs reach the transconductor gates through coupling capacitors, and
+the gates take their DC from the transconductor's own replica, so the LNA's DC never reaches the offset that
+the search trims. Its mismatch moves only the small-signal balance of the two outputs, and with it the small
+second-order product of the -40 dBm tone during reception. At an IIP2 of even +20 dBm that product is about
+0.07 mV at the output, against the 12 mV offset row.
