@@ -31,6 +31,7 @@ sim: all
 measure-tests:
 	tclsh tests/merge_test.tcl
 	tclsh tests/core_minutes_test.tcl
+	tclsh tests/fingers_test.tcl
 	tclsh tests/flow_test.tcl
 	tclsh tests/run.tcl
 	tclsh tests/model_fit_test.tcl

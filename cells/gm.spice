@@ -5,10 +5,10 @@
 .subckt gm_core inp inn outp outn vbn pgate drain_p drain_n vdd vss
 
 * input coupling and gate bias
-XCip gate_p inp cap_cmim w=22.32u l=22.32u ; blocks the LNA output level; with Rg, about 16 ns to recover after the mute
-XCPip inp vss cparasitic c=8.5f ; MIM bottom plate
-XCin gate_n inn cap_cmim w=22.32u l=22.32u ; blocks the LNA output level; with Rg, about 16 ns to recover after the mute
-XCPin inn vss cparasitic c=8.5f ; MIM bottom plate
+XCip gate_p inp cap_cmim w=15.78u l=15.78u ; blocks the LNA output level; with Rg, about 8 ns to recover after the mute
+XCPip inp vss cparasitic c=4.3f ; MIM bottom plate
+XCin gate_n inn cap_cmim w=15.78u l=15.78u ; blocks the LNA output level; with Rg, about 8 ns to recover after the mute
+XCPin inn vss cparasitic c=4.3f ; MIM bottom plate
 XRgp vbn gate_p vss rppd w=0.5u l=38.65u ; replica bias to the gate
 XRgn vbn gate_n vss rppd w=0.5u l=38.65u ; replica bias to the gate
 

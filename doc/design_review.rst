@@ -111,9 +111,8 @@ landed netlists where they existed.
      - serious
      - The cubic is fitted from a clocked run from the LNA input with the LO at 1 GHz, and the model's
        compression is checked against one large-signal channel run.
-     - model bench, every corner: the cubic from channel runs at -40 and -20 dBm (extracted LNA, LO 1 GHz),
-       ``compression_transistors_db`` beside ``compression_model_db`` at -16 dBm, and the planted fault
-       (degeneration shorted) that the iip3 row catches.
+     - model bench, every corner: the odd-order terms from channel runs on the conv deck (extracted LNA, LO
+       1 GHz), and the transistors run at the model's 1 dB point (row p1db_agreement, T5).
    * - S5
      - The plan's 0.40 V across R2 at 20 uA/um caps gm2 R2 near 4.5.
      - minor
@@ -137,3 +136,39 @@ landed netlists where they existed.
      - Budget corrected to 9 mV. The second bears on the p1db stretch row only.
      - cal: ``offset_mv``. model bench: ``p1db_dbm`` (stretch row), and the transistors' compression at
        -16 dBm, 1.07 dB at slow_cold, so the real 1 dB point there is near -16 dBm.
+
+Third review: the Q search, I/Q balance, the IIP2 trim, the model from blocks and the run time
+------------------------------------------------------------------------------------------------
+
+A reviewer read the specification, the changed plan and the landed project and ran no simulation. The findings
+below are those that bear on the run time and the model. The Q search (T2, T3) and the IIP2 trim (T4) come with
+their own parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Merging the extracted LNA's fingers into one device with ng lost a quarter of the gate capacitance, so
+       the merged LNA read 0.5 dB more gain and 1 dB better S11 at slow_hot.
+     - serious
+     - Each group of fingers that agree in all four nets and every parameter becomes one unit-finger instance
+       with m (``layout/merge_fingers.tcl``). LVS and the LNA's own configuration keep Magic's netlist.
+     - ``runs/fingers.tcl`` against Magic's netlist: LNA gain, S11 and NF over 0.4 to 2.0 GHz within
+       0.005 dB at the four corners, conv at slow_hot and 2.0 GHz equal to 0.001 dB
+       (``doc/notes/lna-extraction-finger-by-finger.md``). Every channel bench of ``signoff/rxfe.toml``
+       simulates the merged netlist.
+   * - T5
+     - At typical and fast_cold the transistors compress only 0.44 to 0.52 dB at -16 dBm, so a term fitted
+       there is extrapolated to the 1 dB point, and a fifth-order term moves the IIP3 read at -25 dBm.
+     - serious
+     - A fifth-order term fitted with the cubic from channel runs at -20 dBm and 1.5 dB under the cubic's
+       1 dB point. The transistors run at the model's 1 dB point and must compress 1 dB within 0.1 dB. IIP3 is
+       read at the highest level from -35 to -55 dBm where the fifth-order term adds less than 0.1 dB.
+     - model bench, every corner: ``p1db_compression_db`` (project row p1db_agreement), ``twotone_dbm`` and
+       ``iip3_fifth_share_db`` beside ``iip3_dbm`` (rows iip3 and iip3_stretch).

@@ -39,14 +39,14 @@ proc fingers::largest_difference {first second} {
     if {[llength $first] != [llength $second]} {
         error "curves of [expr {[llength $first]/2}] and [expr {[llength $second]/2}] points"
     }
-    set worst -1
+    set worst ""
     set where 0
     foreach {f1 v1} $first {f2 v2} $second {
         if {abs($f1 - $f2) > 1e-6*abs($f1)} {
             error "frequencies differ: $f1 and $f2"
         }
         set difference [expr {$v1 - $v2}]
-        if {abs($difference) > abs($worst) || $worst < 0} {
+        if {$worst eq "" || abs($difference) > abs($worst)} {
             set worst $difference
             set where $f1
         }

@@ -17,7 +17,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSI
 MISMATCH_DIR := $(BUILD)/mismatch
 MISMATCH_TREE := $(MISMATCH_DIR)/tree
 
-.PHONY: crossings crossing-runs crossings-doc mismatch mismatch-doc report-tests
+.PHONY: crossings crossing-runs crossings-doc mismatch mismatch-doc report-tests fingers
 
 # committed tree, exported and built
 # Other benches are edited in this working tree while the runs go on, so the
@@ -67,3 +67,7 @@ mismatch-doc:
 
 report-tests:
 	tclsh tests/report_test.tcl
+
+# merged LNA netlist against Magic's finger-by-finger one, one run at a time
+fingers: all
+	tclsh runs/fingers.tcl $(BUILD)/fingers $(BUILD)/fingers.md

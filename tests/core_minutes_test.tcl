@@ -3,32 +3,9 @@
 # Run from the project root.
 
 source runs/core_minutes.tcl
+source tests/checks.tcl
 
-set failed 0
-set count 0
 set scratch [file join [pwd] build tests core_minutes]
-
-proc check {name got expected} {
-    global failed count
-    incr count
-    if {$got ne $expected} {
-        puts "FAIL $name: got '$got', expected '$expected'"
-        incr failed
-    } else {
-        puts "ok   $name"
-    }
-}
-
-proc fails {name script} {
-    global failed count
-    incr count
-    if {[catch {uplevel 1 $script} message]} {
-        puts "ok   $name: $message"
-    } else {
-        puts "FAIL $name: no error"
-        incr failed
-    }
-}
 
 # a run folder whose files were written at start and start + seconds
 proc make_run {folder first last start seconds} {
@@ -51,25 +28,25 @@ make_run $tree/faults/gm_degeneration_shorted/run/spec/startup/typical run.sp ru
 make_run $tree/faults/gm_degeneration_shorted/run/spec/startup/slow_cold run.sp run.log $base 18
 
 set runs [minutes::collect $tree]
-check "cal runs" [lsort -integer [dict get $runs cal]] {480 540 600}
-check "command bench" [dict get $runs model] 300
-check "fault runs" [lsort -integer [dict get $runs "fault gm_degeneration_shorted, startup"]] {12 18}
+same "cal runs" [lsort -integer [dict get $runs cal]] {480 540 600}
+same "command bench" [dict get $runs model] 300
+same "fault runs" [lsort -integer [dict get $runs "fault gm_degeneration_shorted, startup"]] {12 18}
 set text [minutes::table [list $tree]]
-check "cal line" [lsearch -inline [split $text \n] "| cal *"] "| cal | 3 | 27.0 | 10.0 |"
-check "fault line" [lsearch -inline [split $text \n] "| fault *"] "| fault gm_degeneration_shorted, startup | 2 | 0.5 | 0.3 |"
-check "total" [lindex [split $text \n] end] "| total | | 32.5 | |"
+same "cal line" [lsearch -inline [split $text \n] "| cal *"] "| cal | 3 | 27.0 | 10.0 |"
+same "fault line" [lsearch -inline [split $text \n] "| fault *"] "| fault gm_degeneration_shorted, startup | 2 | 0.5 | 0.3 |"
+same "total" [lindex [split $text \n] end] "| total | | 32.5 | |"
 
 # the longest run is found whichever way round the runs come
 make_run $scratch/order/spec/conv/a run.sp run.log $base 30
 make_run $scratch/order/spec/conv/b run.sp run.log $base 90
-check "longest first order" [lsearch -inline [split [minutes::table [list $scratch/order]] \n] "| conv *"] "| conv | 2 | 2.0 | 1.5 |"
+same "longest first order" [lsearch -inline [split [minutes::table [list $scratch/order]] \n] "| conv *"] "| conv | 2 | 2.0 | 1.5 |"
 make_run $scratch/order/spec/conv/a run.sp run.log $base 90
 make_run $scratch/order/spec/conv/b run.sp run.log $base 30
-check "longest second order" [lsearch -inline [split [minutes::table [list $scratch/order]] \n] "| conv *"] "| conv | 2 | 2.0 | 1.5 |"
+same "longest second order" [lsearch -inline [split [minutes::table [list $scratch/order]] \n] "| conv *"] "| conv | 2 | 2.0 | 1.5 |"
 
 # two folders name each line by its folder
 make_run $scratch/lna/spec/lna/typical run.sp run.log $base 6
-check "two folders" [lsearch -inline [split [minutes::table [list $scratch/order $scratch/lna]] \n] "| lna *"] "| lna lna | 1 | 0.1 | 0.1 |"
+same "two folders" [lsearch -inline [split [minutes::table [list $scratch/order $scratch/lna]] \n] "| lna *"] "| lna lna | 1 | 0.1 | 0.1 |"
 
 # input that must fail
 make_run $scratch/no_log/spec/cal/a run.sp run.sp $base 0
@@ -84,5 +61,4 @@ fails "no run at all" {minutes::collect $scratch/nothing}
 fails "missing folder" {minutes::collect $scratch/absent}
 
 file delete -force $scratch
-puts "core-minute tests: [expr {$count - $failed}] of $count passed"
-exit [expr {$failed > 0}]
+finish "core-minute tests"

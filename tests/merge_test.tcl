@@ -3,32 +3,9 @@
 # Run from the project root.
 
 source layout/merge_fingers.tcl
+source tests/checks.tcl
 
-set failed 0
-set count 0
 set cases tests/cases/merge
-
-proc check {name condition detail} {
-    global failed count
-    incr count
-    if {$condition} {
-        puts "ok   $name"
-    } else {
-        puts "FAIL $name: $detail"
-        incr failed
-    }
-}
-
-proc fails {name script} {
-    global failed count
-    incr count
-    if {[catch {uplevel 1 $script} message]} {
-        puts "ok   $name: $message"
-    } else {
-        puts "FAIL $name: no error"
-        incr failed
-    }
-}
 
 proc read_case {name} {
     set channel [open $name]
@@ -68,5 +45,4 @@ fails two_subckts {merge::netlist [read_case $cases/two_subckts.spice]}
 fails empty {merge::netlist ""}
 fails missing_file {merge::file $cases/absent.spice [file join [pwd] build merge_absent.spice]}
 
-puts "merge tests: [expr {$count - $failed}] of $count passed"
-exit [expr {$failed > 0}]
+finish "merge tests"

@@ -3,31 +3,7 @@
 # Run from the project root.
 
 source benches/modelfit.tcl
-
-set failed 0
-set count 0
-
-proc near {name got expected tolerance} {
-    global failed count
-    incr count
-    if {abs($got - $expected) > $tolerance} {
-        puts "FAIL $name: $got, expected $expected"
-        incr failed
-    } else {
-        puts "ok   $name: $got"
-    }
-}
-
-proc fails {name script} {
-    global failed count
-    incr count
-    if {[catch {uplevel 1 $script} message]} {
-        puts "ok   $name: $message"
-    } else {
-        puts "FAIL $name: no error"
-        incr failed
-    }
-}
+source tests/checks.tcl
 
 # run records
 set cases tests/cases/model
@@ -117,5 +93,4 @@ fails p1db_never {modelfit::p1db {-30 -20 -10} {20 19.8 19.5}}
 fails p1db_levels_falling {modelfit::p1db {-10 -20 -30} {20 19 18}}
 fails p1db_short {modelfit::p1db {-30} {20}}
 
-puts "model fit tests: [expr {$count - $failed}] of $count passed"
-exit [expr {$failed > 0}]
+finish "model fit tests"

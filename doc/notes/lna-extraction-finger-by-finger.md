@@ -3,8 +3,8 @@
 With the drawn LNA in the channel, chan took about 14 minutes of CPU at slow_cold against 5 minutes on the
 schematic (`signoff sim signoff/rxfe.toml chan`, eight to twelve runs on the machine at once).
 
-Cause: Magic extracts each of the array's 216 fingers as a device of its own, so the channel gained about 180 PSP
-instances, 14 of them shorted dummies. The LNA schematic has one instance for each device, and PSP evaluation
+Cause: Magic extracts every finger as a device of its own (216 MOS devices in the LNA), so the channel gained
+about 180 PSP instances, 14 of them shorted dummies. The LNA schematic has one instance for each device, and PSP evaluation
 takes most of a channel transient's CPU.
 
 A first merge joined the fingers that share all four nets into one device with ng fingers, as LVS does. It was
@@ -44,9 +44,14 @@ must hold.
 | run | Magic's netlist | merged |
 |---|---|---|
 | conv, slow_hot, LO 2.0 GHz | 248.9 s | 191.7 s |
-| chan, typical | CHAN_FINGERS s | 944 s |
+| chan, typical | 1407 s | 944 s |
 
-Each is one `signoff sim` run alone on its core, with user and system time counted.
+The conv times are user and system time of `signoff sim` runs made one at a time. The chan times are the wall
+times of two single-threaded runs (`signoff sim signoff/rxfe.toml chan --corner typical`, with and without
+`-D lna_netlist=build/extracted/lna.spice`) with three other runs on the machine. Both chan runs printed the same
+figures to every digit (ready 106.22 ns, offset 0.0842 mV, gain 26.702 dB, mute -49.626 dB). All four runs
+used gear with 10 ps steps, before the channel transients moved to the trapezoidal rule
+(`doc/notes/ci-two-cores.md`).
 
 ## Mismatch
 
