@@ -167,6 +167,18 @@ proc report::read_limits {path} {
     return $limits
 }
 
+# The specification's rows from the locked limits, and the project's own from the configuration
+proc report::read_project_limits {tree} {
+    set limits [read_limits $tree/signoff/rxfe.limits.toml]
+    dict for {name row} [read_limits $tree/signoff/rxfe.toml] {
+        if {[dict exists $limits $name]} {
+            error "$tree/signoff/rxfe.toml: row $name is in the locked limits too"
+        }
+        dict set limits $name $row
+    }
+    return $limits
+}
+
 # judging and statistics
 
 proc report::within {value limit} {
@@ -471,7 +483,7 @@ proc report::netlist_sentence {runs} {
     if {[llength $extracted] == 0} {
         return "Every figure comes from the schematics, the LNA's included, as each run's netlists folder shows."
     }
-    return "Every figure comes from the extracted layout of the [words $extracted] (Magic) with the other blocks as schematics, as each run's netlists folder shows."
+    return "Every figure comes from the extracted layout of the [words $extracted] (Magic, capacitance only, with its identical unit fingers merged into instances with m) with the other blocks as schematics, as each run's netlists folder shows."
 }
 
 proc report::write_file {path text} {
@@ -503,7 +515,6 @@ set report::crossing_figures {
     {"TIA output CM over vdd, outputs from vdd" startup cm_ratio 1 {} startup}
     {"drain CM over vdd, supply ramp" startup gm_cm_ratio 0 {} startup_gm}
     {"drain CM over vdd, drains from vdd" startup gm_cm_ratio 1 {} startup_gm}
-    {"comparator decision on 0.5 mV or less, nominal (ns)" cmp resolve_ns 0 {} ""}
 }
 
 # label, printed name, limit row
@@ -511,6 +522,10 @@ set report::cal_figures {
     {"offset before trim (mV)" offset_before_mv ""}
     {"residual offset" offset_mv offset}
     {"search time" search_ns search_time}
+}
+
+set report::cmp_figures {
+    {"comparator decision on 0.5 mV or less" resolve_ns cmp_resolve}
 }
 
 proc report::limit_of {row} {
@@ -541,11 +556,66 @@ proc report::cell {value row} {
     return $text
 }
 
+# A table of a sampled bench at each crossing, one line for each sample. Failures and misses are added to
+# the caller's lists.
+proc report::sample_table {runs crossing_names bench figures voided_row failures_name misses_name} {
+    upvar 1 $failures_name failures $misses_name misses
+    set table "| crossing | seed |"
+    set rule "|---|---|"
+    foreach figure $figures {
+        lassign $figure label name row
+        append table " [label $label $row] |"
+        append rule "---|"
+    }
+    append table "\n$rule\n"
+    set limit_line "| limit | |"
+    foreach figure $figures {
+        append limit_line " [limit_text [limit_of [lindex $figure 2]]] |"
+    }
+    append table "$limit_line\n"
+    foreach crossing $crossing_names {
+        if {![dict exists $runs $crossing $bench]} {
+            append table "| $crossing | no run |[string repeat { |} [llength $figures]]\n"
+            continue
+        }
+        set run [dict get $runs $crossing $bench]
+        lassign [voided $run $voided_row] failed unrecorded
+        foreach deck [samples $run "$bench at $crossing"] {
+            set line "| $crossing | [dict get $deck seed] |"
+            if {[dict exists $failed [dict get $deck seed]]} {
+                set reason [dict get $failed [dict get $deck seed]]
+                lappend failures [list $crossing $bench "seed [dict get $deck seed] failed: $reason"]
+                append table "$line run failed: $reason |[string repeat { |} [expr {[llength $figures] - 1}]]\n"
+                continue
+            }
+            foreach figure $figures {
+                lassign $figure label name row
+                set context "$bench at $crossing, seed [dict get $deck seed]"
+                if {[catch {log_figure [dict get $deck figures] $name 0 $context} value]} {
+                    lappend failures [list $crossing $bench $value]
+                    append line " no figure |"
+                    continue
+                }
+                append line " [cell $value $row] |"
+                if {$row ne "" && ![within $value [limit_of $row]]} {
+                    lappend misses [list $crossing $bench "[label $label $row], seed [dict get $deck seed]" $value [limit_text [limit_of $row]]]
+                }
+            }
+            append table "$line\n"
+        }
+        if {[dict get $run unexplained] ne "" && [dict size $failed] == 0} {
+            lappend failures [list $crossing $bench [dict get $run unexplained]]
+        }
+    }
+    return $table
+}
+
 proc report::crossings {dir output crossing_names benches} {
     variable limits
     variable crossing_figures
     variable cal_figures
-    set limits [read_limits $dir/tree/signoff/rxfe.limits.toml]
+    variable cmp_figures
+    set limits [read_project_limits $dir/tree]
     set commit [commit $dir]
     set failures {}
     set misses {}
@@ -556,7 +626,7 @@ proc report::crossings {dir output crossing_names benches} {
     # runs
     foreach crossing $crossing_names {
         foreach bench $benches {
-            if {[catch {read_run $dir/$crossing/$bench $bench [expr {$bench eq "cal"}]} run]} {
+            if {[catch {read_run $dir/$crossing/$bench $bench [expr {$bench in {cal cmp}}]} run]} {
                 lappend failures [list $crossing $bench $run]
                 continue
             }
@@ -600,53 +670,11 @@ proc report::crossings {dir output crossing_names benches} {
         append table "$line\n"
     }
 
-    # cal table, one line for each sample
-    set cal_table "| crossing | seed |"
-    set cal_rule "|---|---|"
-    foreach figure $cal_figures {
-        lassign $figure label name row
-        append cal_table " [label $label $row] |"
-        append cal_rule "---|"
-    }
-    append cal_table "\n$cal_rule\n"
-    set limit_line "| limit | |"
-    foreach figure $cal_figures {
-        append limit_line " [limit_text [limit_of [lindex $figure 2]]] |"
-    }
-    append cal_table "$limit_line\n"
-    foreach crossing $crossing_names {
-        if {![dict exists $runs $crossing cal]} {
-            append cal_table "| $crossing | no run |[string repeat { |} [llength $cal_figures]]\n"
-            continue
-        }
-        set run [dict get $runs $crossing cal]
-        lassign [voided $run offset] failed unrecorded
-        foreach deck [samples $run "cal at $crossing"] {
-            set line "| $crossing | [dict get $deck seed] |"
-            if {[dict exists $failed [dict get $deck seed]]} {
-                set reason [dict get $failed [dict get $deck seed]]
-                lappend failures [list $crossing cal "seed [dict get $deck seed] failed: $reason"]
-                append cal_table "$line run failed: $reason |[string repeat { |} [expr {[llength $cal_figures] - 1}]]\n"
-                continue
-            }
-            foreach figure $cal_figures {
-                lassign $figure label name row
-                set context "cal at $crossing, seed [dict get $deck seed]"
-                if {[catch {log_figure [dict get $deck figures] $name 0 $context} value]} {
-                    lappend failures [list $crossing cal $value]
-                    append line " no figure |"
-                    continue
-                }
-                append line " [cell $value $row] |"
-                if {$row ne "" && ![within $value [limit_of $row]]} {
-                    lappend misses [list $crossing cal "[label $label $row], seed [dict get $deck seed]" $value [limit_text [limit_of $row]]]
-                }
-            }
-            append cal_table "$line\n"
-        }
-        if {[dict get $run unexplained] ne "" && [dict size $failed] == 0} {
-            lappend failures [list $crossing cal [dict get $run unexplained]]
-        }
+    # sampled benches, one line for each sample
+    set cal_table [sample_table $runs $crossing_names cal $cal_figures offset failures misses]
+    set cmp_table ""
+    if {"cmp" in $benches} {
+        set cmp_table [sample_table $runs $crossing_names cmp $cmp_figures cmp_resolve failures misses]
     }
 
     # crossing table
@@ -723,7 +751,7 @@ proc report::crossings {dir output crossing_names benches} {
     set extra {}
     dict for {crossing by_bench} $runs {
         dict for {bench run} $by_bench {
-            if {$bench ne "cal" && $bench ni $extra && [catch {samples $run $bench}] == 0} {
+            if {$bench ni {cal cmp} && $bench ni $extra && [catch {samples $run $bench}] == 0} {
                 lappend extra $bench
             }
         }
@@ -733,11 +761,14 @@ proc report::crossings {dir output crossing_names benches} {
     }
     append text "The chan bench and the model were not run here. "
     append text "[netlist_sentence $all_runs] "
-    append text "A figure in bold misses its limit, and its row's limit is the specification's, from `signoff/rxfe.limits.toml`.\n\n"
+    append text "A figure in bold misses its limit, and its row's limit is the specification's (`signoff/rxfe.limits.toml`) or the project's own (`signoff/rxfe.toml`).\n\n"
     append text "## Crossings\n\n$corner_table\n"
     append text "## Figures\n\n$table\n"
     append text "## Calibration\n\nThe cal bench calibrates with the LO at 1 GHz. Each line is one mismatch sample, named by its ngspice seed. "
     append text "Where a sample failed, signoff's values.csv holds no value for its crossing, and the other sample's figures are read from its own log.\n\n$cal_table\n"
+    if {$cmp_table ne ""} {
+        append text "## Comparator\n\nThe cmp bench runs the comparator alone on a staircase from -8 mV in 0.5 mV steps, three mismatch samples at each crossing.\n\n$cmp_table\n"
+    }
     append text "## Misses\n\n"
     if {[llength $misses] == 0} {
         append text "Every figure with a limit meets it at every crossing.\n\n"
@@ -769,7 +800,7 @@ proc report::crossings {dir output crossing_names benches} {
 
 proc report::mismatch {dir output} {
     variable limits
-    set limits [read_limits $dir/tree/signoff/rxfe.limits.toml]
+    set limits [read_project_limits $dir/tree]
     set commit [commit $dir]
     set run [read_run $dir/cal cal 1]
     set offset_limit [limit_of offset]

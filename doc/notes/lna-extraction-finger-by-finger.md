@@ -24,34 +24,32 @@ configuration keep Magic's netlist.
 
 ## Agreement
 
-`tclsh runs/fingers.tcl build/fingers build/fingers.md` ran the lna bench at the four locked corners and the
-conv bench at slow_hot with the LO at 2.0 GHz on both netlists, on this tree with one run at a time. The
-largest difference of each curve over 0.4 to 2.0 GHz (81 points) is below.
+`make fingers` (`runs/fingers.tcl`) ran the lna bench at the four locked corners and the conv bench at slow_hot
+with the LO at 2.0 GHz on both netlists, one run at a time, on commit 887b1d0. The largest difference of each
+curve over 0.4 to 2.0 GHz (81 points), the merged netlist less Magic's, is below. Every one lies at 2.0 GHz.
 
 | corner | LNA gain | S11 | NF |
 |---|---|---|---|
 | typical | +0.0033 dB | +0.0013 dB | -0.0015 dB |
-| slow_cold | +0.0045 dB | +0.0015 dB | -0.0016 dB |
-| slow_hot | +0.0034 dB | +0.0010 dB | -0.0017 dB |
+| slow_cold | +0.0044 dB | +0.0014 dB | -0.0016 dB |
+| slow_hot | +0.0033 dB | +0.0009 dB | -0.0017 dB |
 | fast_cold | +0.0030 dB | +0.0015 dB | -0.0011 dB |
 
-Each is the merged netlist less Magic's and lies at 2.0 GHz (1.98 GHz for S11 at fast_cold). Both netlists give
-conv 21.967 dB and 19.493 mW at slow_hot and 2.0 GHz. Every difference is well within the 0.05 dB that the merge
-must hold.
+Both netlists give conv 22.565 dB and 19.548 mW at slow_hot and 2.0 GHz. Every difference is well within the
+0.05 dB that the merge must hold.
 
 ## CPU
 
 | run | Magic's netlist | merged |
 |---|---|---|
-| conv, slow_hot, LO 2.0 GHz | 248.9 s | 191.7 s |
+| conv, slow_hot, LO 2.0 GHz | 183.5 s | 126.4 s |
 | chan, typical | 1407 s | 944 s |
 
-The conv times are user and system time of `signoff sim` runs made one at a time. The chan times are the wall
-times of two single-threaded runs (`signoff sim signoff/rxfe.toml chan --corner typical`, with and without
-`-D lna_netlist=build/extracted/lna.spice`) with three other runs on the machine. Both chan runs printed the same
-figures to every digit (ready 106.22 ns, offset 0.0842 mV, gain 26.702 dB, mute -49.626 dB). All four runs
-used gear with 10 ps steps, before the channel transients moved to the trapezoidal rule
-(`doc/notes/ci-two-cores.md`).
+The conv times are user and system time of the same `make fingers` runs. The chan times are the wall times of
+two single-threaded runs on the tree before the trapezoidal rule and the rsil change (`signoff sim
+signoff/rxfe.toml chan --corner typical`, with and without `-D lna_netlist=build/extracted/lna.spice`), with
+three other runs on the machine. Both chan runs printed the same figures to every digit (ready 106.22 ns, offset
+0.0842 mV, gain 26.702 dB, mute -49.626 dB).
 
 ## Mismatch
 
