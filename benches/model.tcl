@@ -175,6 +175,14 @@ set log [run twotone "rxfe model bench: model, two tones at $twotone_dbm dBm eac
 set iip3 [fitted {modelfit::iip3 $twotone_dbm [figure $log tone_low_mv] [figure $log tone_high_mv] \
     [figure $log product_low_mv] [figure $log product_high_mv]}]
 
+# The record must give what the polynomial gives, or the simulation's own floor has reached the products.
+set iip3_formula [fitted {modelfit::iip3_formula $twotone_dbm $c3 $c5 $rin}]
+if {abs($iip3 - $iip3_formula) > 0.1} {
+    puts stderr [format "model bench: the two-tone record gives %.2f dBm where its polynomial gives %.2f dBm" \
+        $iip3 $iip3_formula]
+    exit 1
+}
+
 # line spectrum for the datasheet
 set channel [open $log]
 set table [open [file join $work twotone.csv] w]
@@ -218,4 +226,5 @@ puts [format "p1db_dbm = %.2f" $p1db]
 puts [format "p1db_compression_db = %.3f" $compression_check]
 puts [format "twotone_dbm = %.1f" $twotone_dbm]
 puts [format "iip3_fifth_share_db = %.4f" $fifth_share]
+puts [format "iip3_formula_dbm = %.2f" $iip3_formula]
 puts [format "iip3_dbm = %.2f" $iip3]

@@ -16,14 +16,22 @@ Vtap_flo tap_flo 0 {flo}
 Vtap_f1 tap_f1 0 {f1}
 Vtap_f2 tap_f2 0 {f2}
 
+* The products sit 80 to 90 dB under the tones. At the default reltol the step control alone leaves a floor
+* near -100 dBc, so this record runs at reltol 1e-8 with 5 ps steps.
+.option reltol=1e-8 abstol=1e-18 vntol=1e-12
+
 .control
 * 100 ns to settle, then 2 us, which holds whole periods of every tone and product
-tran 20p 2.1u 100n 20p
+tran 5p 2.1u 100n 5p
 linearize v(outp) v(outn) v(tap_flo) v(tap_f1) v(tap_f2)
 let if1 = v(tap_f1)[0] - v(tap_flo)[0]
 let if2 = v(tap_f2)[0] - v(tap_flo)[0]
-let fit_t = time
-let fit_x = v(outp) - v(outn)
+
+* The grid holds both ends of the record. The fit takes exactly 2 us, without the last point, or the tones'
+* leakage into the other lines (about 1e-5 of a tone at 20 ps) would sit at the products' level.
+let fit_last = length(time) - 2
+let fit_t = time[0,$&fit_last]
+let fit_x = v(outp)[0,$&fit_last] - v(outn)[0,$&fit_last]
 
 let fit_f = if1
 source benches/fit.ngs

@@ -156,3 +156,15 @@ proc modelfit::twotone_level {c3 c5 rin levels limit_db} {
     }
     error "the fifth-order term moves the product by $limit_db dB or more at every level in $levels"
 }
+
+# Two-tone intercept that the polynomial itself gives at this tone level. With two tones of amplitude a, each
+# tone comes out as a (1 + 9/4 c3 a^2 + 25/4 c5 a^4) and each third-order product as 3/4 c3 a^3 + 25/8 c5 a^5.
+proc modelfit::iip3_formula {dbm c3 c5 rin} {
+    set amplitude [port_amplitude $dbm $rin]
+    set tone [expr {abs(1 + 2.25*$c3*$amplitude**2 + 6.25*$c5*$amplitude**4)}]
+    set product [expr {abs(0.75*$c3*$amplitude**2 + 3.125*$c5*$amplitude**4)}]
+    if {$product == 0} {
+        error "no third- or fifth-order term"
+    }
+    return [expr {$dbm + 10*log10($tone/$product)}]
+}

@@ -74,6 +74,16 @@ near level_expansive_fifth [modelfit::twotone_level -20 12000 50 {-35 -40 -45 -5
 fails level_none {modelfit::twotone_level -20 -12000 50 {-30 -35} 0.1}
 fails level_no_cubic {modelfit::twotone_level 0 -12000 50 {-35 -40} 0.1}
 
+# The two-tone formula. With c3 = -20 and no fifth order at 50 ohm, the intercept lies where a^2 = 4/60, an
+# e.m.f. of 2a, so 10 log10(4 * 4/60 / 400 / 1e-3) = -1.761 dBm, read at -40 dBm less 0.002 dB of tone compression.
+near formula_cubic [modelfit::iip3_formula -40 -20 0 50] -1.763 0.002
+near formula_other_level [modelfit::iip3_formula -50 -20 0 50] -1.761 0.002
+near formula_port [modelfit::iip3_formula -40 -20 0 150] [expr {-1.763 + 20*log10(200.0/150/2)}] 0.003
+# A fifth-order term of the same sign adds 25/6 c5/c3 a^2 to the product: 0.0209 at -40 dBm with c5 = -10000.
+near formula_fifth [modelfit::iip3_formula -40 -20 -10000 50] [expr {-1.763 - 10*log10(1.0209)}] 0.003
+fails formula_none {modelfit::iip3_formula -40 0 0 50}
+fails formula_garbled {modelfit::iip3_formula -40 x 0 50}
+
 # one pole
 near dc_gain_at_pole [modelfit::dc_gain 10 60e6 60e6] 14.1421 1e-4
 near dc_gain_low_if [modelfit::dc_gain 10 10e6 60e6] 10.1379 1e-4
