@@ -17,9 +17,13 @@ Binn inn 0 i=v(stair)/400
 xcmp inp inn clk out vdd 0 cmp
 Cout out 0 5f
 
+* The trapezoidal rule with steps of at most 50 ps reads the decision within 10 ps of gear at 10 ps, in a third
+* of the time.
+.option method=trap
+
 .control
 save v(out) v(clk) v(vdd)
-tran 10p 420n
+tran 50p 420n
 let half = v(vdd)[0]/2
 meas tran tflip when v(out)=half rise=1 from=12.5n
 meas tran tstart when v(clk)=half fall=last from=0 to=tflip

@@ -31,6 +31,7 @@ proc merge::netlist {text} {
     set count {}
     set first_name {}
     set fingers 0
+    set dummies 0
     set in_subckt 0
     set seen_ends 0
     foreach line [lines $text] {
@@ -65,6 +66,12 @@ proc merge::netlist {text} {
             error "device outside the subcircuit: $line"
         }
         set nets [lrange $words 1 4]
+
+        # A dummy with all four terminals on one net carries nothing, and LVS drops it too.
+        if {[llength [lsort -unique $nets]] == 1} {
+            incr dummies
+            continue
+        }
         set model [lindex $words 5]
         set multiplier 1
         set parameters {}
@@ -101,7 +108,7 @@ proc merge::netlist {text} {
     if {!$fingers} {
         error "no MOS device found"
     }
-    return [list [join $out \n] $fingers [dict size $count]]
+    return [list [join $out \n] $fingers [dict size $count] $dummies]
 }
 
 proc merge::file {input output} {
@@ -111,12 +118,12 @@ proc merge::file {input output} {
     set channel [open $input]
     set text [read $channel]
     close $channel
-    lassign [netlist $text] merged fingers instances
+    lassign [netlist $text] merged fingers instances dummies
     set channel [open $output w]
-    puts $channel "* merged by layout/merge_fingers.tcl from [::file tail $input]: $fingers MOS fingers as $instances instances"
+    puts $channel "* merged by layout/merge_fingers.tcl from [::file tail $input]: $fingers MOS fingers as $instances instances, $dummies shorted dummies left out"
     puts $channel $merged
     close $channel
-    return [list $fingers $instances]
+    return [list $fingers $instances $dummies]
 }
 
 if {[info exists argv0] && [::file tail $argv0] eq [::file tail [info script]]} {
@@ -129,5 +136,5 @@ if {[info exists argv0] && [::file tail $argv0] eq [::file tail [info script]]} 
         catch {::file delete [lindex $argv 1]}
         exit 1
     }
-    puts "merge_fingers: [lindex $result 0] MOS fingers as [lindex $result 1] instances"
+    puts "merge_fingers: [lindex $result 0] MOS fingers as [lindex $result 1] instances, [lindex $result 2] shorted dummies left out"
 }

@@ -14,15 +14,17 @@ proc read_case {name} {
     return $text
 }
 
-# Five fingers of a (one line carries m=2), two of a turned the other way, one of b.
-lassign [merge::netlist [read_case $cases/fingers.spice]] merged fingers instances
+# Five fingers of a (one line carries m=2), two of a turned the other way, one of b, and a dummy on vss.
+lassign [merge::netlist [read_case $cases/fingers.spice]] merged fingers instances dummies
 check fingers_counted [expr {$fingers == 8}] "$fingers fingers"
 check instances_counted [expr {$instances == 3}] "$instances instances"
+check dummy_counted [expr {$dummies == 1}] "$dummies dummies"
 set lines [split $merged \n]
 set mos [lsearch -all -inline -regexp $lines {sg13_lv_[np]mos}]
 check one_line_a [expr {[llength [lsearch -all -regexp $mos {^X1 out in vss vss .* m=5$}]] == 1}] $mos
 check one_line_a_turned [expr {[llength [lsearch -all -regexp $mos {^X2 vss in out vss .*as=0.475p.* m=2$}]] == 1}] $mos
 check one_line_b [expr {[llength [lsearch -all -regexp $mos {^X4 bias bias vdd vdd sg13_lv_pmos .* m=1$}]] == 1}] $mos
+check dummy_left_out [expr {[lsearch -regexp $lines {^X10 }] < 0}] $mos
 check turned_keeps_areas [expr {[llength [lsearch -all -regexp $mos {^X1 .*ad=0.475p.*as=0.85p}]] == 1}] $mos
 foreach passive {{^X8 vdd out vss rppd} {^X9 in bias cap_cmim} {^C0 out vss 1.5e-15}} {
     check "kept [lindex $passive 0]" [expr {[llength [lsearch -all -regexp $lines $passive]] == 1}] $passive
