@@ -18,8 +18,8 @@ eased. The last column names the bench (``signoff/rxfe.toml``) or run whose figu
      - The logic's input vector had no clock, so the code stayed at 1000000 and done never rose (cal bench).
      - serious
      - Input vector {clk, rst_n, cmp}, with clk bridged from the comparator's buffered clock node.
-     - cal and chan benches: ``search_ns`` and done rising (rows search_time, function). The logic's own
-       self-checking bench comes with the logic bench, not built yet.
+     - cal and chan benches: ``search_ns`` and done rising (rows search_time, function). The logic bench
+       drives the d_cosim wrapper and checks the vector order (row logic_bench).
    * - R2
      - A current sink at the CG source added 0.8 to 1.3 to F, so NF reached 5.1 dB at slow_hot.
      - serious
@@ -30,8 +30,9 @@ eased. The last column names the bench (``signoff/rxfe.toml``) or run whose figu
        -14 dBm at slow_cold.
      - serious
      - 0.75 mA and 2.25 mS a side, hold capacitor 0.4 pF or less, active drain CM loop at 0.6 vdd, gain in Rf.
-     - conv bench: ``drain_swing_mvpp`` at 0.4 GHz. model bench: IIP3 from the cubic fitted to clocked channel
-       runs, -4.69 dBm at slow_cold in the CI run of c9732ef (row iip3), and the transistors' compression at -16 dBm.
+     - conv bench: ``drain_swing_mvpp`` at 0.4 GHz. model bench: IIP3 from the odd-order terms fitted to clocked
+       channel runs, -3.69 dBm at slow_hot, the lowest, in the CI run of 71fd6a0 (row iip3), and the transistors
+       run at the model's 1 dB point (project row p1db_agreement).
    * - R4
      - Mirror-set gates at 1.07 V (transconductor) and 1.02 V (CG) at 1.08 V and -40 C.
      - serious
@@ -46,14 +47,16 @@ eased. The last column names the bench (``signoff/rxfe.toml``) or run whose figu
      - Comparator pair below threshold at slow_cold; a stale decision left up to 48 mV.
      - serious
      - Long-channel comparator pair and error amplifiers, at least 0.1 V of overdrive at slow_cold.
-     - cal bench: ``cmp_resolve_ns``, a spare comparator's decision on 0.5 mV or less past its own offset,
-       with mismatch; rows offset and function.
+     - cmp bench: ``resolve_ns``, the comparator's decision on 0.5 mV or less past its own offset, three
+       mismatch samples at slow_cold, slow_hot and fast_cold (project row cmp_resolve, 5 ns); rows offset and
+       function.
    * - R7
      - Gain parts multiplied to 28.8 dB against 24 dB written; -16 dBm needed 0.55 V a side at cold.
      - serious
      - Gain plan of 24 dB typical, 21.5 dB lowest corner, 27 dB highest, every loss listed, Rf set last.
-     - conv bench: ``gain_db`` at 0.4, 1.0 and 2.0 GHz, every corner (row gain). model bench:
-       ``compression_transistors_db`` at -16 dBm, 1.07 dB at slow_cold (CI run of c9732ef).
+     - conv bench: ``gain_db`` at 0.4, 1.0 and 2.0 GHz, every corner (row gain). model bench: ``p1db_dbm``,
+       -15.33 dBm at slow_cold and -15.60 dBm at slow_hot, the lowest, in the CI run of 71fd6a0, once half of Rf
+       moved to rsil (``doc/notes/p1db-slow-cold-output-swing.md``).
    * - R8
      - The 32-code step after bit 6 left 4.6 mV at slow_hot (time constant 4.9 ns).
      - minor
@@ -96,8 +99,8 @@ landed netlists where they existed.
      - Output holds (a resistor and switch on each LNA output) keep the outputs near their reception DC while
        muted. Each hold is switched by an inverter on its own device's gate, so it lets go only as that device
        turns on. The CS gate bias is 2 kohm, the CG gate filter 3 kohm, and the replica chains run at 200 uA, so
-       the gates recover in tens of ns. The transconductor coupling capacitors are 0.75 pF, so the step that
-       still reaches the pair's gates decays in about 16 ns.
+       the gates recover in tens of ns. The transconductor coupling capacitors are 0.375 pF, so the step that
+       still reaches the pair's gates decays in about 8 ns.
      - chan: ``ready_ns``, done to the last point where the output, less the fitted offset and tone, lies more
        than 1 mV from zero, every corner (own row ready, 150 ns).
    * - S3
@@ -133,9 +136,10 @@ landed netlists where they existed.
      - The residual budget was written as 8 mV (one LSB, not half), and 27 dB at the highest corner puts
        -16 dBm beyond the output swing.
      - minor
-     - Budget corrected to 9 mV. The second bears on the p1db stretch row only.
-     - cal: ``offset_mv``. model bench: ``p1db_dbm`` (stretch row), and the transistors' compression at
-       -16 dBm, 1.07 dB at slow_cold, so the real 1 dB point there is near -16 dBm.
+     - Budget corrected to 9 mV. The second bore on the p1db stretch row only, which the model with a
+       fifth-order term missed at slow_cold (-16.05 dBm) until half of Rf moved to rsil.
+     - cal: ``offset_mv``. model bench: ``p1db_dbm`` (stretch row), -15.33 dBm at slow_cold in the CI run
+       of 71fd6a0, and the transistors' compression at that level (project row p1db_agreement).
 
 Third review: the Q search, I/Q balance, the IIP2 trim, the model from blocks and the run time
 ------------------------------------------------------------------------------------------------

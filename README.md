@@ -21,21 +21,28 @@ so the common-gate channel noise reaches both outputs in phase and cancels diffe
 AC-coupled to one gate of the I pair and one of the Q pair. The pairs are source-degenerated NMOS
 transconductors on PMOS sources, with a drain common-mode loop and a hold capacitor across the drains. They
 are AC-coupled to four-switch passive mixers driven by a 25% four-phase LO through inverter buffers. Each
-mixer's IF side is the virtual ground (0.30 V) of an RC-feedback TIA on a two-stage Miller OTA. At start-up
-a 7-bit current DAC at the I TIA input is set by a successive-approximation search, clocked at 40 MHz, on the
-decisions of a StrongARM comparator that watches the I output. A second DAC on the Q TIA is held at 1000000, so
-both TIAs sit at the same input common mode.
+mixer's IF side is the virtual ground (0.30 V) of an RC-feedback TIA on a two-stage Miller OTA. Half of each
+TIA's Rf is rsil, whose resistance rises with temperature, so the gain moves less from cold to hot than the
+transistors alone would make it. At start-up a 7-bit current DAC at the I TIA input is set by a
+successive-approximation search, clocked at 40 MHz, on the decisions of a StrongARM comparator that watches the I
+output. A second DAC on the Q TIA is held at 1000000, so both TIAs sit at the same input common mode.
 
 The search runs with the antenna connected, so the LNA is muted until done rises. While its enable (`en`, driven
 by done) is low, two small switches pull the CS and CG gates to vss and both devices turn off, while the
-transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the output 47 to 50 dB down.
-Two holds keep the LNA outputs near their reception level while muted, and each lets go only once its own device
-carries 60% of its current again, so the transconductor gates see little of the release. The channel is ready to
-receive 106 ns after done at typical and 125 ns at the slowest corner (the receive-ready time, see Results).
+transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the output 46.8 to 50.8 dB
+down. Two holds keep the LNA outputs near their reception level while muted, and each lets go only once its own
+device carries 60% of its current again. What still reaches the transconductor gates decays in about 8 ns through
+their 0.375 pF coupling capacitors. The channel is ready to receive 75.7 ns after done at typical and 122.4 ns at
+slow_cold, the slowest corner (the receive-ready time, see Results).
 
 The LNA is drawn in Magic (`layout/lna.tcl`). Its CS and CG devices and their replicas come from one unit finger
 (2.5 um / 0.13 um) in one common-centroid array, and Rb and its replica from one rppd unit. Every channel bench
-simulates the extracted LNA.
+simulates the extracted LNA. Magic extracts each finger as a device of its own, and `layout/merge_fingers.tcl`
+(`make lna-merged`) turns each group of fingers that agree in their four nets and every parameter into one
+unit-finger instance with m and leaves out the 14 dummies whose terminals are all on vss, which cuts the LNA from
+216 MOS devices to 36. The merged netlist gives the same LNA gain, S11 and noise figure as Magic's within 0.005
+dB at every corner, and the same conversion gain (`make fingers`,
+`doc/notes/lna-extraction-finger-by-finger.md`). LVS and the LNA's own configuration keep Magic's netlist.
 
 ## Blocks
 
@@ -60,103 +67,157 @@ d_cosim and Verilator (`rtl/sar_cal_cosim.sv` has one input vector {clk, rst_n, 
 
 ## Results
 
-Every figure below comes from one run of `make test` (`.ci/run`, 37 minutes on 8 cores) on a clean clone of
-commit c9732ef, whose circuits and benches are those of this tree. Each bench ran at the four locked corners:
-typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff,
-1.32 V, -40 C). Every channel bench simulates the extracted layout of the LNA (Magic, capacitance only) with the
-other blocks as schematics, and the startup bench has no LNA. The model rows come from the Verilog-A model fitted
-at each corner to channel runs with the extracted LNA. Both configurations end in SIGNOFF PASS.
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 71fd6a0 with an
+empty HOME, pinned to two cores (`taskset -c 0,1`), which took 33.4 minutes. Each bench ran at the four
+locked corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and
+fast_cold (ff, 1.32 V, -40 C). Every channel bench simulates the extracted layout of the LNA (Magic, capacitance
+only, its identical fingers merged with m) with the other blocks as schematics. The startup and cmp benches have
+no LNA. The model rows come from the Verilog-A model composed at each corner from block runs on the same
+netlists. Both configurations end in SIGNOFF PASS.
 
 | row | limit | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|---|
-| conversion gain, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 27.5 / 26.7 / 24.6 dB | 22.0 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
+| conversion gain, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 27.0 / 26.3 / 24.3 dB | 22.6 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
 | LNA noise figure, highest over 0.4 to 2.0 GHz | at most 5.0 dB | 3.75 dB | 4.41 dB (slow_hot) | extracted | `lna` |
-| S11, highest over 0.4 to 2.0 GHz | at most -7 dB | -8.19 dB | -8.03 dB (slow_hot) | extracted | `lna` |
-| TIA loop phase margin | at least 55 deg | 61.9 deg | 61.4 deg (fast_cold) | extracted | `loop` |
+| S11, highest over 0.4 to 2.0 GHz | at most -7 dB | -8.15 dB | -7.98 dB (slow_hot) | extracted | `lna` |
+| TIA loop phase margin | at least 55 deg | 61.8 deg | 58.7 deg (fast_cold) | extracted | `loop` |
 | TIA common-mode loop phase margin | at least 45 deg | 113 deg | 102 deg (fast_cold) | extracted | `loop` |
-| transconductor drain loop phase margin | at least 45 deg | 66.8 deg | 61.8 deg (fast_cold) | extracted | `loop` |
+| transconductor drain loop phase margin | at least 45 deg | 66.4 deg | 60.6 deg (fast_cold) | extracted | `loop` |
 | TIA output common mode over vdd after start-up | 0.4 to 0.6 | 0.529 | 0.538 (fast_cold), 0.496 (slow_cold) | none | `startup` |
 | transconductor drain common mode over vdd | 0.45 to 0.75 | 0.597 | 0.592 (slow_hot) | none | `startup` |
-| residual offset under a -40 dBm tone, 3 mismatch samples | within 12 mV | not a row corner | 2.35 mV (fast_cold) | extracted | `cal` |
+| residual offset under a -40 dBm tone, 3 mismatch samples | within 12 mV | not a row corner | 1.14 mV (slow_cold) | extracted | `cal` |
 | search time | at most 250 ns | not a row corner | 170.4 ns | extracted | `cal` |
-| supply power, LO 2 GHz | at most 36 mW | 24.6 mW | only typical is a row | extracted | `conv` |
-| calibrate under a tone at 1.010 GHz, then receive it | at least 20 dB | 26.7 dB | only typical is a row | extracted | `chan` |
-| residual offset after that sequence | within 12 mV | 0.08 mV | 0.23 mV (slow_cold) | extracted | `chan` |
-| receive-ready time after done (own row) | at most 150 ns | 106 ns | 125 ns (slow_cold) | extracted | `chan` |
-| tone while muted, against reception (own row) | at most -30 dB | -49.6 dB | -46.8 dB (slow_hot) | extracted | `chan` |
-| IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -2.74 dBm | -4.69 dBm (slow_cold) | model, fitted to extracted | `model` |
-| model gain less the transistors', LO 1 GHz | within 1 dB | 0.002 dB | 0.002 dB (typical, fast_cold) | model against extracted | `model` |
-| IIP3, stretch | at least -6 dBm | -2.74 dBm | -4.69 dBm (slow_cold) | model, fitted to extracted | `model` |
-| input 1 dB compression point, stretch | at least -16 dBm | -12.3 dBm | -14.2 dBm (slow_cold) | model, fitted to extracted | `model` |
+| supply power, LO 2 GHz | at most 36 mW | 24.5 mW | only typical is a row | extracted | `conv` |
+| calibrate under a tone at 1.010 GHz, then receive it | at least 20 dB | 26.3 dB | only typical is a row | extracted | `chan` |
+| residual offset after that sequence | within 12 mV | -0.01 mV | -0.06 mV (slow_cold) | extracted | `chan` |
+| receive-ready time after done (own row) | at most 150 ns | 75.7 ns | 122.4 ns (slow_cold) | extracted | `chan` |
+| tone while muted, against reception (own row) | at most -30 dB | -49.4 dB | -46.8 dB (slow_hot) | extracted | `chan` |
+| comparator decision on 0.5 mV or less, 3 mismatch samples (own row) | at most 5 ns | not a row corner | 2.95 ns (slow_hot) | none | `cmp` |
+| IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -2.30 dBm | -3.69 dBm (slow_hot) | model, composed from block runs | `model` |
+| model gain less the transistors', LO 1 GHz | within 1 dB | +0.061 dB | +0.067 dB (slow_cold) | model against extracted | `model` |
+| IIP3, stretch | at least -6 dBm | -2.30 dBm | -3.69 dBm (slow_hot) | model, composed from block runs | `model` |
+| input 1 dB compression point, stretch | at least -16 dBm | -14.0 dBm | -15.6 dBm (slow_hot) | model, composed from block runs | `model` |
+| transistors' compression at the model's 1 dB point (own row) | 0.9 to 1.1 dB | 1.025 dB | 1.032 dB (slow_cold) | extracted | `model` |
 | SAR logic testbench failures, Verilator | 0 | 0 | no corners | none | `logic` |
 | unknown outputs after reset, Icarus | 0 | 0 | no corners | none | `logic` |
 | routing violations, OpenROAD flow | 0 | 0 | no corners | none | `flow` |
 | setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 1.081 / 0.126 ns | worst of both corners | none | `flow` |
 
 The drawn LNA itself (`signoff run signoff/lna.toml`, same run) passes DRC and LVS, and its noise figure with
-both transconductor pairs as load is 2.98 to 4.41 dB over the corners (slow_hot highest). Each planted fault is
-caught: the swapped CMFB inputs by the startup row, the shorted degeneration by the iip3 row (-20.6 to -12.2 dBm),
-the early done by the logic bench (3913 failures) and the missing output column of the LNA layout by LVS.
+both transconductor pairs as load is 2.98 to 4.42 dB over the corners (slow_hot highest). Each planted fault is
+caught in the same run: the swapped CMFB inputs by the startup row, the shorted degeneration by the startup_gm row
+(drains at 0.12 to 0.30 of vdd), the early done by the logic bench (3913 failures) and the missing output
+column of the LNA layout by LVS. The shorted degeneration also moves the model. At typical it gives 37.7 dB of
+gain, an IIP3 of -16.8 dBm and a 1 dB point of -26.0 dBm, and the composed model still agrees with the transistors
+within 0.11 dB (`signoff sim signoff/rxfe.toml model --corner typical` on an export of 887b1d0 with the fault's
+patch applied, extracted LNA).
 
 Figures that the rows do not judge, from the same runs:
 
 | figure | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|
-| offset before trim (code 1000000), 3 mismatch samples | not run | 40.5 mV (slow_cold) | extracted | `cal` |
-| comparator decision on 0.5 mV or less, with mismatch | not run | 2.87 ns (slow_hot) | extracted | `cal` |
-| receive-ready time in cal (40 MHz IF) | not run | 127 ns (slow_cold) | extracted | `cal` |
+| offset before trim (code 1000000), 3 mismatch samples | not run | -33.5 mV (slow_hot) | extracted | `cal` |
+| receive-ready time in cal (40 MHz IF) | not run | 88.2 ns (slow_hot) | extracted | `cal` |
+| supply power, LO 2 GHz | 24.5 mW | 30.3 mW (fast_cold) | extracted | `conv` |
 | smallest vdd less a mirror-set NMOS gate | 0.446 V | 0.261 V (slow_cold) | extracted | `loop` |
-| I and Q TIA input common mode | 0.366 V, 0.366 V | 0.292 V, 0.292 V (slow_hot) | extracted | `loop` |
-| transconductor drain swing at -40 dBm, LO 0.4 GHz | 70 mV pp | 84 mV pp (fast_cold) | extracted | `conv` |
-| LNA differential voltage gain at 1 GHz | 16.9 dB | 16.1 dB (slow_hot) | extracted | `lna` |
+| I and Q TIA input common mode | 0.366 V, 0.366 V | 0.263 V, 0.263 V (slow_hot) | extracted | `loop` |
+| transconductor drain swing at -40 dBm, LO 0.4 GHz | 66 mV pp | 78 mV pp (fast_cold) | extracted | `conv` |
+| LNA differential voltage gain at 1 GHz | 16.9 dB | 16.2 dB (slow_hot) | extracted | `lna` |
 
-Run times in that CI run, one thread a run and eight at once: cal 533 to 615 s, chan 586 to 673 s, model 276 to
-292 s, conv 69 to 140 s, loop 8 to 17 s, startup 6 to 8 s, lna 4 to 6 s, logic 5 s, flow 40 s; the three rxfe
-faults took 580 s together. The longest run (chan at fast_cold, 11 minutes) and the whole CI (37 minutes) are
-over the 10 and 30 minutes aimed at, which stands in `signoff/pending`.
+## Run time
 
-At the crossings of the ranges (`doc/crossings.md`, commit 31bc2cf, before the transconductor coupling
-capacitors were halved) the lowest conversion gain is 21.0 dB (ss, 1.08 V, 105 C, bcs passives, LO 2 GHz), and
-the noise figure there is 5.01 dB. That crossing was run again on c9732ef (`signoff sim runs/crossings.toml conv
---corner ss_hot_bcs --at flo=2e9` and the same for lna): 20.94 dB and 5.02 dB. The noise figure there stands in
-`signoff/pending`. Over 16 mismatch samples at slow_cold
-(`doc/mismatch.md`, the same commit) the residual offset stays within 2.9 mV.
+The CI run above took 33.4 minutes on two cores. Each bench's runs are single-threaded and signoff runs two
+at a time there. The table gives the sum of each bench's run times in that run (`make core-minutes`, from the
+times of each run's deck and log), and the longest of its runs.
+
+| bench | runs | core-minutes | longest run (min) |
+|---|---|---|---|
+| rxfe cal | 9 | 26.9 | 3.4 |
+| rxfe chan | 4 | 14.6 | 4.2 |
+| rxfe model | 4 | 11.5 | 3.2 |
+| rxfe conv | 12 | 7.3 | 0.9 |
+| rxfe flow | 1 | 1.4 | 1.4 |
+| rxfe cmp | 9 | 1.0 | 0.2 |
+| rxfe startup | 4 | 0.6 | 0.2 |
+| rxfe loop | 4 | 0.4 | 0.1 |
+| rxfe lna | 4 | 0.2 | 0.1 |
+| rxfe logic | 1 | 0.1 | 0.1 |
+| rxfe fault cmfb_inputs_swapped, startup | 4 | 0.8 | 0.2 |
+| rxfe fault gm_degeneration_shorted, startup | 4 | 0.9 | 0.4 |
+| rxfe fault sar_done_early, logic | 1 | 0.1 | 0.1 |
+| lna lna | 4 | 0.1 | 0.1 |
+| total | | 65.8 | |
+
+What made it fit is in `doc/notes/ci-two-cores.md`: the LNA's fingers merged with m, the channel transients on
+the trapezoidal rule with steps of at most 20 ps, the spare comparator moved out of the cal bench into its own
+short bench, the late windows of cal and chan started at the ready limit, and the transconductor fault aimed at
+the startup bench. The longest run (chan at fast_cold, 4.2 minutes) is within the 10 minutes aimed at for one
+run, and the whole CI is within the 100 minutes kept for two cores, but 3.4 minutes over the 30 minutes that the
+specification aims CI at, which stands in `signoff/pending`.
+
+At the crossings of the ranges (`make crossings`, `doc/crossings.md`, commit 887b1d0, whose circuits are those of
+this tree) every block works. The lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO
+2.0 GHz), and the lowest TIA phase margin is 55.4 deg (ss, 1.08 V, -40 C, bcs passives), where Rf is lowest. The LNA noise figure at
+ss, 1.08 V, 105 C with bcs passives is 5.02 dB, which misses the specification's 5.0 dB and stands in
+`signoff/pending`. Over 16 mismatch samples at slow_cold (`make mismatch`, `doc/mismatch.md`, the same commit)
+the residual offset stays within 4.4 mV, and every sample ran.
 
 A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree.
 
 ## Model
 
-`model/rxfe.va` (OpenVAF) is the channel at baseband: a port resistance, a third-order term ahead of an ideal
-mixer on a unit cosine LO, the TIA pole as one RC, a conversion gain and an output offset. It is continuous
-time only. The `model` bench (`benches/model.tcl`) fits it at each corner from runs that it makes on the same
-netlists as the other benches, and then simulates the model for its own records:
+`model/rxfe.va` (OpenVAF) is the channel at baseband: a port resistance, a third- and fifth-order term ahead of
+an ideal mixer on a unit cosine LO, the TIA pole as one RC, a conversion gain and an output offset. It is
+continuous time only. The `model` bench (`benches/model.tcl`) composes it at each corner from block runs on the
+same netlists as the other benches, takes only its odd-order terms from the whole channel, and then simulates the
+model for its own records.
 
 | run | on | gives |
 |---|---|---|
 | TIA closed loop, .ac, DAC at 1000000 | transistors | the pole (`fpole_mhz`) |
-| channel at -40 dBm, tone at 1.010 GHz, LO 1 GHz, clocked | transistors, extracted LNA | port resistance, gain, offset, and the transistors' small-signal gain |
-| the same at -20 dBm | transistors, extracted LNA | the third-order term `c3_per_v2`, from the gain ratio of the two runs |
-| the same at -16 dBm | transistors, extracted LNA | the transistors' compression at -16 dBm |
-| model at -40 dBm | model | `gain_error_db`, the model's gain less the transistors' |
-| model from -30 to 0 dBm in 1 dB steps | model | `p1db_dbm` and the model's compression at -16 dBm |
-| model with two tones at 1005 and 1006 MHz, -25 dBm each, 2 us | model | `iip3_dbm` (worse side) and the spectrum |
+| LNA with both transconductor pairs as load, .ac at 1.010 GHz | extracted LNA | its gain to the transconductor gates (`lna_gain_db`) and the port resistance (`rin_ohm`) |
+| LNA alone, a unit current into one output, .ac | extracted LNA | each output's impedance |
+| one transconductor, mixer and TIA, LO at 1 GHz, from an ideal antiphase tone behind those impedances | transistors | the path's gain from its gates to the output (`path_gain_db`), and the offset |
+| the conv deck at -40 dBm, LO 1 GHz | transistors, extracted LNA | the channel's gain (`gain_transistors_db`), which the model is compared with |
+| the conv deck at -20 dBm, and 1.5 dB under the 1 dB point of the cubic alone | transistors, extracted LNA | `c3_per_v2` and `c5_per_v4`, from the gain ratios of the three runs |
+| model at -40 dBm | model | `gain_model_db` and `gain_error_db`, the model's gain less the transistors' |
+| model from -30 to 0 dBm in 1 dB steps, then 0.1 dB steps across the 1 dB point | model | `p1db_dbm` |
+| the conv deck at the model's 1 dB point | transistors, extracted LNA | `p1db_compression_db`, the transistors' compression there (own row, 1 dB within 0.1 dB) |
+| model with two tones at 1005 and 1006 MHz, 2 us | model | `iip3_dbm` (worse side) and the spectrum |
 
-The cubic comes from a clocked run from the LNA input, so it holds the LNA's own distortion and the drain swing
-of the transconductors in the open LO quarters. At slow_cold the transistors compress by 1.07 dB at -16 dBm and
-the model by 0.65 dB, so the model's 1 dB point (-14.2 dBm) is about 2 dB late there, because the real
-compression grows faster than a cubic above -20 dBm. The IIP3 rows rest on the cubic term fitted at -20 dBm.
-The fit code has its own tests (`tests/model_fit_test.tcl`).
+The model's gain is the LNA's gain times the path's, so the 1 dB row compares two separate sets of runs. The
+path is driven behind the LNA's own output impedance, so its gates see the LNA's source as in the channel, and its
+gain is read from the voltage at its gates, so the load of both pairs on the LNA is counted once, in the LNA run.
+The odd-order terms come from clocked runs from the LNA input, so they hold the LNA's own distortion, the drain
+swing of the transconductors in the open LO quarters and the TIA's output swing. The transistors compress faster
+than a cubic near the 1 dB point, so the fifth-order term is fitted with the third-order one from both large
+runs, and the transistors are then run at the model's 1 dB point. The two tones are taken at the highest of -35,
+-40, -45, -50 and -55 dBm where the fifth-order term adds less than 0.1 dB to the product
+(`iip3_fifth_share_db`), and the record must agree with the intercept that the polynomial gives
+(`iip3_formula_dbm`) within 0.1 dB, or the bench fails. The record runs at reltol 1e-8 with 5 ps steps over
+exactly 2 us, which puts its floor 50 to 70 dB under the products at slow_cold. The fit code has its
+own tests (`tests/model_fit_test.tcl`). `doc/notes/model-gain-fitted-to-its-own-run.md` gives the reasons.
 
-| corner | c3 (1/V^2) | pole (MHz) | gain, transistors / model (dB) | compression at -16 dBm, transistors / model (dB) | IIP3 (dBm) | P1dB (dBm) |
-|---|---|---|---|---|---|---|
-| typical | -19.9 | 154 | 26.684 / 26.686 | 0.52 / 0.41 | -2.74 | -12.3 |
-| slow_cold | -30.3 | 131 | 27.356 / 27.357 | 1.07 / 0.65 | -4.69 | -14.2 |
-| slow_hot | -24.6 | 122 | 24.996 / 24.997 | 0.69 / 0.57 | -4.13 | -13.7 |
-| fast_cold | -20.1 | 196 | 27.641 / 27.643 | 0.44 / 0.37 | -2.30 | -11.9 |
+| figure | typical | slow_cold | slow_hot | fast_cold | from |
+|---|---|---|---|---|---|
+| LNA gain to the transconductor gates, `lna_gain_db` (dB) | 16.927 | 17.410 | 16.185 | 17.499 | extracted LNA, .ac |
+| path gain, gates to output, `path_gain_db` (dB) | 9.432 | 8.996 | 9.498 | 8.759 | transistors, clocked |
+| model gain, `gain_model_db` (dB) | 26.357 | 26.405 | 25.680 | 26.256 | model, composed |
+| channel gain, `gain_transistors_db` (dB) | 26.296 | 26.337 | 25.624 | 26.241 | transistors, extracted LNA, conv deck |
+| model less transistors, `gain_error_db` (dB) | +0.061 | +0.067 | +0.057 | +0.016 | row model_gain |
+| port resistance, `rin_ohm` (ohm) | 62.97 | 64.51 | 70.91 | 55.96 | extracted LNA, .ac |
+| TIA pole, `fpole_mhz` (MHz) | 155.1 | 142.8 | 109.8 | 218.7 | transistors, .ac |
+| third-order term, `c3_per_v2` (1/V^2) | -18.06 | -19.46 | -22.55 | -15.10 | transistors, extracted LNA, clocked |
+| fifth-order term, `c5_per_v4` (1/V^4) | -2784 | -6337 | -5003 | -1974 | the same |
+| 1 dB point, `p1db_dbm` (dBm) | -14.02 | -15.33 | -15.60 | -12.79 | model |
+| transistors' compression there, `p1db_compression_db` (dB) | 1.025 | 1.032 | 1.017 | 1.028 | transistors, extracted LNA |
+| two-tone level, `twotone_dbm` (dBm) | -40 | -45 | -45 | -40 | model |
+| fifth-order share of the product, `iip3_fifth_share_db` (dB) | 0.069 | 0.047 | 0.035 | 0.053 | model |
+| IIP3 from the polynomial, `iip3_formula_dbm` (dBm) | -2.30 | -2.70 | -3.69 | -1.04 | model terms |
+| IIP3 from the record, `iip3_dbm` (dBm) | -2.30 | -2.70 | -3.69 | -1.05 | model |
 
-These come from the model bench in the CI run of commit c9732ef. Its planted fault shorts the transconductor
-pair's degeneration (`tests/faults/gm_degeneration_shorted.patch`). The fitted model then gives an IIP3 of
--20.6 to -12.2 dBm over the corners, and the iip3 row fails.
+These come from the model bench in the CI run of commit 71fd6a0. The model's gain is the sum of the first two
+rows, and the channel gain comes from separate runs of the whole channel.
 
 ## Logic bench
 
@@ -230,28 +291,30 @@ at the kits (`/opt/pdk` by default).
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 `doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
-and `make layout-png` draws `doc/lna_layout.png`. `make flow` runs the flow script alone, outside its bench.
-`make datasheet-data` runs the datasheet's sweeps and writes their tables in `doc/plots/`, and
-`make datasheet-plots` draws the datasheet's plots from those tables (it needs matplotlib,
+`make fingers` compares the merged LNA netlist with Magic's, and `make layout-png` draws `doc/lna_layout.png`.
+`make flow` runs the flow script alone, outside its bench. `make core-minutes` prints the run-time table above
+from the last `signoff run`. `make datasheet-data` runs the datasheet's sweeps and writes their tables in
+`doc/plots/`, and `make datasheet-plots` draws the datasheet's plots from those tables (it needs matplotlib,
 `python3 -m pip install matplotlib`).
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff/rxfe.limits.toml` and `signoff/lna.limits.toml` are locked copies of the specification's corners and
-limits and are never edited here. The layout scripts are Tcl, except `layout/extblock.py` and
-`layout/lna_png.py`, which use KLayout's Python module because KLayout has no Tcl interface.
+limits and are never edited here. The project's own rows (ready, cmp_resolve, p1db_agreement and mute) are in
+`signoff/rxfe.toml`. The layout scripts are Tcl, except `layout/extblock.py` and `layout/lna_png.py`, which use
+KLayout's Python module because KLayout has no Tcl interface.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | `cells/`, `xschem/` | the blocks |
-| `layout/` | the Magic script of the LNA, its make rules, and the scripts that mark the resistors and draw the picture |
+| `layout/` | the Magic script of the LNA, its make rules, the finger merge, and the scripts that mark the resistors and draw the picture |
 | `rtl/` | the SAR logic, its d_cosim wrapper and make rules |
 | `flow/` | the OpenROAD flow script of the SAR logic, its flow configuration and SDC |
 | `benches/` | ngspice decks for the benches in `signoff/`, the measurement scripts they source, the model bench and the logic bench |
 | `signoff/` | the two sign-off configurations (`rxfe.toml` of kind models, `lna.toml` of kind analog), the locked limits and the pending list |
-| `runs/` | the crossing, mismatch and datasheet runs (`runs/runs.mk`, `runs/datasheet.mk`, `runs/crossings.toml`) and their report script |
+| `runs/` | the crossing, mismatch, finger and datasheet runs (`runs/runs.mk`, `runs/datasheet.mk`, `runs/crossings.toml`), their report scripts and the core-minute table |
 | `model/` | the Verilog-A model of the channel |
-| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script, of the model's fit (`tests/model_fit_test.tcl`), of the logic bench's result lines (`tests/logic_test.tcl`) and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
+| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script, of the model's fit (`tests/model_fit_test.tcl`), of the finger merge, the finger comparison and the core-minute table, of the logic bench's result lines (`tests/logic_test.tcl`) and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
 | `doc/` | the datasheet and its plots (`doc/plots/`), the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |

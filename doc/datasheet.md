@@ -63,53 +63,56 @@ Every figure is judged at the four locked corners of `signoff/rxfe.limits.toml`.
 ## Electrical characteristics
 
 Each figure is marked with the netlist that made it and the run that it comes from. "Extracted" means the LNA
-from its extracted layout (Magic, capacitance only) with every other block as its schematic, which carries
-estimated wire loads. "Schematic" means every block as its schematic. "Model" means the Verilog-A model.
+from its extracted layout (Magic, capacitance only, its identical unit fingers merged into instances with m) with
+every other block as its schematic, which carries estimated wire loads. "Schematic" means every block as its
+schematic. "Model" means the Verilog-A model.
 
 | run | command | commit |
 |---|---|---|
-| CI | `.ci/run` on a clean clone (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | c9732ef |
-| mismatch | `make mismatch`, the cal bench at slow_cold over 16 seeds (`doc/mismatch.md`) | 31bc2cf |
-| crossings | `make crossings`, each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) | 31bc2cf |
-| sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners | c9732ef |
-| curves | `make datasheet-ac`, the lna bench at the four corners and the loop bench at typical and fast_cold, with their curves | c9732ef |
-| two-tone | `make datasheet-model`, the model bench at typical, with its two-tone record | c9732ef |
+| CI | `.ci/run` on a clean clone with an empty HOME on two cores (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | 71fd6a0 |
+| mismatch | `make mismatch`, the cal bench at slow_cold over 16 seeds (`doc/mismatch.md`) | 887b1d0 |
+| crossings | `make crossings`, each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) | 887b1d0 |
+| sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners | 887b1d0 |
+| curves | `make datasheet-ac`, the lna bench at the four corners and the loop bench at typical and fast_cold, with their curves | 887b1d0 |
+| two-tone | `make datasheet-model`, the model bench at typical, with its two-tone record | 71fd6a0 |
+
+Commit 887b1d0 has the circuits of 71fd6a0. The two commits after it changed the model's two-tone record,
+left the LNA dummies whose terminals are all on vss out of the merged netlist, and put the cmp bench on the
+trapezoidal rule at 50 ps, so the crossings' cmp table comes from gear at 10 ps.
 
 The worst corner is the one closest to the limit. Limits are the specification's unless marked as the
 project's own.
 
 | parameter | conditions | typical | worst corner | limit | netlist | run |
 |---|---|---|---|---|---|---|
-| conversion gain | LO 0.4 GHz, 10 MHz IF, -40 dBm | 27.45 dB | 26.32 dB (slow_hot) | at least 20 dB | extracted | CI |
-| conversion gain | LO 1.0 GHz | 26.68 dB | 25.00 dB (slow_hot) | at least 20 dB | extracted | CI |
-| conversion gain | LO 2.0 GHz | 24.57 dB | 21.97 dB (slow_hot) | at least 20 dB | extracted | CI |
+| conversion gain | LO 0.4 GHz, 10 MHz IF, -40 dBm | 27.02 dB | 26.42 dB (fast_cold) | at least 20 dB | extracted | CI |
+| conversion gain | LO 1.0 GHz | 26.30 dB | 25.62 dB (slow_hot) | at least 20 dB | extracted | CI |
+| conversion gain | LO 2.0 GHz | 24.30 dB | 22.57 dB (slow_hot) | at least 20 dB | extracted | CI |
 | LNA noise figure | highest over 0.4 to 2.0 GHz, both transconductor pairs as load | 3.75 dB | 4.41 dB (slow_hot) | at most 5.0 dB | extracted | CI |
-| S11 | highest over 0.4 to 2.0 GHz | -8.19 dB | -8.03 dB (slow_hot) | at most -7 dB | extracted | CI |
-| supply power | LO 2.0 GHz, whole channel with the Q load | 24.61 mW | 30.46 mW (fast_cold, run sweep), not judged | at most 36 mW | extracted | CI |
-| TIA differential loop phase margin | mixer in one conducting phase | 61.9 deg | 61.4 deg (fast_cold) | at least 55 deg | extracted | CI |
-| TIA common-mode loop phase margin | | 113.4 deg | 102.0 deg (fast_cold) | at least 45 deg | extracted | CI |
-| transconductor drain common-mode loop phase margin | | 66.8 deg | 61.8 deg (fast_cold) | at least 45 deg | extracted | CI |
+| S11 | highest over 0.4 to 2.0 GHz | -8.15 dB | -7.98 dB (slow_hot) | at most -7 dB | extracted | CI |
+| supply power | LO 2.0 GHz, whole channel with the Q load | 24.53 mW | 30.26 mW (fast_cold), not judged | at most 36 mW | extracted | CI |
+| TIA differential loop phase margin | mixer in one conducting phase | 61.8 deg | 58.7 deg (fast_cold) | at least 55 deg | extracted | CI |
+| TIA common-mode loop phase margin | | 113.2 deg | 101.7 deg (fast_cold) | at least 45 deg | extracted | CI |
+| transconductor drain common-mode loop phase margin | | 66.4 deg | 60.6 deg (fast_cold) | at least 45 deg | extracted | CI |
 | TIA output common mode over vdd | 2 us after a 1 us supply ramp, and from outputs started at vdd | 0.529 | 0.496 (slow_cold) to 0.538 (fast_cold) | 0.4 to 0.6 | schematic | CI |
 | transconductor drain common mode over vdd | the same two runs | 0.597 | 0.592 (slow_hot) | 0.45 to 0.75 | schematic | CI |
-| residual offset after calibration | LO 1 GHz, -40 dBm tone at 1.040 GHz, 3 mismatch samples at slow_cold, slow_hot and fast_cold | not judged | 2.35 mV (fast_cold) | within 12 mV | extracted | CI |
-| offset before trim | code 1000000, the same samples | not judged | 40.5 mV (slow_cold) | printed only | extracted | CI |
+| residual offset after calibration | LO 1 GHz, -40 dBm tone at 1.040 GHz, 3 mismatch samples at slow_cold, slow_hot and fast_cold | not judged | 1.14 mV (slow_cold) | within 12 mV | extracted | CI |
+| offset before trim | code 1000000, the same samples | not judged | -33.5 mV (slow_hot) | printed only | extracted | CI |
 | search time | reset release to done, the same samples | not judged | 170.4 ns | at most 250 ns | extracted | CI |
-| residual offset after calibration | slow_cold, 15 seeds (one run failed in the bench's spare comparator) | | within 2.88 mV | within 12 mV | extracted | mismatch |
-| offset before trim | code 1000000, the same 15 seeds | | -72.8 mV, sigma 31.5 mV | printed only | extracted | mismatch |
-| calibrate, then receive | LO 1 GHz, tone at 1.010 GHz from the start | 26.70 dB | only typical is judged | at least 20 dB | extracted | CI |
-| residual offset after that sequence | | 0.08 mV | 0.23 mV (slow_cold) | within 12 mV | extracted | CI |
-| receive-ready time | done to the point after which the output stays within 1 mV of the fitted offset and tone | 106.2 ns | 124.5 ns (slow_cold) | at most 150 ns (the project's own) | extracted | CI |
-| tone while muted | Q output, against reception | -49.6 dB | -46.8 dB (slow_hot) | at most -30 dB (the project's own) | extracted | CI |
-| drawn LNA noise figure | `signoff/lna.toml`, highest over 0.4 to 2.0 GHz, both transconductor pairs as load | 3.75 dB | 4.41 dB (slow_hot) | at most 5.0 dB | extracted | CI |
+| comparator decision | 0.5 mV or less past its own offset, from the falling clock edge, the same corners and 3 samples | not judged | 2.95 ns (slow_hot) | at most 5 ns (the project's own) | schematic | CI |
+| residual offset after calibration | slow_cold, 16 seeds | | within 4.36 mV | within 12 mV | extracted | mismatch |
+| offset before trim | code 1000000, the same 16 seeds | | -38.0 mV, sigma 20.8 mV | printed only | extracted | mismatch |
+| calibrate, then receive | LO 1 GHz, tone at 1.010 GHz from the start | 26.32 dB | only typical is judged | at least 20 dB | extracted | CI |
+| residual offset after that sequence | | -0.01 mV | -0.06 mV (slow_cold) | within 12 mV | extracted | CI |
+| receive-ready time | done to the point after which the output stays within 1 mV of the fitted offset and tone | 75.7 ns | 122.4 ns (slow_cold) | at most 150 ns (the project's own) | extracted | CI |
+| tone while muted | Q output, against reception | -49.4 dB | -46.8 dB (slow_hot) | at most -30 dB (the project's own) | extracted | CI |
+| drawn LNA noise figure | `signoff/lna.toml`, highest over 0.4 to 2.0 GHz, both transconductor pairs as load, Magic's netlist | 3.75 dB | 4.42 dB (slow_hot) | at most 5.0 dB | extracted | CI |
 
-The mismatch and crossing runs were made before the transconductor coupling capacitors were halved (commit
-c9732ef), a change that cost 0.17 dB of gain at slow_hot and 2.0 GHz, left the noise figure as it was and does not reach
-the DC path of the offset, since the transconductors are AC-coupled. They were not run again.
+The cal and chan benches read offset and gain only from 150 ns after done, the receive-ready time that the
+channel is allowed.
 
-The cal and chan benches read offset and gain only from 175 ns after done, after the ready point at every corner.
-
-The lna benches sweep .ac and .noise in 20 MHz steps, so both band edges are points. Before that change they
-stopped at 1.89 GHz (`doc/notes/lna-sweep-band-edge.md`), and read S11 0.2 dB better than it is. S11 is highest at the 2.0 GHz end, and the noise figure at the 0.4 GHz end.
+The lna benches sweep .ac and .noise in 20 MHz steps, so both band edges are points. S11 is highest at the
+2.0 GHz end, and the noise figure at the 0.4 GHz end.
 
 The noise figures are from .noise of the LNA with both transconductor pairs as its load, not of the clocked
 channel. ngspice has no periodic noise analysis, so a noise figure of the whole channel with its mixers would be
@@ -118,28 +121,40 @@ an estimate from .noise and is not given here.
 ### Crossings of the ranges
 
 The locked corners pair slow transistors with slow passives. At the crossings that the ranges allow
-(`doc/crossings.md`, run crossings, extracted, before the coupling capacitors were halved) the lowest conversion gain is 21.01 dB (ss, 1.08 V, 105 C, bcs
-passives, LO 2.0 GHz). The LNA noise figure there is 5.01 dB, which misses the specification's 5.0 dB and stands in
-`signoff/pending` (`doc/notes/lna-nf-ss-hot-bcs.md`). With the halved capacitors that crossing gives 20.94 dB and
-5.02 dB (`signoff sim runs/crossings.toml conv --corner ss_hot_bcs --at flo=2e9` and the same for lna, commit
-c9732ef).
+(`doc/crossings.md`, run crossings, extracted) the lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs
+passives, LO 2.0 GHz), and the lowest TIA loop phase margin 55.4 deg (ss, 1.08 V, -40 C, bcs passives, where
+Rf is lowest). The LNA noise figure at ss, 1.08 V, 105 C with bcs passives is 5.02 dB, which misses the
+specification's 5.0 dB and stands in `signoff/pending` (`doc/notes/lna-nf-ss-hot-bcs.md`).
 
 ### Model
 
-The Verilog-A model (`model/rxfe.va`) is fitted at each corner by the model bench from channel runs on
-transistors with the extracted LNA, clocked with the LO at 1 GHz: a -40 dBm run for the gain and a -20 dBm run for
-the third-order term, and a -16 dBm run to compare compression. Its records are then simulated on the model.
+The Verilog-A model (`model/rxfe.va`) is composed by the model bench at each corner from block runs: the LNA's
+gain and port resistance from .ac of the extracted LNA with both transconductor pairs as load, the gain of one
+transconductor, mixer and TIA from a clocked run of that path behind the LNA's output impedance, and the pole
+from .ac of the TIA. Its third- and fifth-order terms come from clocked channel runs on the conv deck with the LO
+at 1 GHz. Its gain is compared with the conv deck's transistor gain at 1 GHz, and the transistors are run at the
+model's own 1 dB point.
 
 | parameter | conditions | typical | worst corner | limit | netlist | run |
 |---|---|---|---|---|---|---|
-| IIP3 | tones at 1005 and 1006 MHz, -25 dBm each, LO 1 GHz, worse side | -2.74 dBm | -4.69 dBm (slow_cold) | at least -10 dBm (stretch -6 dBm) | model | CI |
-| input 1 dB compression point | LO 1 GHz, tone at 1.010 GHz | -12.3 dBm | -14.2 dBm (slow_cold) | at least -16 dBm (stretch) | model | CI |
-| model gain less the transistors' | LO 1 GHz, -40 dBm | 0.002 dB | 0.002 dB (typical, fast_cold) | within 1 dB | model against extracted | CI |
-| compression at -16 dBm | LO 1 GHz, tone at 1.010 GHz | 0.52 dB | 1.07 dB (slow_cold) | printed only | extracted | CI |
-| compression at -16 dBm | the same, on the model | 0.41 dB | 0.65 dB (slow_cold) | printed only | model | CI |
+| IIP3 | tones at 1005 and 1006 MHz, LO 1 GHz, worse side, at the level in the next table | -2.30 dBm | -3.69 dBm (slow_hot) | at least -10 dBm (stretch -6 dBm) | model | CI |
+| input 1 dB compression point | LO 1 GHz, tone at 1.010 GHz | -14.02 dBm | -15.60 dBm (slow_hot) | at least -16 dBm (stretch) | model | CI |
+| model gain less the transistors' | LO 1 GHz, -40 dBm | +0.061 dB | +0.067 dB (slow_cold) | within 1 dB | model against extracted | CI |
+| compression at the model's 1 dB point | LO 1 GHz, tone at 1.010 GHz | 1.025 dB | 1.032 dB (slow_cold) | 0.9 to 1.1 dB (the project's own) | extracted | CI |
 
-The transistors compress faster than the cubic above -20 dBm, so the model's 1 dB point is late by about 2 dB at
-slow_cold, where the transistors lose 1.07 dB at -16 dBm. The real 1 dB point there is near -16 dBm.
+The composed gain is set beside the transistors' at each corner below. The LNA gain comes from .ac of the
+extracted LNA, the path gain from one clocked transconductor, mixer and TIA, and their sum is the model's gain.
+The channel gain is the conv deck's, a separate run of the whole channel with the extracted LNA.
+
+| corner | LNA gain (dB) | path gain (dB) | model gain (dB) | channel gain, transistors (dB) | difference (dB) | two-tone level (dBm) | IIP3 (dBm) | 1 dB point (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 16.927 | 9.432 | 26.357 | 26.296 | +0.061 | -40 | -2.30 | -14.02 |
+| slow_cold | 17.410 | 8.996 | 26.405 | 26.337 | +0.067 | -45 | -2.70 | -15.33 |
+| slow_hot | 16.185 | 9.498 | 25.680 | 25.624 | +0.057 | -45 | -3.69 | -15.60 |
+| fast_cold | 17.499 | 8.759 | 26.256 | 26.241 | +0.016 | -40 | -1.05 | -12.79 |
+
+All of these come from the model bench in run CI. The LNA gain is extracted, the path gain is transistors with
+every block as its schematic, the channel gain is extracted, and IIP3 and the 1 dB point are the model's.
 
 ## Start-up and calibration
 
@@ -164,12 +179,12 @@ reset release falls in the clock period. The benches release it 20 ns before a r
 | rst_n rises, code 1000000, LNA muted | 0 | |
 | first decision (d6) | first rising clock edge, 20 ns in the benches | |
 | done rises, LNA enabled | 170.4 ns after rst_n, the longest of the cal samples | CI |
-| ready to receive | 106.2 ns after done at typical, 124.5 ns at slow_cold, 116.4 ns at slow_hot | CI |
+| ready to receive | 75.7 ns after done at typical, 122.4 ns at slow_cold, 112.1 ns at slow_hot | CI |
 
 When done rises the LNA gates come back to their bias and the LNA outputs step back to their reception level. Two
 holds keep the outputs near that level while muted and each lets go only once its own device carries 60% of its
 current again, so the transconductor gates see little of the release, and what reaches them decays in about
-16 ns through their 0.75 pF coupling capacitors. The channel is ready to receive after the
+8 ns through their 0.375 pF coupling capacitors. The channel is ready to receive after the
 receive-ready time, and a tone received while muted is held far below its level in reception (both in the table
 of electrical characteristics).
 
@@ -183,7 +198,7 @@ which `make datasheet-data` collects from the runs named under each plot.
 ![conversion gain against LO frequency at the four corners](plots/conv_gain.png)
 
 Extracted. Run sweep: `signoff sim signoff/rxfe.toml conv --corner CORNER --at flo=F -j 1` for F of 0.4, 0.7, 1.0,
-1.4 and 2.0 GHz at each corner, on an export of commit c9732ef (`doc/plots/conv_gain.csv`). The IF is 10 MHz and the
+1.4 and 2.0 GHz at each corner, on an export of commit 887b1d0 (`doc/plots/conv_gain.csv`). The IF is 10 MHz and the
 tone -40 dBm, with the DAC at 1000000.
 
 ### LNA noise figure and S11
@@ -206,15 +221,16 @@ injection (Tian's method), with the mixer in one conducting phase.
 ![output offset before and after trim over the mismatch seeds at slow_cold](plots/offset_trim.png)
 
 Extracted. Run mismatch: the samples table of `doc/mismatch.md` (offset_before_mv and offset_mv, which the cal bench
-prints, collected by `runs/report.tcl`). Seed 10012 failed in the bench's spare comparator and has no point.
+prints, collected by `runs/report.tcl`). All 16 seeds ran.
 
 ### Two-tone output spectrum
 
 ![the model's differential output with two tones at 1005 and 1006 MHz](plots/twotone.png)
 
-Model. Run two-tone: the model's record at typical (`doc/plots/twotone.csv`), two tones of -25 dBm each at 1005 and
-1006 MHz with the LO at 1 GHz, fitted at every multiple of 1 MHz over 2 us. The tones come out at 5 and 6 MHz and
-the third-order products at 4 and 7 MHz, 44.5 dB down. The floor near -110 dBV is the simulation's own residue.
+Model. Run two-tone: the model's record at typical (`doc/plots/twotone.csv`), two tones of -40 dBm each at 1005 and
+1006 MHz with the LO at 1 GHz, fitted at every multiple of 1 MHz over exactly 2 us. The tones come out at 5 and
+6 MHz at -22.69 dBV and the third-order products at 4 and 7 MHz at -98.09 and -98.10 dBV, 75.4 dB under
+them. The other lines are the simulation's own floor.
 
 ### Layout
 

@@ -30,3 +30,8 @@ which flattens the peaks of a GHz tone: 1% at 2.01 GHz with 25 ps between points
 gain) at 2 GHz with the 14 ps that the runs take on average. The port tone is now fitted on the simulator's own
 points before `linearize` (`benches/tone_port.ngs`, with a test case that reads 4.000 mV where the linearized
 fit reads 3.960 mV). The IF output is slow enough for the grid.
+
+With all of these, CI on a clean clone of 71fd6a0 pinned to two cores took 33.4 minutes (2003 s, 65.8
+core-minutes by `make core-minutes`), and its longest run was chan at fast_cold, 4.2 minutes. The CI that
+landed the same commit ran on all eight cores of this machine and took 2026 s, so the extra cores gained almost
+nothing there.

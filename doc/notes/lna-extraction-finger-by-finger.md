@@ -17,16 +17,19 @@ Fix: `layout/merge_fingers.tcl` (`make lna-merged`) takes Magic's finger-by-fing
 extract` and replaces each group of unit fingers that agree in all four nets and in every parameter (w, l and
 the junction areas and perimeters) with one unit-finger instance with m. The kit passes m to PSP as its
 multiplier, so each finger keeps its own edge charge. A finger drawn the other way round (drain and source
-swapped) stays in a group of its own, so every junction area stays on the net that Magic put it on. The 216
-fingers become 39 instances. Wiring capacitance, resistors and capacitors are copied unchanged. The channel
+swapped) stays in a group of its own, so every junction area stays on the net that Magic put it on. A dummy
+with all four terminals on vss carries nothing and is left out, as LVS leaves it out. The 216 devices become
+36 instances. Wiring capacitance, resistors and capacitors are copied unchanged. The channel
 benches of `signoff/rxfe.toml` simulate this netlist (`extracted` in the LNA's cell). LVS and the LNA's own
 configuration keep Magic's netlist.
 
 ## Agreement
 
 `make fingers` (`runs/fingers.tcl`) ran the lna bench at the four locked corners and the conv bench at slow_hot
-with the LO at 2.0 GHz on both netlists, one run at a time, on commit 887b1d0. The largest difference of each
-curve over 0.4 to 2.0 GHz (81 points), the merged netlist less Magic's, is below. Every one lies at 2.0 GHz.
+with the LO at 2.0 GHz on both netlists, one run at a time, on a clean clone of commit 71fd6a0 (the merge
+without the shorted dummies). The run on 887b1d0, whose merge kept them, gave the same differences to the
+last digit. The largest difference of each curve over 0.4 to 2.0 GHz (81 points), the merged netlist less
+Magic's, is below. Every one lies at 2.0 GHz.
 
 | corner | LNA gain | S11 | NF |
 |---|---|---|---|
@@ -42,10 +45,11 @@ Both netlists give conv 22.565 dB and 19.548 mW at slow_hot and 2.0 GHz. Every d
 
 | run | Magic's netlist | merged |
 |---|---|---|
-| conv, slow_hot, LO 2.0 GHz | 183.5 s | 126.4 s |
+| conv, slow_hot, LO 2.0 GHz | 68.0 s | 40.2 s |
 | chan, typical | 1407 s | 944 s |
 
-The conv times are user and system time of the same `make fingers` runs. The chan times are the wall times of
+The conv times are user and system time of the same `make fingers` runs on 71fd6a0 (trapezoidal rule, 20 ps
+steps), with the CI of the same commit on two other cores. The chan times are the wall times of
 two single-threaded runs on the tree before the trapezoidal rule and the rsil change (`signoff sim
 signoff/rxfe.toml chan --corner typical`, with and without `-D lna_netlist=build/extracted/lna.spice`), with
 three other runs on the machine. Both chan runs printed the same figures to every digit (ready 106.22 ns, offset
