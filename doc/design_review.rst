@@ -163,8 +163,8 @@ their own parts.
      - serious
      - Each group of fingers that agree in all four nets and every parameter becomes one unit-finger instance
        with m (``layout/merge_fingers.tcl``). LVS and the LNA's own configuration keep Magic's netlist.
-     - ``runs/fingers.tcl`` against Magic's netlist: LNA gain, S11 and NF over 0.4 to 2.0 GHz within
-       0.005 dB at the four corners, conv at slow_hot and 2.0 GHz equal to 0.001 dB
+     - ``make fingers`` (``runs/fingers.tcl``) on 71fd6a0 against Magic's netlist: LNA gain, S11 and NF over
+       0.4 to 2.0 GHz within 0.005 dB at the four corners, conv at slow_hot and 2.0 GHz equal to 0.001 dB
        (``doc/notes/lna-extraction-finger-by-finger.md``). Every channel bench of ``signoff/rxfe.toml``
        simulates the merged netlist.
    * - T5
@@ -174,5 +174,6 @@ their own parts.
      - A fifth-order term fitted with the cubic from channel runs at -20 dBm and 1.5 dB under the cubic's
        1 dB point. The transistors run at the model's 1 dB point and must compress 1 dB within 0.1 dB. IIP3 is
        read at the highest level from -35 to -55 dBm where the fifth-order term adds less than 0.1 dB.
-     - model bench, every corner: ``p1db_compression_db`` (project row p1db_agreement), ``twotone_dbm`` and
-       ``iip3_fifth_share_db`` beside ``iip3_dbm`` (rows iip3 and iip3_stretch).
+     - model bench, every corner: ``p1db_compression_db`` (project row p1db_agreement), 1.017 to 1.032 dB in
+       the CI run of 71fd6a0, and ``twotone_dbm`` and ``iip3_fifth_share_db`` beside ``iip3_dbm`` (rows iip3
+       and iip3_stretch), tones at -40 or -45 dBm with a fifth-order share of 0.069 dB at most.
