@@ -32,6 +32,6 @@ points before `linearize` (`benches/tone_port.ngs`, with a test case that reads 
 fit reads 3.960 mV). The IF output is slow enough for the grid.
 
 With all of these, CI on a clean clone of 71fd6a0 pinned to two cores took 33.4 minutes (2003 s, 65.8
-core-minutes by `make core-minutes`), and its longest run was chan at fast_cold, 4.2 minutes. The CI that
-landed the same commit ran on all eight cores of this machine and took 2026 s, so the extra cores gained almost
-nothing there.
+core-minutes by `make core-minutes`), and its longest run was chan at fast_cold, 4.2 minutes. On all eight cores
+of this machine a clean clone of 59868bf, which changed only documents, took 11.5 minutes (687 s) and printed the
+same figures.
