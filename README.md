@@ -40,8 +40,8 @@ The LNA is drawn in Magic (`layout/lna.tcl`). Its CS and CG devices and their re
 simulates the extracted LNA. Magic extracts each finger as a device of its own, and `layout/merge_fingers.tcl`
 (`make lna-merged`) turns each group of fingers that agree in their four nets and every parameter into one
 unit-finger instance with m and leaves out the 14 dummies whose terminals are all on vss, which cuts the LNA from
-216 MOS devices to 36. The merged netlist gives the same LNA gain, S11 and noise figure as Magic's within 0.005
-dB at every corner, and the same conversion gain (`make fingers`,
+216 MOS devices to 36. The merged netlist gives the same LNA gain, S11 and noise figure as Magic's within
+0.005 dB at every corner, and the same conversion gain (`make fingers`,
 `doc/notes/lna-extraction-finger-by-finger.md`). LVS and the LNA's own configuration keep Magic's netlist.
 
 ## Blocks
@@ -157,10 +157,10 @@ specification aims CI at, which stands in `signoff/pending`.
 
 At the crossings of the ranges (`make crossings`, `doc/crossings.md`, commit 887b1d0, whose circuits are those of
 this tree) every block works. The lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO
-2.0 GHz), and the lowest TIA phase margin is 55.4 deg (ss, 1.08 V, -40 C, bcs passives), where Rf is lowest. The LNA noise figure at
-ss, 1.08 V, 105 C with bcs passives is 5.02 dB, which misses the specification's 5.0 dB and stands in
-`signoff/pending`. Over 16 mismatch samples at slow_cold (`make mismatch`, `doc/mismatch.md`, the same commit)
-the residual offset stays within 4.4 mV, and every sample ran.
+2.0 GHz), and the lowest TIA phase margin is 55.4 deg (ss, 1.08 V, -40 C, bcs passives), where Rf is lowest. The
+LNA noise figure at ss, 1.08 V, 105 C with bcs passives is 5.02 dB, which misses the specification's 5.0 dB and
+stands in `signoff/pending`. Over 16 mismatch samples at slow_cold (`make mismatch`, `doc/mismatch.md`, the same
+commit) the residual offset stays within 4.4 mV, and every sample ran.
 
 A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree.
 
