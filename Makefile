@@ -10,6 +10,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 include runs/runs.mk
 include runs/datasheet.mk
+include runs/twotone.mk
 
 # LNA netlist from its schematic
 # xschem wants a ~/.xschem folder, so it gets a home of its own under build/.
@@ -35,6 +36,7 @@ measure-tests:
 	tclsh tests/flow_test.tcl
 	tclsh tests/run.tcl
 	tclsh tests/model_fit_test.tcl
+	tclsh tests/linefit_test.tcl
 	tclsh tests/logic_test.tcl
 
 # SAR logic: Verilator testbench and Icarus reset test

@@ -2,6 +2,7 @@
 # rxfe model bench: the Verilog-A model composed from block runs at one corner, checked against the channel
 
 source [file join [file dirname [info script]] modelfit.tcl]
+source [file join [file dirname [info script]] spiceinit.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -11,7 +12,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
 }
 set root [pwd]
 set work $env(SIGNOFF_DIR)
-set pdk [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 
 # levels, dBm
 set small_dbm -40
@@ -30,15 +30,7 @@ if {[catch {exec openvaf [file join $root model rxfe.va] -o [file join $work rxf
     exit 1
 }
 
-set init [open [file join $work .spiceinit] w]
-puts $init "set num_threads=1"
-puts $init "set ng_nomodcheck"
-foreach device {psp103 psp103_nqs r3_cmc mosvar} {
-    puts $init "osdi [file join $pdk $device.osdi]"
-}
-puts $init "osdi [file join $work rxfe.osdi]"
-puts $init "setcs sourcepath = ( \$sourcepath '$root' )"
-close $init
+write_spiceinit $work $root [list [file join $work rxfe.osdi]]
 
 # one deck: title, includes and parameters, then the body
 proc run {name title lines body} {
