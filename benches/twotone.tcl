@@ -13,34 +13,47 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 set work $env(SIGNOFF_DIR)
 set flo $env(SIGNOFF_FLO)
 
-# Tones at LO + 30 and 40 MHz put IM3 at 20 and 50 MHz and IM2 at 10 MHz, off each other and off every
-# harmonic of an IF tone. Every line is a multiple of 5 MHz, so a 200 ns window holds whole periods of all
-# of them, of the 40 MHz clock and of the LO.
-set spacing 10e6
-set f1 [expr {$flo + 3*$spacing}]
-set f2 [expr {$flo + 4*$spacing}]
+# Tones at LO + 35 and 45 MHz put IM3 at 25 and 55 MHz and IM2 at 10 MHz, off each other and off every
+# harmonic of an IF tone. The 40 MHz comparator clock and its harmonics move each IF tone to 5, 35, 45, 75 and
+# 85 MHz, also off the products; at LO + 30 and 40 MHz its second harmonic put the 30 MHz tone on the upper
+# product. Every line is a multiple of 5 MHz, so a 200 ns window holds whole periods of all of them, of the
+# clock and of the LO.
+set if_low 35e6
+set if_high 45e6
+set clock 40e6
 set step 20e-12
 set settle 200e-9
 set window 200e-9
 
-# The channel benches run at reltol 1e-3 and trtol 20, which moved the upper product by 0.4 dB at typical and
-# 1 GHz. At 1e-4 and trtol 7 both products read within 0.1 dB of 1e-5, in under half its CPU.
+# The channel benches' reltol 1e-3 and trtol 20 moved a product by 0.4 dB at typical and 1 GHz. At 1e-4 and
+# trtol 7 both products read within 0.1 dB of 1e-5, in under half its CPU.
 set reltol 1e-4
 set trtol 7
-foreach name {reltol trtol settle} {
+foreach name {if_low if_high reltol trtol settle} {
     if {[info exists env(SIGNOFF_[string toupper $name])]} {
         set $name $env(SIGNOFF_[string toupper $name])
     }
 }
 set level_dbm -35
 set slope_dbm -29
+set f1 [expr {$flo + $if_low}]
+set f2 [expr {$flo + $if_high}]
+set spacing [expr {$if_high - $if_low}]
+set product_low [expr {2*$if_low - $if_high}]
+set product_high [expr {2*$if_high - $if_low}]
+
+# the lines above the products: tones, IM2, the clock and where it moves the tones, second harmonics
 set output_lines {}
-for {set order 1} {$order <= 12} {incr order} {
-    lappend output_lines [expr {$order*$spacing}]
+foreach line [list $spacing $product_low $if_low $if_high $product_high $clock [expr {2*$clock}] \
+    [expr {abs($if_low - $clock)}] [expr {abs($if_high - $clock)}] [expr {$if_low + $clock}] \
+    [expr {$if_high + $clock}] [expr {2*$if_low}] [expr {$if_low + $if_high}] [expr {2*$if_high}]] {
+    if {[lsearch -real -exact $output_lines $line] < 0} {
+        lappend output_lines $line
+    }
 }
 set port_lines [list $f1 $f2 $flo [expr {2*$flo}] [expr {3*$flo}] [expr {4*$flo}]]
 if {[catch {
-    linefit::whole_periods $window [concat $output_lines $port_lines 40e6]
+    linefit::whole_periods $window [concat $output_lines $port_lines $clock]
 } message]} {
     puts stderr "twotone bench: $message"
     exit 1
@@ -99,7 +112,7 @@ proc window {times values} {
 
 # lines of one record, in volts
 proc fit_record {name level} {
-    global work f1 f2 spacing output_lines port_lines
+    global work f1 f2 if_low if_high spacing product_low product_high output_lines port_lines
     set port [linefit::read_record [file join $work $name.port] {time v(rfin)}]
     set port_fit [linefit::fit [dict get $port time] [dict get $port v(rfin)] $port_lines]
     set output [linefit::read_record [file join $work $name.out] {time vout}]
@@ -108,10 +121,10 @@ proc fit_record {name level} {
     set result [dict create \
         port_low [linefit::amplitude $port_fit $port_lines $f1] \
         port_high [linefit::amplitude $port_fit $port_lines $f2] \
-        tone_low [linefit::amplitude $output_fit $output_lines [expr {3*$spacing}]] \
-        tone_high [linefit::amplitude $output_fit $output_lines [expr {4*$spacing}]] \
-        product_low [linefit::amplitude $output_fit $output_lines [expr {2*$spacing}]] \
-        product_high [linefit::amplitude $output_fit $output_lines [expr {5*$spacing}]] \
+        tone_low [linefit::amplitude $output_fit $output_lines $if_low] \
+        tone_high [linefit::amplitude $output_fit $output_lines $if_high] \
+        product_low [linefit::amplitude $output_fit $output_lines $product_low] \
+        product_high [linefit::amplitude $output_fit $output_lines $product_high] \
         im2 [linefit::amplitude $output_fit $output_lines $spacing] \
         ramp [dict get $output_fit ramp] \
         residual [dict get $output_fit residual]]

@@ -886,6 +886,249 @@ proc report::mismatch {dir output} {
     return [list $misses [llength $voided]]
 }
 
+# two-tone
+
+# figures of a command bench's one run folder, and its netlists
+proc report::read_command_run {base bench} {
+    set status [read_status $base.status]
+    if {[dict get $status status] != 0} {
+        set lines [split [string trim [slurp $base.log]] \n]
+        error "signoff sim exited [dict get $status status]: [lindex $lines 0]"
+    }
+    set folders [lsort [glob -nocomplain -type d $base/spec/$bench/*]]
+    if {[llength $folders] != 1} {
+        error "[llength $folders] run folders under $base/spec/$bench"
+    }
+    return [dict create status $status figures [read_log [lindex $folders 0]/command.log] \
+        netlists [read_netlists $base/netlists]]
+}
+
+proc report::ghz {flo} {
+    return [format %.1f [expr {$flo*1e-9}]]
+}
+
+# a two-tone intercept, in bold under the stretch row's limit
+proc report::intercept {value} {
+    variable stretch_iip3
+    set text [fmt $value]
+    if {$value < $stretch_iip3} {
+        return "**$text**"
+    }
+    return $text
+}
+
+proc report::twotone {dir output corner_names flos} {
+    variable limits
+    variable stretch_iip3
+    set limits [read_project_limits $dir/tree]
+    set stretch_iip3 [dict get [limit_of iip3_stretch] min]
+    set commit [commit $dir]
+    set failures {}
+    set all_runs {}
+    set runs [dict create]
+    set models [dict create]
+    foreach corner $corner_names {
+        foreach flo $flos {
+            if {[catch {read_command_run $dir/$corner/$flo twotone} run]} {
+                lappend failures [list $corner "twotone, LO [ghz $flo] GHz" $run]
+                continue
+            }
+            dict set runs $corner $flo $run
+            lappend all_runs $run
+        }
+        if {[catch {read_command_run $dir/$corner/model model} run]} {
+            lappend failures [list $corner model $run]
+            continue
+        }
+        dict set models $corner $run
+    }
+
+    # slope table, for the corners that ran a second level
+    set slope ""
+    set falls [dict create]
+    foreach corner $corner_names {
+        foreach flo $flos {
+            if {![dict exists $runs $corner $flo]} {
+                continue
+            }
+            set figures [dict get $runs $corner $flo figures]
+            if {![dict exists $figures slope_low_db_per_db]} {
+                continue
+            }
+            set context "twotone at $corner, LO [ghz $flo] GHz"
+            if {[catch {
+                set level [log_figure $figures level_dbm 0 $context]
+                set second [log_figure $figures level_second_dbm 0 $context]
+                set low [log_figure $figures slope_low_db_per_db 0 $context]
+                set high [log_figure $figures slope_high_db_per_db 0 $context]
+                set stands [log_figure $figures iip3_stands 0 $context]
+                set second_iip3 [log_figure $figures iip3_second_dbm 0 $context]
+                if {$stands != ([expr {abs($low - 3) <= 0.5}] && [expr {abs($high - 3) <= 0.5}])} {
+                    error "$context: iip3_stands $stands disagrees with the slopes $low and $high"
+                }
+            } message]} {
+                lappend failures [list $corner "twotone, LO [ghz $flo] GHz" $message]
+                continue
+            }
+            append slope "| $corner | [ghz $flo] | [format %g $level] and [format %g $second] | [fmt $low] | [fmt $high] | [intercept $second_iip3] | [expr {$stands ? "yes" : "**no**"}] |\n"
+            if {!$stands} {
+                dict set falls $corner $flo 1
+            }
+        }
+    }
+    if {$slope ne ""} {
+        set slope "| corner | LO (GHz) | levels (dBm) | lower product (dB/dB) | upper product (dB/dB) | IIP3 at the second level (dBm) | stands |\n|---|---|---|---|---|---|---|\n$slope"
+    }
+
+    # band table
+    set band "| corner | LO (GHz) | gain at f1 (dB) | gain at f2 (dB) | lower product (uV) | upper product (uV) | IIP3, lower (dBm) | IIP3, upper (dBm) | IIP3 (dBm) |\n"
+    append band "|---|---|---|---|---|---|---|---|---|\n"
+    set values [dict create]
+    foreach corner $corner_names {
+        foreach flo $flos {
+            set line "| $corner | [ghz $flo] |"
+            if {![dict exists $runs $corner $flo]} {
+                append band "$line no run | | | | | | |\n"
+                continue
+            }
+            set figures [dict get $runs $corner $flo figures]
+            set context "twotone at $corner, LO [ghz $flo] GHz"
+            if {[catch {
+                set cells {}
+                foreach name {gain_low_db gain_high_db product_low_uv product_high_uv iip3_low_dbm iip3_high_dbm iip3_dbm} {
+                    dict set cells $name [log_figure $figures $name 0 $context]
+                }
+                set worse [expr {min([dict get $cells iip3_low_dbm], [dict get $cells iip3_high_dbm])}]
+                if {abs($worse - [dict get $cells iip3_dbm]) > 0.011} {
+                    error "$context: iip3_dbm [dict get $cells iip3_dbm] is not the worse of its two sides"
+                }
+            } message]} {
+                lappend failures [list $corner "twotone, LO [ghz $flo] GHz" $message]
+                append band "$line no figure | | | | | | |\n"
+                continue
+            }
+            dict set values $corner $flo $cells
+            foreach name {gain_low_db gain_high_db} {
+                append line " [fmt [dict get $cells $name]] |"
+            }
+            foreach name {product_low_uv product_high_uv} {
+                append line " [fmt [dict get $cells $name]] |"
+            }
+            foreach name {iip3_low_dbm iip3_high_dbm iip3_dbm} {
+                append line " [intercept [dict get $cells $name]]"
+                if {$name eq "iip3_dbm" && [dict exists $falls $corner $flo]} {
+                    append line ", does not stand"
+                }
+                append line " |"
+            }
+            append band "$line\n"
+        }
+    }
+
+    # model beside the transistors at 1 GHz
+    set model "| corner | model IIP3, 1005 and 1006 MHz (dBm) | transistors, lower (dBm) | transistors, upper (dBm) | transistors, worse side (dBm) | transistors less model (dB) |\n"
+    append model "|---|---|---|---|---|---|\n"
+    set largest ""
+    foreach corner $corner_names {
+        set line "| $corner |"
+        if {![dict exists $models $corner]} {
+            append model "$line no run | | | | |\n"
+            continue
+        }
+        if {[catch {log_figure [dict get $models $corner figures] iip3_dbm 0 "model at $corner"} model_iip3]} {
+            lappend failures [list $corner model $model_iip3]
+            append model "$line no figure | | | | |\n"
+            continue
+        }
+        append line " [intercept $model_iip3] |"
+        if {![dict exists $values $corner 1e9]} {
+            append model "$line no run at 1.0 GHz | | | |\n"
+            continue
+        }
+        set cells [dict get $values $corner 1e9]
+        set difference [expr {[dict get $cells iip3_dbm] - $model_iip3}]
+        append model "$line [intercept [dict get $cells iip3_low_dbm]] | [intercept [dict get $cells iip3_high_dbm]] | [intercept [dict get $cells iip3_dbm]] | [fmt $difference] |\n"
+        if {$largest eq "" || abs($difference) > abs([lindex $largest 1])} {
+            set largest [list $corner $difference]
+        }
+    }
+
+    # run times
+    set total 0
+    set times "| corner |"
+    set rule "|---|"
+    foreach flo $flos {
+        append times " LO [ghz $flo] GHz |"
+        append rule "---|"
+    }
+    append times " model |\n$rule---|\n"
+    foreach corner $corner_names {
+        set line "| $corner |"
+        foreach base [concat [lmap flo $flos {string cat $corner/$flo}] [list $corner/model]] {
+            if {[catch {read_status $dir/$base.status} status]} {
+                append line " no status |"
+                continue
+            }
+            incr total [dict get $status seconds]
+            append line " [duration [dict get $status seconds]] |"
+        }
+        append times "$line\n"
+    }
+
+    # document
+    set text "# Two-tone on transistors\n\n"
+    append text "The tables in this file are generated by `runs/report.tcl` from the runs of `make twotone` on commit $commit, "
+    append text "exported with `git archive` and built. "
+    append text "Each two-tone run (`benches/twotone.tcl`) drives the channel from 50 ohm with two tones of equal available power at LO + 35 and LO + 45 MHz, "
+    append text "the offset DAC at 1000000, lets it settle for 200 ns and fits an offset, a ramp and every line above the products in one least-squares fit over the next 200 ns "
+    append text "(the tones, IM2, the 40 MHz clock and its second harmonic, the lines where the clock moves the tones, and the tones' second-order lines). "
+    append text "The third-order products lie at 25 MHz (2 f1 - f2) and 55 MHz (2 f2 - f1), off f2 - f1, off every harmonic of either IF tone and off every line where the clock moves a tone. "
+    append text "Each side's IIP3 is the tone power plus half the ratio in dB of its own tone to its product at the output, and the worse side is the figure. "
+    append text "At slow_cold, where the simulation's own floor shows first, each run reads a second tone level, and its figure stands only where both products move 3 dB per dB within 0.5 dB per dB between the two. "
+    append text "[netlist_sentence $all_runs] "
+    append text "The model's IIP3 comes from the model bench (`benches/model.tcl`) at each corner on the same commit, with the specification's tones at 1005 and 1006 MHz. "
+    append text "The specification's iip3 rows are read on the model at 1 GHz, so the figures here are not judged; a figure in bold lies under the stretch row's [format %g $stretch_iip3] dBm.\n\n"
+    set levels {}
+    foreach run $all_runs {
+        if {![catch {log_figure [dict get $run figures] level_dbm 0 "a two-tone run"} level] && $level ni $levels} {
+            lappend levels $level
+        }
+    }
+    append text "## IIP3 across the band\n\n"
+    if {[llength $levels] == 1} {
+        append text "Tones of [format %g [lindex $levels 0]] dBm each.\n\n"
+    } elseif {[llength $levels] > 1} {
+        append text "The runs disagree on the tone level ([words [lmap level $levels {format %g $level}]] dBm).\n\n"
+        lappend failures [list all twotone "the runs disagree on the tone level"]
+    }
+    append text "$band\n"
+    if {$slope ne ""} {
+        append text "## Slope\n\n$slope\n"
+    }
+    append text "## Model beside the transistors at LO 1 GHz\n\n$model\n"
+    if {$largest ne ""} {
+        append text "The largest difference is [fmt [lindex $largest 1]] dB, at [lindex $largest 0].\n\n"
+    }
+    append text "## Runs that failed\n\n"
+    if {[llength $failures] == 0} {
+        append text "Every run finished and printed every figure.\n\n"
+    } else {
+        append text "| corner | run | failure |\n|---|---|---|\n"
+        foreach failure $failures {
+            lassign $failure corner what message
+            append text "| $corner | $what | [string map [list | / "[pwd]/" ""] $message] |\n"
+        }
+        append text "\n"
+    }
+    append text "## Run times\n\nWall time of each single-threaded run (minutes:seconds), [duration $total] in all.\n\n$times"
+    write_file $output $text
+    set falling 0
+    dict for {corner by_flo} $falls {
+        incr falling [dict size $by_flo]
+    }
+    return [list [llength $failures] $falling]
+}
+
 proc report::main {arguments} {
     lassign $arguments mode dir output
     if {$mode eq "crossings" && [llength $arguments] == 5} {
@@ -896,8 +1139,12 @@ proc report::main {arguments} {
         lassign [mismatch $dir $output] misses voided
         puts "wrote $output: $misses figures miss their limits, $voided samples voided"
         return [expr {$misses + $voided > 0}]
+    } elseif {$mode eq "twotone" && [llength $arguments] == 5} {
+        lassign [twotone $dir $output [lindex $arguments 3] [lindex $arguments 4]] failures falling
+        puts "wrote $output: $failures runs or figures failed, $falling figures do not stand on their slope"
+        return [expr {$failures + $falling > 0}]
     }
-    puts stderr "usage: report.tcl crossings DIR OUTPUT CROSSINGS BENCHES | mismatch DIR OUTPUT"
+    puts stderr "usage: report.tcl crossings DIR OUTPUT CROSSINGS BENCHES | mismatch DIR OUTPUT | twotone DIR OUTPUT CORNERS FLOS"
     return 2
 }
 

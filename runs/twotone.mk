@@ -28,4 +28,4 @@ $(TWOTONE_DIR)/%.status:
 	@$(call run_bench,$(TWOTONE_DIR)/tree,$(TWOTONE_CONFIG) twotone --corner $(*D) --at flo=$(*F) -j 1 --out $(abspath $(TWOTONE_DIR))/$*,$(TWOTONE_DIR)/$*)
 
 twotone-doc:
-	tclsh runs/report.tcl twotone $(TWOTONE_DIR) doc/twotone.md
+	tclsh runs/report.tcl twotone $(TWOTONE_DIR) doc/twotone.md "$(TWOTONE_CORNERS)" "$(TWOTONE_FLO)"
