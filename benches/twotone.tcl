@@ -13,17 +13,18 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 set work $env(SIGNOFF_DIR)
 set flo $env(SIGNOFF_FLO)
 
-# Tones at LO + 35 and 45 MHz put IM3 at 25 and 55 MHz and IM2 at 10 MHz, off each other and off every
-# harmonic of an IF tone. The 40 MHz comparator clock and its harmonics move each IF tone to 5, 35, 45, 75 and
-# 85 MHz, also off the products; at LO + 30 and 40 MHz its second harmonic put the 30 MHz tone on the upper
-# product. Every line is a multiple of 5 MHz, so a 200 ns window holds whole periods of all of them, of the
-# clock and of the LO.
-set if_low 35e6
-set if_high 45e6
+# Tones at LO + 22.5 and 30 MHz put IM3 at 15 and 37.5 MHz and IM2 at 7.5 MHz, off each other and off every
+# harmonic of an IF tone. The 40 MHz comparator clock and its harmonics move each IF tone by multiples of 40 MHz
+# (to 10, 17.5, 50, 57.5, 62.5 and 70 MHz), also off the products; at LO + 30 and 40 MHz its second harmonic
+# put the 30 MHz tone on the upper product. Every line is a multiple of 2.5 MHz, so a 400 ns window holds whole
+# periods of all of them, of the clock and of the LO, and three of the slowest line, which a 200 ns window
+# with its ramp could not tell apart.
+set if_low 22.5e6
+set if_high 30e6
 set clock 40e6
 set step 20e-12
 set settle 200e-9
-set window 200e-9
+set window 400e-9
 
 # The channel benches' reltol 1e-3 and trtol 20 moved a product by 0.4 dB at typical and 1 GHz. At 1e-4 and
 # trtol 7 both products read within 0.1 dB of 1e-5, in under half its CPU.
@@ -42,11 +43,16 @@ set spacing [expr {$if_high - $if_low}]
 set product_low [expr {2*$if_low - $if_high}]
 set product_high [expr {2*$if_high - $if_low}]
 
-# the lines above the products: tones, IM2, the clock and where it moves the tones, second harmonics
+# the lines above the products: tones, IM2, the clock and where it moves the tones, second-order lines
 set output_lines {}
-foreach line [list $spacing $product_low $if_low $if_high $product_high $clock [expr {2*$clock}] \
-    [expr {abs($if_low - $clock)}] [expr {abs($if_high - $clock)}] [expr {$if_low + $clock}] \
-    [expr {$if_high + $clock}] [expr {2*$if_low}] [expr {$if_low + $if_high}] [expr {2*$if_high}]] {
+set candidates [list $spacing $product_low $if_low $if_high $product_high $clock [expr {2*$clock}] \
+    [expr {2*$if_low}] [expr {$if_low + $if_high}] [expr {2*$if_high}]]
+foreach tone [list $if_low $if_high] {
+    foreach harmonic [list $clock [expr {2*$clock}]] {
+        lappend candidates [expr {abs($tone - $harmonic)}] [expr {$tone + $harmonic}]
+    }
+}
+foreach line $candidates {
     if {[lsearch -real -exact $output_lines $line] < 0} {
         lappend output_lines $line
     }
