@@ -2,7 +2,7 @@
 # rxfe model bench: the Verilog-A model composed from block runs at one corner, checked against the channel
 
 source [file join [file dirname [info script]] modelfit.tcl]
-source [file join [file dirname [info script]] spiceinit.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -44,11 +44,7 @@ proc run {name title lines body} {
     puts $channel ".include $body"
     puts $channel ".end"
     close $channel
-    set log [file join $work $name.log]
-    if {[catch {exec -ignorestderr sh -c "cd '$work' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
-        puts stderr "model bench: ngspice failed on $name: $message (see $log)"
-        exit 1
-    }
+    set log [run_deck model $work $name]
     return $log
 }
 

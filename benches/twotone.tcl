@@ -2,7 +2,7 @@
 # rxfe two-tone on transistors at one LO: both third-order products, the gain, and their slope at slow_cold
 
 source [file join [file dirname [info script]] linefit.tcl]
-source [file join [file dirname [info script]] spiceinit.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_FLO} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -30,7 +30,8 @@ set window 400e-9
 # trtol 7 both products read within 0.1 dB of 1e-5, in under half its CPU.
 set reltol 1e-4
 set trtol 7
-foreach name {if_low if_high reltol trtol settle} {
+set slope [expr {$env(SIGNOFF_CORNER) eq "slow_cold"}]
+foreach name {if_low if_high reltol trtol settle window slope} {
     if {[info exists env(SIGNOFF_[string toupper $name])]} {
         set $name $env(SIGNOFF_[string toupper $name])
     }
@@ -90,11 +91,7 @@ proc record {name level} {
     puts $channel ".endc"
     puts $channel ".end"
     close $channel
-    set log [file join $work $name.log]
-    if {[catch {exec -ignorestderr sh -c "cd '$work' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
-        puts stderr "twotone bench: ngspice failed on $name: $message (see $log)"
-        exit 1
-    }
+    run_deck twotone $work $name
     if {[catch {fit_record $name $level} result]} {
         puts stderr "twotone bench: $name: $result"
         exit 1
@@ -161,7 +158,7 @@ set main [record main $level_dbm]
 report "" $level_dbm $main
 
 # slope of each product between two levels, where the floor shows first
-if {$env(SIGNOFF_CORNER) eq "slow_cold"} {
+if {$slope} {
     set second [record second $slope_dbm]
     report _second $slope_dbm $second
     set standing 1

@@ -177,3 +177,77 @@ their own parts.
      - model bench, every corner: ``p1db_compression_db`` (project row p1db_agreement), 1.017 to 1.032 dB in
        the CI run of 71fd6a0, and ``twotone_dbm`` and ``iip3_fifth_share_db`` beside ``iip3_dbm`` (rows iip3
        and iip3_stretch), tones at -40 or -45 dBm with a fifth-order share of 0.069 dB at most.
+
+Fourth review: the model's fault, two-tone records, the IIP2 trim's gate coupling and the drawn LO and mixer core
+------------------------------------------------------------------------------------------------------------------
+
+A reviewer read the specification, the changed plan and the landed project and ran no simulation. U6 was found in
+a check on the landed tree. U1, U2, U3, U5 and U6 bear on parts that are not built yet (the drawn LO and mixer
+core, the IIP2 trim and the I/Q balance), so their fixes stand in the plan and no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A capacitance-only extraction of the mixer core lumps each 150-square gate comb into one node, about
+       1.2 ps of RC delay that no row on gate timing would see (slow_hot, LO 2.0 GHz).
+     - serious
+     - Mirror-image gate routes wide enough for under 0.3 ps of comb delay, with each route's length and squares
+       printed by the layout script.
+     - Not built yet: the drawn LO and mixer core does not exist.
+   * - U2
+     - A 50% rising-edge skew row reads 0.9 ps where a symmetric gate-bias trim leaves the conduction-window
+       centres, and so the quadrature, unchanged.
+     - serious
+     - The row is the quadrature error of the conduction-window centres at the switch's turn-on level, at most
+       1.4 ps, with the window widths printed.
+     - Not built yet: the quadrature bench comes with the drawn core (``signoff/lomix.toml``).
+   * - U3
+     - With AC-coupled switch gates a bench that holds an LO phase leaves every switch off, and the gate bias
+       drifts through the conv window for 19 to 38 ns.
+     - serious
+     - Gate bias lines as mixer ports driven by the trim DACs, held phases driven to vdd through 1 kohm, and
+       Rb (Cc + Cg) of a few nanoseconds.
+     - Not built yet: the switch gates are DC-driven until the IIP2 trim lands.
+   * - U4
+     - A one-line fit over a short settle lets drift and unfitted lines into the products, and a product under
+       a floor that falls 1.5 dB per dB reads as third order.
+     - serious
+     - One least-squares fit of an offset, a ramp and every line above the products (``benches/linefit.tcl``,
+       with known-answer tests in ``tests/linefit_test.tcl``), 200 ns of settling, a window of whole periods, and
+       the slope of both products between two levels at slow_cold. The clock lines that the review did not
+       name are in ``doc/notes/twotone-clock-lines.md``. The IIP2 tone placement comes with the IIP2 bench.
+     - ``make twotone`` (``doc/twotone.md``): TWOTONE_U4
+   * - U5
+     - Image rejection computed with the phase between the outputs in place of the phase error gives about
+       0 dB for every channel (1.01 and 1 degree read -0.15 dB for 40.0 dB).
+     - serious
+     - The formula takes the phase error from quadrature, with known-answer tests (40.0 dB for 1.01 and 1 degree,
+       I and Q swapped alike).
+     - Not built yet: image rejection comes with the I/Q balance.
+   * - U6
+     - A 40 ns window reads 1.51 degrees of phase error and 37.5 dB of image rejection where 100 ns reads
+       0.014 degrees and 67.0 dB (typical, LO 2.0 GHz).
+     - serious
+     - Balance figures from a window of whole IF periods.
+     - Not built yet: the balance figures come with the I/Q balance.
+   * - U minor
+     - The model bench's fault must fail iip3 by its figure and leave the bench running, and model_gain can't
+       see a cell fault.
+     - minor
+     - ``tests/faults/gm_degeneration_rsil.patch``: the transconductor's degeneration and replica resistors on
+       rsil. The pair keeps its bias and the model bench runs to its end.
+     - ``signoff run signoff/rxfe.toml``, fault entry ``spec:iip3``: TWOTONE_FAULT
+   * - U minor
+     - An IIP2 sample of 5 to 7 records of 200 ns settling and 200 ns window takes 15 to 21 minutes, and merged
+       copies of a 28-finger switch keep the length spread of one finger.
+     - minor
+     - Codes stepped inside one transient per temperature or a recorded search, and the trim's range sized from
+       one finger-by-finger mismatch set outside CI.
+     - Not built yet: both come with the IIP2 trim.

@@ -486,6 +486,20 @@ proc report::netlist_sentence {runs} {
     return "Every figure comes from the extracted layout of the [words $extracted] (Magic, capacitance only, with its identical unit fingers merged into instances with m) with the other blocks as schematics, as each run's netlists folder shows."
 }
 
+# failures as {where what message}, under the two headings given
+proc report::failure_table {headings failures} {
+    if {[llength $failures] == 0} {
+        return "Every run finished and printed every figure.\n\n"
+    }
+    lassign $headings where what
+    set table "| $where | $what | failure |\n|---|---|---|\n"
+    foreach failure $failures {
+        lassign $failure place name message
+        append table "| $place | $name | [string map [list | / "[pwd]/" ""] $message] |\n"
+    }
+    return "$table\n"
+}
+
 proc report::write_file {path text} {
     set channel [open $path.new w]
     puts -nonewline $channel $text
@@ -780,17 +794,7 @@ proc report::crossings {dir output crossing_names benches} {
         }
         append text "\n"
     }
-    append text "## Runs that failed\n\n"
-    if {[llength $failures] == 0} {
-        append text "Every run finished and printed every figure.\n\n"
-    } else {
-        append text "| crossing | bench | failure |\n|---|---|---|\n"
-        foreach failure $failures {
-            lassign $failure crossing bench message
-            append text "| $crossing | $bench | [string map [list | / "[pwd]/" ""] $message] |\n"
-        }
-        append text "\n"
-    }
+    append text "## Runs that failed\n\n[failure_table {crossing bench} $failures]"
     append text "## Run times\n\nWall time of each run (minutes:seconds), [duration $total] in all.\n\n$time_table"
     write_file $output $text
     return [list [llength $misses] [llength $failures]]
@@ -917,6 +921,19 @@ proc report::intercept {value} {
     return $text
 }
 
+# the figures of one two-tone run, whose intercept must be the worse of its two sides
+proc report::twotone_cells {figures context} {
+    set cells {}
+    foreach name {level_dbm gain_low_db gain_high_db product_low_uv product_high_uv iip3_low_dbm iip3_high_dbm iip3_dbm} {
+        dict set cells $name [log_figure $figures $name 0 $context]
+    }
+    set worse [expr {min([dict get $cells iip3_low_dbm], [dict get $cells iip3_high_dbm])}]
+    if {abs($worse - [dict get $cells iip3_dbm]) > 0.011} {
+        error "$context: iip3_dbm [dict get $cells iip3_dbm] is not the worse of its two sides"
+    }
+    return $cells
+}
+
 proc report::twotone {dir output corner_names flos} {
     variable limits
     variable stretch_iip3
@@ -926,6 +943,7 @@ proc report::twotone {dir output corner_names flos} {
     set failures {}
     set all_runs {}
     set runs [dict create]
+    set specs [dict create]
     set models [dict create]
     foreach corner $corner_names {
         foreach flo $flos {
@@ -934,6 +952,12 @@ proc report::twotone {dir output corner_names flos} {
                 continue
             }
             dict set runs $corner $flo $run
+            lappend all_runs $run
+        }
+        if {[catch {read_command_run $dir/$corner/spec twotone} run]} {
+            lappend failures [list $corner "twotone, 1005 and 1006 MHz" $run]
+        } else {
+            dict set specs $corner $run
             lappend all_runs $run
         }
         if {[catch {read_command_run $dir/$corner/model model} run]} {
@@ -991,18 +1015,9 @@ proc report::twotone {dir output corner_names flos} {
                 append band "$line no run | | | | | | |\n"
                 continue
             }
-            set figures [dict get $runs $corner $flo figures]
             set context "twotone at $corner, LO [ghz $flo] GHz"
-            if {[catch {
-                set cells {}
-                foreach name {gain_low_db gain_high_db product_low_uv product_high_uv iip3_low_dbm iip3_high_dbm iip3_dbm} {
-                    dict set cells $name [log_figure $figures $name 0 $context]
-                }
-                set worse [expr {min([dict get $cells iip3_low_dbm], [dict get $cells iip3_high_dbm])}]
-                if {abs($worse - [dict get $cells iip3_dbm]) > 0.011} {
-                    error "$context: iip3_dbm [dict get $cells iip3_dbm] is not the worse of its two sides"
-                }
-            } message]} {
+            if {[catch {twotone_cells [dict get $runs $corner $flo figures] $context} cells]} {
+                set message $cells
                 lappend failures [list $corner "twotone, LO [ghz $flo] GHz" $message]
                 append band "$line no figure | | | | | | |\n"
                 continue
@@ -1026,31 +1041,45 @@ proc report::twotone {dir output corner_names flos} {
     }
 
     # model beside the transistors at 1 GHz
-    set model "| corner | model IIP3, 1005 and 1006 MHz (dBm) | transistors, lower (dBm) | transistors, upper (dBm) | transistors, worse side (dBm) | transistors less model (dB) |\n"
-    append model "|---|---|---|---|---|---|\n"
-    set largest ""
+    set model "| corner | model (dBm) | lower (dBm) | upper (dBm) | worse side (dBm) | less model (dB) | worse side (dBm) | less model (dB) |\n"
+    append model "|---|---|---|---|---|---|---|---|\n"
+    set largest [dict create]
     foreach corner $corner_names {
         set line "| $corner |"
         if {![dict exists $models $corner]} {
-            append model "$line no run | | | | |\n"
+            append model "$line no run | | | | | | |\n"
             continue
         }
         if {[catch {log_figure [dict get $models $corner figures] iip3_dbm 0 "model at $corner"} model_iip3]} {
             lappend failures [list $corner model $model_iip3]
-            append model "$line no figure | | | | |\n"
+            append model "$line no figure | | | | | | |\n"
             continue
         }
         append line " [intercept $model_iip3] |"
+        set context "twotone at $corner, 1005 and 1006 MHz"
+        if {![dict exists $specs $corner]} {
+            append line " no run | | | |"
+        } elseif {[catch {twotone_cells [dict get $specs $corner figures] $context} cells]} {
+            lappend failures [list $corner "twotone, 1005 and 1006 MHz" $cells]
+            append line " no figure | | | |"
+        } else {
+            set difference [expr {[dict get $cells iip3_dbm] - $model_iip3}]
+            append line " [intercept [dict get $cells iip3_low_dbm]] | [intercept [dict get $cells iip3_high_dbm]] | [intercept [dict get $cells iip3_dbm]] | [format %.2f $difference] |"
+            if {![dict exists $largest spec] || abs($difference) > abs([lindex [dict get $largest spec] 1])} {
+                dict set largest spec [list $corner $difference]
+            }
+        }
         if {![dict exists $values $corner 1e9]} {
-            append model "$line no run at 1.0 GHz | | | |\n"
-            continue
+            append line " no run | |"
+        } else {
+            set cells [dict get $values $corner 1e9]
+            set difference [expr {[dict get $cells iip3_dbm] - $model_iip3}]
+            append line " [intercept [dict get $cells iip3_dbm]] | [format %.2f $difference] |"
+            if {![dict exists $largest band] || abs($difference) > abs([lindex [dict get $largest band] 1])} {
+                dict set largest band [list $corner $difference]
+            }
         }
-        set cells [dict get $values $corner 1e9]
-        set difference [expr {[dict get $cells iip3_dbm] - $model_iip3}]
-        append model "$line [intercept [dict get $cells iip3_low_dbm]] | [intercept [dict get $cells iip3_high_dbm]] | [intercept [dict get $cells iip3_dbm]] | [fmt $difference] |\n"
-        if {$largest eq "" || abs($difference) > abs([lindex $largest 1])} {
-            set largest [list $corner $difference]
-        }
+        append model "$line\n"
     }
 
     # run times
@@ -1061,10 +1090,10 @@ proc report::twotone {dir output corner_names flos} {
         append times " LO [ghz $flo] GHz |"
         append rule "---|"
     }
-    append times " model |\n$rule---|\n"
+    append times " 1005 and 1006 MHz | model |\n$rule---|---|\n"
     foreach corner $corner_names {
         set line "| $corner |"
-        foreach base [concat [lmap flo $flos {string cat $corner/$flo}] [list $corner/model]] {
+        foreach base [concat [lmap flo $flos {string cat $corner/$flo}] [list $corner/spec $corner/model]] {
             if {[catch {read_status $dir/$base.status} status]} {
                 append line " no status |"
                 continue
@@ -1105,21 +1134,18 @@ proc report::twotone {dir output corner_names flos} {
     if {$slope ne ""} {
         append text "## Slope\n\n$slope\n"
     }
-    append text "## Model beside the transistors at LO 1 GHz\n\n$model\n"
-    if {$largest ne ""} {
-        append text "The largest difference is [fmt [lindex $largest 1]] dB, at [lindex $largest 0].\n\n"
-    }
-    append text "## Runs that failed\n\n"
-    if {[llength $failures] == 0} {
-        append text "Every run finished and printed every figure.\n\n"
-    } else {
-        append text "| corner | run | failure |\n|---|---|---|\n"
-        foreach failure $failures {
-            lassign $failure corner what message
-            append text "| $corner | $what | [string map [list | / "[pwd]/" ""] $message] |\n"
+    append text "## Model beside the transistors at LO 1 GHz\n\n"
+    append text "The model's tones are the specification's, 1005 and 1006 MHz. The transistors run at those tones over a 1 us window (columns three to six), "
+    append text "and at LO + 22.5 and 30 MHz as in the band table (the last two columns). "
+    append text "Every difference is the transistors' worse side less the model.\n\n$model\n"
+    foreach {key words} {spec "At the specification's tones" band "At LO + 22.5 and 30 MHz"} {
+        if {[dict exists $largest $key]} {
+            lassign [dict get $largest $key] corner difference
+            append text "$words the largest difference is [format %.2f $difference] dB, at $corner.\n"
         }
-        append text "\n"
     }
+    append text "\n"
+    append text "## Runs that failed\n\n[failure_table {corner run} $failures]"
     append text "## Run times\n\nWall time of each single-threaded run (minutes:seconds), [duration $total] in all.\n\n$times"
     write_file $output $text
     set falling 0

@@ -239,9 +239,10 @@ contains "twotone typical 1 GHz" $text "| typical | 1.0 | 25.80 | 25.42 | 88.90 
 contains "twotone upper side worse, in bold" $text "| slow_cold | 2.0 | 22.90 | 22.60 | 100.0 | 210.0 | -3.40 | **-6.60** | **-6.60**, does not stand |"
 contains "twotone slope stands" $text "| slow_cold | 1.0 | -35 and -29 | 3.02 | 2.95 | -5.10 | yes |"
 contains "twotone slope falls" $text "| slow_cold | 2.0 | -35 and -29 | 2.90 | 1.50 | **-6.20** | **no** |"
-contains "twotone model typical" $text "| typical | -2.30 | -3.63 | -1.50 | -3.63 | -1.33 |"
-contains "twotone model slow_cold" $text "| slow_cold | -2.70 | -5.00 | -2.40 | -5.00 | -2.30 |"
-contains "twotone largest difference" $text "The largest difference is -2.30 dB, at slow_cold."
+contains "twotone model typical" $text "| typical | -2.30 | -2.03 | -2.77 | -2.77 | -0.47 | -3.63 | -1.33 |"
+contains "twotone model slow_cold" $text "| slow_cold | -2.70 | -2.50 | -3.30 | -3.30 | -0.60 | -5.00 | -2.30 |"
+contains "twotone largest difference" $text "At LO + 22.5 and 30 MHz the largest difference is -2.30 dB, at slow_cold."
+contains "twotone largest difference, specification's tones" $text "At the specification's tones the largest difference is -0.60 dB, at slow_cold."
 contains "twotone extracted" $text "Every figure comes from the extracted layout of the LNA"
 contains "twotone level" $text "Tones of -35 dBm each."
 
@@ -249,7 +250,8 @@ contains "twotone level" $text "Tones of -35 dBm each."
 set tree [copy_case twotone_swapped]
 replace_line $tree/typical/model/spec/model/typical/command.log "iip3_dbm = -2.30" "iip3_dbm = -0.30"
 report::twotone $tree $scratch/x.md $twotone_corners $twotone_flos
-contains "twotone largest difference, swapped" [report::slurp $scratch/x.md] "The largest difference is -3.33 dB, at typical."
+contains "twotone largest difference, swapped" [report::slurp $scratch/x.md] "At LO + 22.5 and 30 MHz the largest difference is -3.33 dB, at typical."
+contains "twotone largest difference, swapped, specification's tones" [report::slurp $scratch/x.md] "At the specification's tones the largest difference is -2.47 dB, at typical."
 
 # the worse side must be the figure
 set tree [copy_case twotone_side]
@@ -274,6 +276,10 @@ set tree [copy_case twotone_exit]
 replace_line $tree/slow_cold/model.status "status 0" "status 1"
 check "twotone failed model" [lindex [report::twotone $tree $scratch/x.md $twotone_corners $twotone_flos] 0] 1
 contains "twotone failed model named" [report::slurp $scratch/x.md] "| slow_cold | model | signoff sim exited 1"
+set tree [copy_case twotone_spec]
+file delete -force $tree/typical/spec
+check "twotone missing run at the specification's tones" [lindex [report::twotone $tree $scratch/x.md $twotone_corners $twotone_flos] 0] 1
+contains "twotone missing spec run named" [report::slurp $scratch/x.md] "| typical | twotone, 1005 and 1006 MHz | "
 set tree [copy_case twotone_level]
 replace_line $tree/typical/2e9/spec/twotone/typical_flo_2e9/command.log "level_dbm = -35" "level_dbm = -30"
 check "twotone levels disagree" [lindex [report::twotone $tree $scratch/x.md $twotone_corners $twotone_flos] 0] 1

@@ -1,4 +1,4 @@
-# ngspice start-up file for the decks that a command bench writes in its run folder
+# ngspice for the decks that a command bench writes in its run folder
 
 # one thread, the kit's compiled devices and any more, and the project root on the include path
 proc write_spiceinit {work root {osdi {}}} {
@@ -15,4 +15,15 @@ proc write_spiceinit {work root {osdi {}}} {
     }
     puts $init "setcs sourcepath = ( \$sourcepath '$root' )"
     close $init
+}
+
+# one deck in batch mode; a failure ends the bench
+proc run_deck {bench work name} {
+    set deck [file join $work $name.sp]
+    set log [file join $work $name.log]
+    if {[catch {exec -ignorestderr sh -c "cd '$work' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
+        puts stderr "$bench bench: ngspice failed on $name: $message (see $log)"
+        exit 1
+    }
+    return $log
 }

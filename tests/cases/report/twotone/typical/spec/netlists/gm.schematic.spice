@@ -1,0 +1,2 @@
+.subckt gm inp inn outp outn vbn vdd vss
+.ends

@@ -291,7 +291,9 @@ at the kits (`/opt/pdk` by default).
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 `doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
-`make fingers` compares the merged LNA netlist with Magic's, and `make layout-png` draws `doc/lna_layout.png`.
+`make fingers` compares the merged LNA netlist with Magic's, `make twotone` runs the transistor two-tone at LO
+0.4, 1.0 and 2.0 GHz and the model bench at the four corners and writes `doc/twotone.md`, and `make layout-png`
+draws `doc/lna_layout.png`.
 `make flow` runs the flow script alone, outside its bench. `make core-minutes` prints the run-time table above
 from the last `signoff run`. `make datasheet-data` runs the datasheet's sweeps and writes their tables in
 `doc/plots/`, and `make datasheet-plots` draws the datasheet's plots from those tables (it needs matplotlib,
@@ -314,7 +316,7 @@ KLayout's Python module because KLayout has no Tcl interface.
 | `flow/` | the OpenROAD flow script of the SAR logic, its flow configuration and SDC |
 | `benches/` | ngspice decks for the benches in `signoff/`, the measurement scripts they source, the model bench and the logic bench |
 | `signoff/` | the two sign-off configurations (`rxfe.toml` of kind models, `lna.toml` of kind analog), the locked limits and the pending list |
-| `runs/` | the crossing, mismatch, finger and datasheet runs (`runs/runs.mk`, `runs/datasheet.mk`, `runs/crossings.toml`), their report scripts and the core-minute table |
+| `runs/` | the crossing, mismatch, finger, two-tone and datasheet runs (`runs/runs.mk`, `runs/datasheet.mk`, `runs/twotone.mk`, `runs/crossings.toml`, `runs/twotone.toml`), their report scripts and the core-minute table |
 | `model/` | the Verilog-A model of the channel |
-| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script, of the model's fit (`tests/model_fit_test.tcl`), of the finger merge, the finger comparison and the core-minute table, of the logic bench's result lines (`tests/logic_test.tcl`) and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
-| `doc/` | the datasheet and its plots (`doc/plots/`), the design review, the crossing and mismatch records, the layout picture and the notes on design failures (`doc/notes/`) |
+| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script, of the model's fit (`tests/model_fit_test.tcl`), of the two-tone line fit (`tests/linefit_test.tcl`), of the finger merge, the finger comparison and the core-minute table, of the logic bench's result lines (`tests/logic_test.tcl`) and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
+| `doc/` | the datasheet and its plots (`doc/plots/`), the design review, the crossing, mismatch and two-tone records, the layout picture and the notes on design failures (`doc/notes/`) |
