@@ -31,13 +31,15 @@ set window 400e-9
 set reltol 1e-4
 set trtol 7
 set slope [expr {$env(SIGNOFF_CORNER) eq "slow_cold"}]
-foreach name {if_low if_high reltol trtol settle window slope} {
+set level_dbm -35
+set slope_dbm -29
+
+# --at NAME=VALUE sets any of these, for the specification's tones and for checks of the floor
+foreach name {if_low if_high step reltol trtol settle window slope level_dbm slope_dbm} {
     if {[info exists env(SIGNOFF_[string toupper $name])]} {
         set $name $env(SIGNOFF_[string toupper $name])
     }
 }
-set level_dbm -35
-set slope_dbm -29
 set f1 [expr {$flo + $if_low}]
 set f2 [expr {$flo + $if_high}]
 set spacing [expr {$if_high - $if_low}]

@@ -914,7 +914,7 @@ proc report::ghz {flo} {
 # a two-tone intercept, in bold under the stretch row's limit
 proc report::intercept {value} {
     variable stretch_iip3
-    set text [fmt $value]
+    set text [format %.2f $value]
     if {$value < $stretch_iip3} {
         return "**$text**"
     }
@@ -924,8 +924,13 @@ proc report::intercept {value} {
 # the figures of one two-tone run, whose intercept must be the worse of its two sides
 proc report::twotone_cells {figures context} {
     set cells {}
-    foreach name {level_dbm gain_low_db gain_high_db product_low_uv product_high_uv iip3_low_dbm iip3_high_dbm iip3_dbm} {
+    foreach name {level_dbm gain_low_db gain_high_db tone_low_mv tone_high_mv product_low_uv product_high_uv iip3_low_dbm iip3_high_dbm iip3_dbm} {
         dict set cells $name [log_figure $figures $name 0 $context]
+    }
+    foreach name {tone_low_mv tone_high_mv product_low_uv product_high_uv} {
+        if {[dict get $cells $name] <= 0} {
+            error "$context: $name [dict get $cells $name] is not positive"
+        }
     }
     set worse [expr {min([dict get $cells iip3_low_dbm], [dict get $cells iip3_high_dbm])}]
     if {abs($worse - [dict get $cells iip3_dbm]) > 0.011} {
@@ -971,15 +976,20 @@ proc report::twotone {dir output corner_names flos} {
     set slope ""
     set falls [dict create]
     foreach corner $corner_names {
+        set records {}
         foreach flo $flos {
-            if {![dict exists $runs $corner $flo]} {
-                continue
+            if {[dict exists $runs $corner $flo]} {
+                lappend records $flo [dict get $runs $corner $flo figures] "LO [ghz $flo] GHz" [ghz $flo]
             }
-            set figures [dict get $runs $corner $flo figures]
+        }
+        if {[dict exists $specs $corner]} {
+            lappend records spec [dict get $specs $corner figures] "1005 and 1006 MHz" "1.0, 1005 and 1006 MHz"
+        }
+        foreach {flo figures where label} $records {
             if {![dict exists $figures slope_low_db_per_db]} {
                 continue
             }
-            set context "twotone at $corner, LO [ghz $flo] GHz"
+            set context "twotone at $corner, $where"
             if {[catch {
                 set level [log_figure $figures level_dbm 0 $context]
                 set second [log_figure $figures level_second_dbm 0 $context]
@@ -991,10 +1001,10 @@ proc report::twotone {dir output corner_names flos} {
                     error "$context: iip3_stands $stands disagrees with the slopes $low and $high"
                 }
             } message]} {
-                lappend failures [list $corner "twotone, LO [ghz $flo] GHz" $message]
+                lappend failures [list $corner "twotone, $where" $message]
                 continue
             }
-            append slope "| $corner | [ghz $flo] | [format %g $level] and [format %g $second] | [fmt $low] | [fmt $high] | [intercept $second_iip3] | [expr {$stands ? "yes" : "**no**"}] |\n"
+            append slope "| $corner | $label | [format %g $level] and [format %g $second] | [fmt $low] | [fmt $high] | [intercept $second_iip3] | [expr {$stands ? "yes" : "**no**"}] |\n"
             if {!$stands} {
                 dict set falls $corner $flo 1
             }
@@ -1041,30 +1051,32 @@ proc report::twotone {dir output corner_names flos} {
     }
 
     # model beside the transistors at 1 GHz
-    set model "| corner | model (dBm) | lower (dBm) | upper (dBm) | worse side (dBm) | less model (dB) | worse side (dBm) | less model (dB) |\n"
-    append model "|---|---|---|---|---|---|---|---|\n"
+    set model "| corner | model (dBm) | lower (dBm) | upper (dBm) | mean of both sides (dBm) | worse side (dBm) | less model (dB) | worse side (dBm) | less model (dB) |\n"
+    append model "|---|---|---|---|---|---|---|---|---|\n"
     set largest [dict create]
     foreach corner $corner_names {
         set line "| $corner |"
         if {![dict exists $models $corner]} {
-            append model "$line no run | | | | | | |\n"
+            append model "$line no run | | | | | | | |\n"
             continue
         }
         if {[catch {log_figure [dict get $models $corner figures] iip3_dbm 0 "model at $corner"} model_iip3]} {
             lappend failures [list $corner model $model_iip3]
-            append model "$line no figure | | | | | | |\n"
+            append model "$line no figure | | | | | | | |\n"
             continue
         }
         append line " [intercept $model_iip3] |"
         set context "twotone at $corner, 1005 and 1006 MHz"
         if {![dict exists $specs $corner]} {
-            append line " no run | | | |"
+            append line " no run | | | | |"
         } elseif {[catch {twotone_cells [dict get $specs $corner figures] $context} cells]} {
             lappend failures [list $corner "twotone, 1005 and 1006 MHz" $cells]
-            append line " no figure | | | |"
+            append line " no figure | | | | |"
         } else {
+            set mean [expr {[dict get $cells level_dbm] + 10*log10(1e3*([dict get $cells tone_low_mv] + [dict get $cells tone_high_mv])/([dict get $cells product_low_uv] + [dict get $cells product_high_uv]))}]
             set difference [expr {[dict get $cells iip3_dbm] - $model_iip3}]
-            append line " [intercept [dict get $cells iip3_low_dbm]] | [intercept [dict get $cells iip3_high_dbm]] | [intercept [dict get $cells iip3_dbm]] | [format %.2f $difference] |"
+            set stand [expr {[dict exists $falls $corner spec] ? ", does not stand" : ""}]
+            append line " [intercept [dict get $cells iip3_low_dbm]] | [intercept [dict get $cells iip3_high_dbm]] | [intercept $mean] | [intercept [dict get $cells iip3_dbm]]$stand | [format %.2f $difference] |"
             if {![dict exists $largest spec] || abs($difference) > abs([lindex [dict get $largest spec] 1])} {
                 dict set largest spec [list $corner $difference]
             }

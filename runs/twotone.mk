@@ -24,10 +24,10 @@ $(TWOTONE_DIR)/%/model.status:
 	@mkdir -p $(@D)
 	@$(call run_bench,$(TWOTONE_DIR)/tree,$(TWOTONE_CONFIG) model --corner $* -j 1 --out $(abspath $(TWOTONE_DIR))/$*/model,$(TWOTONE_DIR)/$*/model)
 
-# the specification's tones, 1005 and 1006 MHz, over 1 us, at one level
+# the specification's tones, 1005 and 1006 MHz, over 1 us; at slow_cold at a second level for the slope
 $(TWOTONE_DIR)/%/spec.status:
 	@mkdir -p $(@D)
-	@$(call run_bench,$(TWOTONE_DIR)/tree,$(TWOTONE_CONFIG) twotone --corner $* --at flo=1e9 --at if_low=5e6 --at if_high=6e6 --at window=1e-6 --at slope=0 -j 1 --out $(abspath $(TWOTONE_DIR))/$*/spec,$(TWOTONE_DIR)/$*/spec)
+	@$(call run_bench,$(TWOTONE_DIR)/tree,$(TWOTONE_CONFIG) twotone --corner $* --at flo=1e9 --at if_low=5e6 --at if_high=6e6 --at window=1e-6 -j 1 --out $(abspath $(TWOTONE_DIR))/$*/spec,$(TWOTONE_DIR)/$*/spec)
 
 $(TWOTONE_DIR)/%.status:
 	@mkdir -p $(@D)
