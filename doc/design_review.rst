@@ -223,7 +223,11 @@ core, the IIP2 trim and the I/Q balance), so their fixes stand in the plan and n
        with known-answer tests in ``tests/linefit_test.tcl``), 200 ns of settling, a window of whole periods, and
        the slope of both products between two levels at slow_cold. The clock lines that the review did not
        name are in ``doc/notes/twotone-clock-lines.md``. The IIP2 tone placement comes with the IIP2 bench.
-     - ``make twotone`` (``doc/twotone.md``): TWOTONE_U4
+     - ``make twotone`` on 94e0860 (``doc/twotone.md``, extracted LNA): at slow_cold both products rise 2.91
+       to 3.18 dB per dB at LO 0.4 and 1.0 GHz, so those figures stand. At 2.0 GHz (2.04 and -0.21 dB per dB)
+       and at the specification's tones (4.15 and 2.71 dB per dB) they do not: the running comparator clock
+       leaves a line of tens of microvolts that hardly moves with the tones, with the bound and the runs that
+       tried to lower it in ``doc/notes/twotone-floor-2ghz.md``.
    * - U5
      - Image rejection computed with the phase between the outputs in place of the phase error gives about
        0 dB for every channel (1.01 and 1 degree read -0.15 dB for 40.0 dB).
@@ -243,7 +247,9 @@ core, the IIP2 trim and the I/Q balance), so their fixes stand in the plan and n
      - minor
      - ``tests/faults/gm_degeneration_rsil.patch``: the transconductor's degeneration and replica resistors on
        rsil. The pair keeps its bias and the model bench runs to its end.
-     - ``signoff run signoff/rxfe.toml``, fault entry ``spec:iip3``: TWOTONE_FAULT
+     - ``signoff run signoff/rxfe.toml``, fault entry ``spec:iip3``, in the CI run of 94e0860: the
+       model bench ran to its end at all four corners of the faulted copy and read -13.59 (typical), -16.25
+       (slow_cold), -14.73 (slow_hot) and -11.55 dBm (fast_cold), against the row's -10 dBm.
    * - U minor
      - An IIP2 sample of 5 to 7 records of 200 ns settling and 200 ns window takes 15 to 21 minutes, and merged
        copies of a 28-finger switch keep the length spread of one finger.

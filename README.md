@@ -67,8 +67,8 @@ d_cosim and Verilator (`rtl/sar_cal_cosim.sv` has one input vector {clk, rst_n, 
 
 ## Results
 
-Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 71fd6a0 with an
-empty HOME, pinned to two cores (`taskset -c 0,1`), which took 33.4 minutes. Each bench ran at the four
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 94e0860 with an
+empty HOME, pinned to two cores (`taskset -c 0,1`), which took 41 minutes. Each bench ran at the four
 locked corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and
 fast_cold (ff, 1.32 V, -40 C). Every channel bench simulates the extracted layout of the LNA (Magic, capacitance
 only, its identical fingers merged with m) with the other blocks as schematics. The startup and cmp benches have
@@ -104,13 +104,27 @@ netlists. Both configurations end in SIGNOFF PASS.
 | setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 1.081 / 0.126 ns | worst of both corners | none | `flow` |
 
 The drawn LNA itself (`signoff run signoff/lna.toml`, same run) passes DRC and LVS, and its noise figure with
-both transconductor pairs as load is 2.98 to 4.42 dB over the corners (slow_hot highest). Each planted fault is
-caught in the same run: the swapped CMFB inputs by the startup row, the shorted degeneration by the startup_gm row
-(drains at 0.12 to 0.30 of vdd), the early done by the logic bench (3913 failures) and the missing output
-column of the LNA layout by LVS. The shorted degeneration also moves the model. At typical it gives 37.7 dB of
-gain, an IIP3 of -16.8 dBm and a 1 dB point of -26.0 dBm, and the composed model still agrees with the transistors
-within 0.11 dB (`signoff sim signoff/rxfe.toml model --corner typical` on an export of 887b1d0 with the fault's
-patch applied, extracted LNA).
+both transconductor pairs as load is 2.98 to 4.42 dB over the corners (slow_hot highest).
+
+Each planted fault is a patch that signoff applies to a copy of the tree, and each was caught in the CI run of
+94e0860 (two cores, 41 minutes), whose rows read as in the table above:
+
+| fault | patch in `tests/faults/` | caught by | figure on the faulted copy |
+|---|---|---|---|
+| CMFB inputs swapped in the TIA | `cmfb_inputs_swapped.patch` | startup row | 0.00026 to 0.998 of vdd, worst 0.00026 (fast_cold) |
+| transconductor degeneration shorted | `gm_degeneration_shorted.patch` | startup_gm row | drains at 0.121 to 0.300 of vdd, worst 0.121 (slow_cold) |
+| transconductor degeneration and replica resistors drawn on rsil | `gm_degeneration_rsil.patch` | iip3 row, on the model | IIP3 -13.59 (typical), -16.25 (slow_cold), -14.73 (slow_hot), -11.55 dBm (fast_cold) |
+| done raised one step early | `sar_done_early.patch` | logic bench | 3913 failures |
+| LNA output column left out of the layout | `lna_outp_column_missing.patch` | LVS of the LNA | 17 NMOS in the layout against 12 |
+
+The rsil fault is a slip in the transconductor cell: its degeneration falls to almost none, so the path gains
+8.1 dB (34.44 dB at typical against 26.30 dB) and the model, composed from the faulted block runs, loses its
+linearity. The model bench runs to its end at all four corners on the faulted copy, and model_gain can't catch
+it, since the model and the transistors share the patched cell (0.16 dB apart at typical). The shorted
+degeneration also moves the model. At typical it gives 37.7 dB of gain, an IIP3 of -16.8 dBm and a 1 dB point
+of -26.0 dBm, and the composed model still agrees with the transistors within 0.11 dB (`signoff sim
+signoff/rxfe.toml model --corner typical` on an export of 887b1d0 with the fault's patch applied, extracted
+LNA). Its entry stays on the startup_gm row, whose short bench catches it in under a core-minute.
 
 Figures that the rows do not judge, from the same runs:
 
@@ -126,34 +140,39 @@ Figures that the rows do not judge, from the same runs:
 
 ## Run time
 
-The CI run above took 33.4 minutes on two cores. Each bench's runs are single-threaded and signoff runs two
+The CI run of 94e0860 took 41 minutes on two cores. Each bench's runs are single-threaded and signoff runs two
 at a time there. The table gives the sum of each bench's run times in that run (`make core-minutes`, from the
 times of each run's deck and log), and the longest of its runs.
 
 | bench | runs | core-minutes | longest run (min) |
 |---|---|---|---|
-| rxfe cal | 9 | 26.9 | 3.4 |
-| rxfe chan | 4 | 14.6 | 4.2 |
-| rxfe model | 4 | 11.5 | 3.2 |
-| rxfe conv | 12 | 7.3 | 0.9 |
-| rxfe flow | 1 | 1.4 | 1.4 |
-| rxfe cmp | 9 | 1.0 | 0.2 |
-| rxfe startup | 4 | 0.6 | 0.2 |
+| rxfe cal | 9 | 24.4 | 3.2 |
+| rxfe chan | 4 | 13.9 | 3.9 |
+| rxfe model | 4 | 10.4 | 3.0 |
+| rxfe conv | 12 | 6.8 | 1.0 |
+| rxfe cmp | 9 | 0.9 | 0.1 |
+| rxfe flow | 1 | 0.6 | 0.6 |
+| rxfe startup | 4 | 0.4 | 0.1 |
 | rxfe loop | 4 | 0.4 | 0.1 |
 | rxfe lna | 4 | 0.2 | 0.1 |
 | rxfe logic | 1 | 0.1 | 0.1 |
-| rxfe fault cmfb_inputs_swapped, startup | 4 | 0.8 | 0.2 |
-| rxfe fault gm_degeneration_shorted, startup | 4 | 0.9 | 0.4 |
+| rxfe fault gm_degeneration_rsil, model | 4 | 18.2 | 5.7 |
+| rxfe fault cmfb_inputs_swapped, startup | 4 | 0.7 | 0.3 |
+| rxfe fault gm_degeneration_shorted, startup | 4 | 0.8 | 0.3 |
 | rxfe fault sar_done_early, logic | 1 | 0.1 | 0.1 |
-| lna lna | 4 | 0.1 | 0.1 |
-| total | | 65.8 | |
+| lna lna | 4 | 0.2 | 0.1 |
+| total | | 78.1 | |
+
+The rsil fault's model runs take 18.2 core-minutes against 10.4 for the clean model: 4.9 to 5.7 minutes at
+typical, slow_hot and fast_cold against 2.4 to 3.0, and 2.6 minutes at slow_cold as on the clean tree. Its
+fast_cold run, 5.7 minutes, is the longest run of CI. The cause of the longer runs was not looked into.
 
 What made it fit is in `doc/notes/ci-two-cores.md`: the LNA's fingers merged with m, the channel transients on
 the trapezoidal rule with steps of at most 20 ps, the spare comparator moved out of the cal bench into its own
 short bench, the late windows of cal and chan started at the ready limit, and the transconductor fault aimed at
-the startup bench. The longest run (chan at fast_cold, 4.2 minutes) is within the 10 minutes aimed at for one
-run, and the whole CI is within the 100 minutes kept for two cores, but 3.4 minutes over the 30 minutes that the
-specification aims CI at, which stands in `signoff/pending`.
+the startup bench. The longest run (the rsil fault's model run at fast_cold, 5.7 minutes) is within the 10
+minutes aimed at for one run, and the whole CI is within the 100 minutes kept for two cores, but 11 minutes
+over the 30 minutes that the specification aims CI at, which stands in `signoff/pending`.
 
 At the crossings of the ranges (`make crossings`, `doc/crossings.md`, commit 887b1d0, whose circuits are those of
 this tree) every block works. The lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO
@@ -216,8 +235,20 @@ own tests (`tests/model_fit_test.tcl`). `doc/notes/model-gain-fitted-to-its-own-
 | IIP3 from the polynomial, `iip3_formula_dbm` (dBm) | -2.30 | -2.70 | -3.69 | -1.04 | model terms |
 | IIP3 from the record, `iip3_dbm` (dBm) | -2.30 | -2.70 | -3.69 | -1.05 | model |
 
-These come from the model bench in the CI run of commit 71fd6a0. The model's gain is the sum of the first two
+These come from the model bench in the CI run of commit 94e0860. The model's gain is the sum of the first two
 rows, and the channel gain comes from separate runs of the whole channel.
+
+The model's IIP3 is checked against a two-tone on the transistors outside CI (`make twotone`, `doc/twotone.md`,
+commit 94e0860, extracted LNA). At the specification's tones the transistors' two products are unequal, and
+their worse side lies 0.47 (typical) to 1.83 dB (slow_cold) under the model, at -2.77, -4.53, -4.87 and
+-2.21 dBm at typical, slow_cold, slow_hot and fast_cold. The model is memoryless and gives equal sides, so this
+is stated as a limit of the model (`doc/notes/model-iip3-unequal-sides.md`). Across the band, with tones at
+LO + 22.5 and 30 MHz, the transistors' IIP3 stays between -5.60 dBm (slow_hot, 2.0 GHz) and 0.14 dBm
+(fast_cold, 1.0 GHz). At slow_cold, where the bench reads the slope between -35 and -29 dBm, the figures at
+0.4 and 1.0 GHz stand, and those at 2.0 GHz and at the specification's tones do not: the running comparator
+clock leaves a line of tens of microvolts on the products and on IM2 that hardly moves with the tones
+(`doc/notes/twotone-floor-2ghz.md`). The bench's line fit (`benches/linefit.tcl`) has its own tests
+(`tests/linefit_test.tcl`).
 
 ## Logic bench
 
@@ -292,7 +323,8 @@ at the kits (`/opt/pdk` by default).
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and writes
 `doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
 `make fingers` compares the merged LNA netlist with Magic's, `make twotone` runs the transistor two-tone at LO
-0.4, 1.0 and 2.0 GHz and the model bench at the four corners and writes `doc/twotone.md`, and `make layout-png`
+0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners and writes
+`doc/twotone.md` (about 7.6 core-hours, seven runs at a time), and `make layout-png`
 draws `doc/lna_layout.png`.
 `make flow` runs the flow script alone, outside its bench. `make core-minutes` prints the run-time table above
 from the last `signoff run`. `make datasheet-data` runs the datasheet's sweeps and writes their tables in

@@ -75,10 +75,12 @@ schematic. "Model" means the Verilog-A model.
 | sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners | 887b1d0 |
 | curves | `make datasheet-ac`, the lna bench at the four corners and the loop bench at typical and fast_cold, with their curves | 887b1d0 |
 | two-tone | `make datasheet-model`, the model bench at typical, with its two-tone record | 71fd6a0 |
+| band | `make twotone`, the transistor two-tone at LO 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners (`doc/twotone.md`); slow_cold at the specification's tones reran on a7dfbd3 after the 60-minute time-out, which a7dfbd3 raised | 94e0860 |
 
 Commit 887b1d0 has the circuits of 71fd6a0. The two commits after it changed the model's two-tone record,
 left the LNA dummies whose terminals are all on vss out of the merged netlist, and put the cmp bench on the
-trapezoidal rule at 50 ps, so the crossings' cmp table comes from gear at 10 ps.
+trapezoidal rule at 50 ps, so the crossings' cmp table comes from gear at 10 ps. The CI run of 94e0860, whose
+circuits are those of 71fd6a0 and which adds the rsil fault, read the same typical and worst figure in every row.
 
 The worst corner is the one closest to the limit. Limits are the specification's unless marked as the
 project's own.
@@ -155,6 +157,61 @@ The channel gain is the conv deck's, a separate run of the whole channel with th
 
 All of these come from the model bench in run CI. The LNA gain is extracted, the path gain is transistors with
 every block as its schematic, the channel gain is extracted, and IIP3 and the 1 dB point are the model's.
+
+### Linearity on transistors
+
+The iip3 rows are read on the model, as the specification asks. The transistors are measured by the two-tone bench
+(`benches/twotone.tcl`) in run band: two tones of -35 dBm each from 50 ohm, the DAC at 1000000, 200 ns of
+settling, then one least-squares fit of an offset, a ramp and every line above the products over 400 ns. The
+band tones sit at LO + 22.5 and 30 MHz, which keeps both third-order products (15 and 37.5 MHz) off IM2, off the
+tones' harmonics and off the lines where the running 40 MHz comparator clock moves a tone
+(`doc/notes/twotone-clock-lines.md`). Each side's IIP3 sets the product against its own tone, and the worse side
+is the figure. All figures are extracted.
+
+| corner | LO 0.4 GHz | LO 1.0 GHz | LO 2.0 GHz |
+|---|---|---|---|
+| typical | -3.78 dBm | -1.76 dBm | -5.29 dBm |
+| slow_cold | -4.33 dBm | -3.48 dBm | -5.02 dBm, does not stand |
+| slow_hot | -4.46 dBm | -4.23 dBm | -5.60 dBm |
+| fast_cold | -2.26 dBm | 0.14 dBm | -3.26 dBm |
+
+Every figure lies above the stretch row's -6 dBm, and the lowest is -5.60 dBm at slow_hot and 2.0 GHz. At
+slow_cold each run also takes tones of -29 dBm. At 0.4 and 1.0 GHz both products then rise 2.91 to 3.18 dB per
+dB, so those figures stand. At 2.0 GHz the lower product rises 2.04 dB per dB and the upper one not at all, so
+that figure does not stand. A line of about 30 to 45 uV lies on each product and on IM2 at LO 2.0 GHz at every
+corner and hardly moves with the tones. It comes from the comparator, whose 40 MHz clock runs through reception
+and whose decisions on the tones kick back onto the TIA outputs: with the clock held low in a trial copy, IM2
+fell from 43.6 to 4.06 uV. Under that line the lower side at slow_cold and 2.0 GHz lies between -6.7 and
+-2.2 dBm, and it reads -2.15 dBm at -29 dBm. Longer settling, a shorter step, a tighter tolerance and a slow
+onset did not lower it (`doc/notes/twotone-floor-2ghz.md`). The same line is a spur of the channel as it
+stands, about 2 to 3 uV at the input for two tones of -35 dBm at LO 2.0 GHz, and it goes once the comparator
+clocks stop at done. `doc/twotone.md` has both sides, the gains, the slopes and the run times.
+
+At LO 1 GHz the model's IIP3 is set beside the transistors at the specification's own tones, 1005 and 1006 MHz,
+over a 1 us window, in the same run.
+
+| corner | model | transistors, lower side | transistors, upper side | mean of both sides | worse side less the model |
+|---|---|---|---|---|---|
+| typical | -2.30 dBm | -2.03 dBm | -2.77 dBm | -2.41 dBm | -0.47 dB |
+| slow_cold | -2.70 dBm | 0.81 dBm | -4.53 dBm | -2.63 dBm | -1.83 dB, does not stand |
+| slow_hot | -3.69 dBm | -4.44 dBm | -4.87 dBm | -4.66 dBm | -1.18 dB |
+| fast_cold | -1.05 dBm | -1.02 dBm | -2.21 dBm | -1.65 dBm | -1.16 dB |
+
+At slow_cold the run also takes tones of -29 dBm. Between the two levels the lower product rises 4.15 dB per dB
+and the upper one 2.71, and IM2 only 0.6 dB per dB, the mark of the comparator's line, so the -35 dBm figure does
+not stand. At -29 dBm, where the line weighs less, the sides read -2.65 and -3.68 dBm, and the worse side lies
+0.98 dB under the model.
+
+The model reads 0.47 to 1.83 dB above the transistors' worse side, and this is a limit of the model. The model
+is memoryless, so its two products are equal, and its third-order term comes from single-tone compression, where
+the envelope does not move. On the transistors the two sides differ by up to 5.3 dB in IIP3 (slow_cold), and
+the difference changes with the tone spacing. At typical the worse side reads -2.77 dBm at 1 MHz spacing and
+-1.76 dBm at 7.5 MHz. The transconductor pairs are pseudo-differential, so their even-order current reaches
+the TIA inputs as common mode, which follows the envelope and moves the switches' drive and the OTA's input pair
+with it. In a trial copy with ten times the common-mode capacitance at the TIA inputs the sides came from 10.6 to
+7.3 dB apart in product at slow_cold (`doc/notes/model-iip3-unequal-sides.md`). The mean of both sides lies
+within 0.97 dB of the model at every corner (slow_hot). The transistors' worse side at the specification's tones
+still meets the iip3 row (-10 dBm) by 5.1 dB and the stretch row by 1.1 dB at slow_hot, the lowest corner.
 
 ## Start-up and calibration
 

@@ -35,3 +35,7 @@ With all of these, CI on a clean clone of 71fd6a0 pinned to two cores took 33.4 
 core-minutes by `make core-minutes`), and its longest run was chan at fast_cold, 4.2 minutes. On all eight cores
 of this machine a clean clone of 59868bf, which changed only documents, took 11.5 minutes (687 s) and printed the
 same figures.
+
+The rsil fault, a transconductor slip that the iip3 row catches on the model, runs the model bench at the four
+corners on its faulted copy. In CI on a clean clone of 94e0860 pinned to two cores it took 18.2 core-minutes of
+the 78.1, and CI took 41 minutes; its fast_cold run, 5.7 minutes, became the longest run.
