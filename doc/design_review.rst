@@ -225,9 +225,10 @@ core, the IIP2 trim and the I/Q balance), so their fixes stand in the plan and n
        name are in ``doc/notes/twotone-clock-lines.md``. The IIP2 tone placement comes with the IIP2 bench.
      - ``make twotone`` on 94e0860 (``doc/twotone.md``, extracted LNA): at slow_cold both products rise 2.91
        to 3.18 dB per dB at LO 0.4 and 1.0 GHz, so those figures stand. At 2.0 GHz (2.04 and -0.21 dB per dB)
-       and at the specification's tones (4.15 and 2.71 dB per dB) they do not: the running comparator clock
-       leaves a line of tens of microvolts that hardly moves with the tones, with the bound and the runs that
-       tried to lower it in ``doc/notes/twotone-floor-2ghz.md``.
+       and at the specification's tones (4.15 and 2.71 dB per dB) they do not. At 2.0 GHz the running comparator
+       clock leaves a line of tens of microvolts that hardly moves with the tones; at the specification's tones
+       the slope stays bent with the clock held, for a reason not yet found. The bound and the runs that tried
+       to lower the line are in ``doc/notes/twotone-floor-2ghz.md``.
    * - U5
      - Image rejection computed with the phase between the outputs in place of the phase error gives about
        0 dB for every channel (1.01 and 1 degree read -0.15 dB for 40.0 dB).

@@ -245,8 +245,9 @@ their worse side lies 0.47 (typical) to 1.83 dB (slow_cold) under the model, at 
 is stated as a limit of the model (`doc/notes/model-iip3-unequal-sides.md`). Across the band, with tones at
 LO + 22.5 and 30 MHz, the transistors' IIP3 stays between -5.60 dBm (slow_hot, 2.0 GHz) and 0.14 dBm
 (fast_cold, 1.0 GHz). At slow_cold, where the bench reads the slope between -35 and -29 dBm, the figures at
-0.4 and 1.0 GHz stand, and those at 2.0 GHz and at the specification's tones do not: the running comparator
-clock leaves a line of tens of microvolts on the products and on IM2 that hardly moves with the tones
+0.4 and 1.0 GHz stand, and those at 2.0 GHz and at the specification's tones do not. At 2.0 GHz the running
+comparator clock leaves a line of tens of microvolts on the products and on IM2 that hardly moves with the
+tones; at the specification's tones the slope stays bent with the clock held, for a reason not yet found
 (`doc/notes/twotone-floor-2ghz.md`). The bench's line fit (`benches/linefit.tcl`) has its own tests
 (`tests/linefit_test.tcl`).
 

@@ -198,9 +198,10 @@ over a 1 us window, in the same run.
 | fast_cold | -1.05 dBm | -1.02 dBm | -2.21 dBm | -1.65 dBm | -1.16 dB |
 
 At slow_cold the run also takes tones of -29 dBm. Between the two levels the lower product rises 4.15 dB per dB
-and the upper one 2.71, and IM2 only 0.6 dB per dB, the mark of the comparator's line, so the -35 dBm figure does
-not stand. At -29 dBm, where the line weighs less, the sides read -2.65 and -3.68 dBm, and the worse side lies
-0.98 dB under the model.
+and the upper one 2.71, and IM2 only 0.6 dB per dB, so the -35 dBm figure does not stand. At -29 dBm the sides
+read -2.65 and -3.68 dBm, and the worse side lies 0.98 dB under the model. Here the comparator is not the cause:
+with its clock held low in a trial copy the run read almost the same (3.95 and 2.71 dB per dB, worse side
+-4.45 dBm at -35 dBm and -3.60 dBm at -29 dBm), and what bends the slope at these tones was not found.
 
 The model reads 0.47 to 1.83 dB above the transistors' worse side, and this is a limit of the model. The model
 is memoryless, so its two products are equal, and its third-order term comes from single-tone compression, where

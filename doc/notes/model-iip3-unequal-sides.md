@@ -11,6 +11,10 @@ products are unequal, and the worse side lies 0.47 to 1.83 dB under the model's 
 | slow_hot | -3.69 dBm | -4.44 dBm | -4.87 dBm | -1.18 dB |
 | fast_cold | -1.05 dBm | -1.02 dBm | -2.21 dBm | -1.16 dB |
 
+At slow_cold the run also read tones of -29 dBm, and the products rose 4.15 and 2.71 dB per dB, so the slow_cold
+sides do not stand on their slope; at -29 dBm they read -2.65 and -3.68 dBm, 0.98 dB under the model
+(`doc/notes/twotone-floor-2ghz.md`).
+
 ## Cause
 
 The model is memoryless. Its two products are always equal, and its third-order term comes from single-tone

@@ -60,7 +60,18 @@ most, and the channel will do so itself once the comparator clocks stop at done 
 bench keeps the clock running, since that is the channel as it stands, and its figure at slow_cold and 2.0 GHz
 stays marked as not standing. At the specification's tones (1005 and 1006 MHz, LO 1 GHz) slow_cold does not stand
 either: between -35 and -29 dBm the lower product rises 4.15 dB per dB and the upper one 2.71, and IM2 rises
-0.6 dB per dB (53.3 to 81.5 uV), the same mark of the comparator's line.
+0.6 dB per dB (53.3 to 81.5 uV). There the comparator is not the cause. The same trial copy with the clock held
+low, at the specification's tones:
+
+| run | level (dBm) | lower product (uV) | upper product (uV) | IM2 (uV) | worse side (dBm) |
+|---|---|---|---|---|---|
+| nominal (rerun on a7dfbd3), first record | -35 | 34.63 | 118.2 | 53.33 | -4.53 |
+| nominal, second record | -29 | 607.3 | 767.1 | 81.52 | -3.68 |
+| comparator clock held low | -35 | 38.78 | 115.9 | 59.91 | -4.45 |
+| the same, second record | -29 | 593.3 | 753.2 | 114.0 | -3.60 |
+
+With the clock held the products still rise 3.95 and 2.71 dB per dB, and IM2 0.93. What bends the slope at a 1 MHz
+spacing was not found.
 
 The line is also a fault of the channel as it stands, not only of the bench: with the comparator clocking during
 reception, two tones of -35 dBm leave about 30 to 45 uV at each intermodulation frequency of the output at
