@@ -140,7 +140,8 @@ Figures that the rows do not judge, from the same runs:
 
 ## Run time
 
-The CI run of 94e0860 took 41 minutes on two cores. Each bench's runs are single-threaded and signoff runs two
+The CI run of 94e0860 took 41 minutes on two cores. A second run, on c63d3ed, whose changes from 94e0860 lie
+outside CI, took 45.9 minutes (87.3 core-minutes) with a two-tone run on the other six cores. Each bench's runs are single-threaded and signoff runs two
 at a time there. The table gives the sum of each bench's run times in that run (`make core-minutes`, from the
 times of each run's deck and log), and the longest of its runs.
 
