@@ -1051,7 +1051,7 @@ proc report::twotone {dir output corner_names flos} {
     }
 
     # model beside the transistors at 1 GHz
-    set model "| corner | model (dBm) | lower (dBm) | upper (dBm) | mean of both sides (dBm) | worse side (dBm) | less model (dB) | worse side (dBm) | less model (dB) |\n"
+    set model "| corner | model (dBm) | lower (dBm) | upper (dBm) | from the mean product (dBm) | worse side (dBm) | less model (dB) | worse side (dBm) | less model (dB) |\n"
     append model "|---|---|---|---|---|---|---|---|---|\n"
     set largest [dict create]
     foreach corner $corner_names {
@@ -1073,6 +1073,8 @@ proc report::twotone {dir output corner_names flos} {
             lappend failures [list $corner "twotone, 1005 and 1006 MHz" $cells]
             append line " no figure | | | | |"
         } else {
+            # the intercept of the mean tone against the mean of the two products, as a memoryless channel with
+            # that mean product would read; not the mean of the two sides' intercepts
             set mean [expr {[dict get $cells level_dbm] + 10*log10(1e3*([dict get $cells tone_low_mv] + [dict get $cells tone_high_mv])/([dict get $cells product_low_uv] + [dict get $cells product_high_uv]))}]
             set difference [expr {[dict get $cells iip3_dbm] - $model_iip3}]
             set stand [expr {[dict exists $falls $corner spec] ? ", does not stand" : ""}]

@@ -190,7 +190,7 @@ clocks stop at done. `doc/twotone.md` has both sides, the gains, the slopes and 
 At LO 1 GHz the model's IIP3 is set beside the transistors at the specification's own tones, 1005 and 1006 MHz,
 over a 1 us window, in the same run.
 
-| corner | model | transistors, lower side | transistors, upper side | mean of both sides | worse side less the model |
+| corner | model | transistors, lower side | transistors, upper side | from the mean product | worse side less the model |
 |---|---|---|---|---|---|
 | typical | -2.30 dBm | -2.03 dBm | -2.77 dBm | -2.41 dBm | -0.47 dB |
 | slow_cold | -2.70 dBm | 0.81 dBm | -4.53 dBm | -2.63 dBm | -1.83 dB, does not stand |
@@ -210,9 +210,10 @@ the difference changes with the tone spacing. At typical the worse side reads -2
 -1.76 dBm at 7.5 MHz. The transconductor pairs are pseudo-differential, so their even-order current reaches
 the TIA inputs as common mode, which follows the envelope and moves the switches' drive and the OTA's input pair
 with it. In a trial copy with ten times the common-mode capacitance at the TIA inputs the sides came from 10.6 to
-7.3 dB apart in product at slow_cold (`doc/notes/model-iip3-unequal-sides.md`). The mean of both sides lies
-within 0.97 dB of the model at every corner (slow_hot). The transistors' worse side at the specification's tones
-still meets the iip3 row (-10 dBm) by 5.1 dB and the stretch row by 1.1 dB at slow_hot, the lowest corner.
+7.3 dB apart in product at slow_cold (`doc/notes/model-iip3-unequal-sides.md`). The intercept from the mean
+of the two products (mean tone against mean product) lies within 0.97 dB of the model at every corner
+(slow_hot). The transistors' worse side at the specification's tones still meets the iip3 row (-10 dBm) by
+5.1 dB and the stretch row by 1.1 dB at slow_hot, the lowest corner.
 
 ## Start-up and calibration
 

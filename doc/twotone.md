@@ -34,7 +34,7 @@ Tones of -35 dBm each.
 
 The model's tones are the specification's, 1005 and 1006 MHz. The transistors run at those tones over a 1 us window (columns three to six), and at LO + 22.5 and 30 MHz as in the band table (the last two columns). Every difference is the transistors' worse side less the model.
 
-| corner | model (dBm) | lower (dBm) | upper (dBm) | mean of both sides (dBm) | worse side (dBm) | less model (dB) | worse side (dBm) | less model (dB) |
+| corner | model (dBm) | lower (dBm) | upper (dBm) | from the mean product (dBm) | worse side (dBm) | less model (dB) | worse side (dBm) | less model (dB) |
 |---|---|---|---|---|---|---|---|---|
 | typical | -2.30 | -2.03 | -2.77 | -2.41 | -2.77 | -0.47 | -1.76 | 0.54 |
 | slow_cold | -2.70 | 0.81 | -4.53 | -2.63 | -4.53, does not stand | -1.83 | -3.48 | -0.78 |
