@@ -7,52 +7,82 @@ rxfe offset calibration under a -40 dBm tone at 1.040 GHz with the LO at 1 GHz
 .include cells/rxfe.spice
 
 .control
-save v(outip) v(outin) v(done) v(d5) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
+save v(outip) v(outin) v(outqp) v(outqn) v(done) v(di5) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
+save v(xdut.xcmpi.clkbuf) v(xdut.xcmpq.clkbuf) v(xdut.xcmpi.evaluate) v(xdut.xcmpq.evaluate)
 * With code models present ngspice drops trtol to 1 unless xtrtol says otherwise, which doubled the steps.
 set xtrtol=20
 * Done rises near 200 ns, so the late window starts about 150 ns after it, at the receive-ready time that
 * the channel is allowed.
 tran 20p 375n
-linearize v(outip) v(outin) v(done) v(d5) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
+
+* clock stop
+* Both comparator clocks must stay high from done on, and their tails off: a dip of clkbuf or a rise of
+* evaluate is a runt that the logic or the latch could take.
+let half = v(vdd)[0]/2
+meas tran tdone when v(done)=half rise=1
+meas tran clki_low min v(xdut.xcmpi.clkbuf) from=tdone
+meas tran clkq_low min v(xdut.xcmpq.clkbuf) from=tdone
+meas tran evali_high max v(xdut.xcmpi.evaluate) from=tdone
+meas tran evalq_high max v(xdut.xcmpq.evaluate) from=tdone
+let dip_i = v(vdd)[0] - clki_low
+let dip_q = v(vdd)[0] - clkq_low
+let dip = (dip_i gt dip_q)*dip_i + (dip_i le dip_q)*dip_q
+let rise = (evali_high gt evalq_high)*evali_high + (evali_high le evalq_high)*evalq_high
+let runt = (dip gt rise)*dip + (dip le rise)*rise
+echo "clock_dip_v = $&dip"
+echo "evaluate_rise_v = $&rise"
+echo "stop_runt_v = $&runt"
+
+linearize v(outip) v(outin) v(outqp) v(outqn) v(done) v(di5) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 let half = v(vdd)[0]/2
 meas tran tdone when v(done)=half rise=1
 let search = (tdone - v(tap_trel)[0])*1e9
 
-* The first decision sets d5 for trial, so the code is 1000000 until d5 rises.
-meas tran tfirst when v(d5)=half rise=1
+* The first decision sets bit 5 of both codes for trial, so both are 1000000 until di5 rises.
+meas tran tfirst when v(di5)=half rise=1
 
 let flo = v(tap_flo)[0]
 let fif = v(tap_frf)[0] - flo
 let last = length(time) - 1
 let step = time[1] - time[0]
 
-* offset before trim: the IF period before the first decision
+* offsets before trim: the IF period before the first decision
 let before_last = floor((tfirst - time[0])/step)
 let before_first = before_last - floor(1/(fif*step) + 0.5)
 let fit_t = time[$&before_first,$&before_last]
-let fit_x = v(outip)[$&before_first,$&before_last] - v(outin)[$&before_first,$&before_last]
 let fit_f = fif
+let fit_x = v(outip)[$&before_first,$&before_last] - v(outin)[$&before_first,$&before_last]
 source benches/fit.ngs
 let before = fit_off*1e3
+let fit_x = v(outqp)[$&before_first,$&before_last] - v(outqn)[$&before_first,$&before_last]
+source benches/fit.ngs
+let before_q = fit_off*1e3
 
-* ready point, and the residual offset over the last IF period
+* ready point on I, residual offsets over the last IF period
 let ready_t = time
 let ready_x = v(outip) - v(outin)
 let ready_from = tdone
 let ready_window = time[$&last] - 1/fif
 let ready_f = fif
-* The comparator keeps clocking after done and kicks back into the output at every clock edge (up to 1.7 mV
-* in a 1 ns mean at typical), so the residue is averaged over one 25 ns clock period, which holds both edges.
+* residue averaged over one 25 ns clock period
 let ready_span = 25n
 let ready_tol = 1m
 source benches/ready.ngs
 let ready = (ready_at - tdone)*1e9
 let after = fit_off*1e3
+let first = ready_first
+unlet fit_t fit_x
+let fit_t = time[$&first,$&last]
+let fit_x = v(outqp)[$&first,$&last] - v(outqn)[$&first,$&last]
+source benches/fit.ngs
+let after_q = fit_off*1e3
 
 echo "search_ns = $&search"
 echo "offset_before_mv = $&before"
+echo "offset_q_before_mv = $&before_q"
 echo "ready_ns = $&ready"
 echo "offset_mv = $&after"
+echo "offset_q_mv = $&after_q"
 .endc
 
 .end

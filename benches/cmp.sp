@@ -14,7 +14,7 @@ Rinp cm inp 200
 Rinn cm inn 200
 Binp inp 0 i=-v(stair)/400
 Binn inn 0 i=v(stair)/400
-xcmp inp inn clk out vdd 0 cmp
+xcmp inp inn clk 0 out vdd 0 cmp
 Cout out 0 5f
 
 * The trapezoidal rule with steps of at most 50 ps reads the decision within 10 ps of gear at 10 ps, in a third

@@ -1,5 +1,5 @@
-* rxfe channel with one tone, DAC at 1000000: conversion gain and supply power
-* Expects the parameters flo, frf, prf and ton. The conv bench and the model bench's channel runs share it.
+* rxfe channel with one tone, DACs at 1000000: conversion gain and supply power
+* Expects the parameters flo, frf, prf and ton. The model bench runs its channel from it.
 
 .include benches/stimulus.inc
 .include cells/rxfe.spice

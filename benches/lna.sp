@@ -7,8 +7,10 @@ rxfe LNA noise figure and input match, both transconductor pairs as load
 Vrf srf 0 dc 0 ac 1
 Rrf srf rfin 50 temp=-10.15
 
-xdut rfin lo0 lo90 lo180 lo270 clk ibias d6 d5 d4 d3 d2 d1 d0 done cmp outip outin outqp outqn vdd 0 rxfe
-Ccmp cmp 0 5f
+xdut rfin lo0 lo90 lo180 lo270 clk ibias di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 done
++ cmpi cmpq outip outin outqp outqn vdd 0 rxfe
+Ccmpi cmpi 0 5f
+Ccmpq cmpq 0 5f
 
 .include cells/rxfe.spice
 

@@ -20,8 +20,8 @@ xlna rfin lnap lnan ib_lna done vdd 0 lna
 xgmq lnap lnan gqp gqn ib_gmq vdd 0 gm
 xmixq gqp gqn ifqp ifqn l90 l270 0 mixer
 xtiaq ifqp ifqn outqp outqn ib_tiaq vdd 0 tia
-xdacq ifqp ifqn vdd 0 0 0 0 0 0 ib_dacq vdd 0 idac
-xcmpq outqp outqn clk cmpq vdd 0 cmp
+xdacq ifqp ifqn dq6 dq5 dq4 dq3 dq2 dq1 dq0 ib_dacq vdd 0 idac
+xcmpq outqp outqn clk done cmpq vdd 0 cmp
 
 * I transconductor, drain loop opened at pgate
 xgmc lnap lnan gip gin ib_gmi pg_core drain_p drain_n vdd 0 gm_core
@@ -44,8 +44,8 @@ Idn 0 oan dc 0 ac 0
 xfb outip outin ifip ifin ib_tiai vdd 0 tia_fb
 
 * DAC and comparator on the I TIA
-xdac ifip ifin d6 d5 d4 d3 d2 d1 d0 ib_daci vdd 0 idac
-xcmpi outip outin clk cmp vdd 0 cmp
+xdaci ifip ifin di6 di5 di4 di3 di2 di1 di0 ib_daci vdd 0 idac
+xcmpi outip outin clk done cmpi vdd 0 cmp
 
 * At slow_cold gmin and source stepping fail from a cold start with the extracted LNA. A 1 Gohm shunt on
 * every node (1 nA a volt, far below any bias current here) and the TIA nodes started from their design

@@ -28,9 +28,9 @@ xlo180 lo180 l180 vdd 0 lobuf
 xgmi lnap lnan gip gin ib_gmi vdd 0 gm
 xmixi gip gin ifip ifin l0 l180 0 mixer
 xtiai ifip ifin outip outin ib_tiai vdd 0 tia
-xdac ifip ifin d6 d5 d4 d3 d2 d1 d0 ib_daci vdd 0 idac
-xcmpi outip outin clk cmp vdd 0 cmp
-Ccmp cmp 0 5f
+xdaci ifip ifin di6 di5 di4 di3 di2 di1 di0 ib_daci vdd 0 idac
+xcmpi outip outin clk done cmpi vdd 0 cmp
+Ccmpi cmpi 0 5f
 XCOIP outip 0 cparasitic c=15f
 XCOIN outin 0 cparasitic c=15f
 

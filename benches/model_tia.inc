@@ -4,7 +4,7 @@
 
 xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq vdd 0 bias
 xtia ifp ifn outp outn ib_tiai vdd 0 tia
-xdac ifp ifn d6 d5 d4 d3 d2 d1 d0 ib_daci vdd 0 idac
+xdac ifp ifn di6 di5 di4 di3 di2 di1 di0 ib_daci vdd 0 idac
 Cout outp 0 20f
 Cout2 outn 0 20f
 

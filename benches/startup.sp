@@ -15,7 +15,7 @@ xgm lnap lnan gp gn ib_gmi vdd 0 gm
 xmix gp gn ifp ifn vdd 0 0 mixer
 xtia ifp ifn outp outn ib_tia vdd 0 tia
 xdac ifp ifn vdd 0 0 0 0 0 0 ib_dac vdd 0 idac
-xcmp outp outn vdd cmp vdd 0 cmp
+xcmp outp outn vdd 0 cmp vdd 0 cmp
 .ends
 
 * start A: supply ramp from zero in 1 us

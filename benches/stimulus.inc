@@ -9,8 +9,10 @@
 Vrf srf 0 sin(0 {arf} {frf} {ton})
 Rrf srf rfin 50
 
-xdut rfin lo0 lo90 lo180 lo270 clk ibias d6 d5 d4 d3 d2 d1 d0 done cmp outip outin outqp outqn vdd 0 rxfe
-Ccmp cmp 0 5f
+xdut rfin lo0 lo90 lo180 lo270 clk ibias di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 done
++ cmpi cmpq outip outin outqp outqn vdd 0 rxfe
+Ccmpi cmpi 0 5f
+Ccmpq cmpq 0 5f
 
 * taps that hand parameters to the control section
 Vtap_flo tap_flo 0 {flo}

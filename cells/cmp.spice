@@ -1,10 +1,15 @@
 * rxfe StrongARM comparator with clock buffer and SR latch
 
-.subckt cmp inp inn clk out vdd vss
+.subckt cmp inp inn clk stop out vdd vss
 
-* clock buffer
+* clock buffer, held high while stop is high
+* The first stage is a NOR of clk and stop, so clkbuf is clk OR stop. Done rises just after a rising edge,
+* while clk is high, so the stop starts in the high phase and leaves no runt; the comparator then rests in
+* precharge and draws nothing. When stop falls in the low phase, clkbuf falls, which no latch or flop takes.
 XMC1N clk_inv clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small load on the 50 ohm clock line
-XMC1P clk_inv clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice NMOS
+XMC1S clk_inv stop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parallel pull-down of the NOR
+XMC1P clk_stack clk vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two in series, twice the inverter's 2u
+XMC1Q clk_inv stop clk_stack vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two in series, twice the inverter's 2u
 XMC2N clkbuf clk_inv vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clkbuf also clocks the logic
 XMC2P clkbuf clk_inv vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS twice NMOS
 XMC3N evaluate clkbuf vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail and four precharge gates

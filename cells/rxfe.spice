@@ -1,6 +1,7 @@
-* rxfe channel: LNA, I path, Q load, offset DAC and comparator
+* rxfe channel: LNA, I and Q paths, offset DACs and comparators
 
-.subckt rxfe rfin lo0 lo90 lo180 lo270 clk ibias d6 d5 d4 d3 d2 d1 d0 done cmp outip outin outqp outqn vdd vss
+.subckt rxfe rfin lo0 lo90 lo180 lo270 clk ibias di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 done
++ cmpi cmpq outip outin outqp outqn vdd vss
 
 * bias
 xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq vdd vss bias
@@ -20,16 +21,15 @@ xlo270 lo270 l270 vdd vss lobuf
 xgmi lnap lnan gip gin ib_gmi vdd vss gm
 xmixi gip gin ifip ifin l0 l180 vss mixer
 xtiai ifip ifin outip outin ib_tiai vdd vss tia
-xdac ifip ifin d6 d5 d4 d3 d2 d1 d0 ib_daci vdd vss idac
-xcmpi outip outin clk cmp vdd vss cmp
+xdaci ifip ifin di6 di5 di4 di3 di2 di1 di0 ib_daci vdd vss idac
+xcmpi outip outin clk done cmpi vdd vss cmp $ clock stopped once done rises
 
-* Q load
+* Q path
 xgmq lnap lnan gqp gqn ib_gmq vdd vss gm
 xmixq gqp gqn ifqp ifqn l90 l270 vss mixer
 xtiaq ifqp ifqn outqp outqn ib_tiaq vdd vss tia
-xdacq ifqp ifqn vdd vss vss vss vss vss vss ib_dacq vdd vss idac $ held at 1000000, same input CM as I
-xcmpq outqp outqn clk cmpq vdd vss cmp
-XCCQ cmpq vss cparasitic c=5f $ unused decision
+xdacq ifqp ifqn dq6 dq5 dq4 dq3 dq2 dq1 dq0 ib_dacq vdd vss idac
+xcmpq outqp outqn clk done cmpq vdd vss cmp
 
 * output routes
 XCOIP outip vss cparasitic c=15f

@@ -28,20 +28,20 @@ proc must_fail {name script} {
 }
 
 # known-good outputs
-set bench "FAIL code after a decision (threshold): code 0100000 done 0, expected code 0110000\ncases = 1320\nchecks = 36338\nfailures = 17\n"
+set bench "FAIL codes after a decision, dq (threshold): di 0100000 dq 0100000 done 0, expected dq 1100000\ncases = 2514\nchecks = 85618\nfailures = 17\n"
 expect bench_failures {counted $bench failures checks} 17
 expect bench_clean {figure "checks = 5\r\nfailures = 0\r\n" failures} 0
-expect reset_unknown {counted "outputs_checked = 960\nunknown_outputs = 3\n" unknown_outputs outputs_checked} 3
+expect reset_unknown {counted "outputs_checked = 2205\nunknown_outputs = 3\n" unknown_outputs outputs_checked} 3
 
 # garbled, missing or repeated lines
-must_fail missing {figure "cases = 1320\nchecks = 36338\n" failures}
+must_fail missing {figure "cases = 2514\nchecks = 85618\n" failures}
 must_fail empty {figure "" unknown_outputs}
 must_fail garbled_word {figure "failures = none\n" failures}
 must_fail garbled_negative {figure "failures = -1\n" failures}
 must_fail garbled_fraction {figure "failures = 0.5\n" failures}
 must_fail garbled_spacing {figure "failures=0\n" failures}
-must_fail garbled_tail {figure "failures = 0 of 36338\n" failures}
-must_fail cut_off {figure "checks = 36338\nfailu" failures}
+must_fail garbled_tail {figure "failures = 0 of 85618\n" failures}
+must_fail cut_off {figure "checks = 85618\nfailu" failures}
 must_fail repeated {figure "failures = 0\nfailures = 2\n" failures}
 must_fail nothing_checked {counted "checks = 0\nfailures = 0\n" failures checks}
 must_fail count_missing {counted "unknown_outputs = 0\n" unknown_outputs outputs_checked}

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs, tone_port.ngs, tone_gain.ngs, ready.ngs and pm.ngs) on circuits with known answers.
+# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs, tone_port.ngs, tone_gain.ngs, ready.ngs, pm.ngs and iq.ngs) on circuits with known answers.
 # Run from the project root. A case listed in tests/misses is reported and does not fail the run.
 
 # case, then figure, expected value, tolerance; a case marked "error" must fail in ngspice
@@ -57,6 +57,23 @@ set cases {
         offset_mv -20.0 0.01
         gain_db 26.0206 0.005
     }
+    iq.sp {
+        a_gain_db 0.08643 0.0005
+        a_phase_deg 1.0 0.005
+        a_irr_db 39.9607 0.01
+        b_gain_db -0.08643 0.0005
+        b_irr_db 39.9607 0.01
+        c_phase_deg 1.0 0.005
+        c_irr_db 39.9607 0.01
+        d_gain_db -0.08643 0.0005
+        d_irr_db -39.9607 0.01
+        e_gain_db 6.0206 0.0005
+        e_irr_db 9.5424 0.001
+        f_phase_deg 10.0 0.005
+        f_irr_db 21.1610 0.001
+        g_phase_deg -10.0 0.005
+        g_irr_db 21.1610 0.001
+    }
     fit_missing.sp error
     tone_gain_no_port.sp error
     tone_port_missing.sp error
@@ -66,6 +83,8 @@ set cases {
     ready_missing.sp error
     ready_stale.sp error
     pm_no_crossing.sp error
+    iq_missing.sp error
+    iq_side.sp error
 }
 
 proc run_case {file} {
