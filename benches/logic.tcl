@@ -76,13 +76,16 @@ proc main {} {
     if {[catch {
         set failures [counted $bench failures checks]
         set unknown [counted $reset unknown_outputs outputs_checked]
+        set wrong [counted $reset wrong_searches searches_checked]
     } message]} {
         fail $message
     }
     if {$failures > 0} { puts stderr "logic bench: failed checks in $work/logic_bench.log" }
     if {$unknown > 0} { puts stderr "logic bench: unknown outputs in $work/logic_reset.log" }
+    if {$wrong > 0} { puts stderr "logic bench: searches ending on a wrong code in $work/logic_reset.log" }
     puts "failures = $failures"
     puts "unknown_outputs = $unknown"
+    puts "wrong_searches = $wrong"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,4 +1,5 @@
-// Reset test of the SAR offset searches in Icarus: output bits left X or Z once reset is asserted
+// Reset test of the SAR offset searches in Icarus: output bits left X or Z once reset is asserted, and
+// searches after a reset that end on a wrong code
 
 module logic_reset;
 
@@ -10,6 +11,8 @@ module logic_reset;
 
   int outputs_checked = 0;
   int unknown_outputs = 0;
+  int searches_checked = 0;
+  int wrong_searches = 0;
 
   // An X on a comparator out of reset makes the codes X, which is no reset
   // fault, so such stretches are run with watching cleared.
@@ -52,6 +55,12 @@ module logic_reset;
 
   task automatic full_search(input logic [6:0] answer_i, input logic [6:0] answer_q, input string point);
     repeat (10) period(too_high(outputs[13:7], answer_i), too_high(outputs[6:0], answer_q), point);
+    searches_checked++;
+    if (outputs !== {1'b1, answer_i, answer_q}) begin
+      wrong_searches++;
+      $display("wrong end of search at %0t: %s: done %b di %b dq %b, expected done 1 di %b dq %b", $time,
+               point, outputs[14], outputs[13:7], outputs[6:0], answer_i, answer_q);
+    end
   endtask
 
   initial begin
@@ -115,6 +124,8 @@ module logic_reset;
 
     $display("outputs_checked = %0d", outputs_checked);
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("searches_checked = %0d", searches_checked);
+    $display("wrong_searches = %0d", wrong_searches);
     $finish;
   end
 

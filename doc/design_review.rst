@@ -145,8 +145,8 @@ Third review: the Q search, I/Q balance, the IIP2 trim, the model from blocks an
 ------------------------------------------------------------------------------------------------
 
 A reviewer read the specification, the changed plan and the landed project and ran no simulation. The findings
-below are those that bear on the run time and the model. The Q search (T2, T3) and the IIP2 trim (T4) come with
-their own parts.
+below are those that bear on the run time, the model and the Q search. The IIP2 trim (the rest of T2, and T4)
+comes with its own parts.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,28 @@ their own parts.
        0.4 to 2.0 GHz within 0.005 dB at the four corners, conv at slow_hot and 2.0 GHz equal to 0.001 dB
        (``doc/notes/lna-extraction-finger-by-finger.md``). Every channel bench of ``signoff/rxfe.toml``
        simulates the merged netlist.
+   * - T2
+     - Both comparators keep clocking at 40 MHz after done, so their kickback mixes a 30 MHz IF tone onto
+       f2 - f1 (LO 1 GHz, tones at 1.030 and 1.040 GHz), and a trim would null a spur. In-band -25 dBm tones
+       clip the TIA at slow_cold.
+     - serious
+     - The comparators' clock buffers are gated by done (a NOR of clk and stop in ``cells/cmp.spice``, so
+       clkbuf is clk OR done) and hold the latches in precharge. Done rises in the clock's high phase, so the
+       stop leaves no runt, and a reset clears done and lets the clocks run. The IIP2 tones out of the channel
+       and off the clock's harmonics come with the IIP2 bench.
+     - cal, 3 mismatch samples at slow_cold, slow_hot and fast_cold: ``stop_runt_v`` (project row
+       clock_stop, at most 0.1 V), the deepest clkbuf dip or highest tail-gate rise after done, 2.1 to
+       43.5 mV in the run of a1cae81 (``doc/datasheet.md``). logic bench: a reset after done restarts both
+       searches (rows logic_bench and logic_restart). The IIP2 measurement is not built yet.
+   * - T3
+     - With the Q search, the 100 ns before done holds Q DAC steps of 2 to 8 mV, which put 2 to 6 mV into the
+       muted-tone fit against about 68 mV received, -31 to -21 dB against the -30 dB row.
+     - serious
+     - The chan bench reads the muted tone in a short run of its own before the search: reset held, so done
+       stays low and both codes stay at 1000000, 30 ns of settling, then one IF period on both outputs, each
+       against its own reception.
+     - chan, every corner: ``mute_db`` (project row mute), the worse of I and Q, -50.1 to -46.8 dB (slow_hot)
+       in the run of a1cae81.
    * - T5
      - At typical and fast_cold the transistors compress only 0.44 to 0.52 dB at -16 dBm, so a term fitted
        there is extrapolated to the 1 dB point, and a fifth-order term moves the IIP3 read at -25 dBm.
@@ -182,8 +204,8 @@ Fourth review: the model's fault, two-tone records, the IIP2 trim's gate couplin
 ------------------------------------------------------------------------------------------------------------------
 
 A reviewer read the specification, the changed plan and the landed project and ran no simulation. U6 was found in
-a check on the landed tree. U1, U2, U3, U5 and U6 bear on parts that are not built yet (the drawn LO and mixer
-core, the IIP2 trim and the I/Q balance), so their fixes stand in the plan and no run covers them yet.
+a check on the landed tree. U1, U2 and U3 bear on parts that are not built yet (the drawn LO and mixer core and
+the IIP2 trim), so their fixes stand in the plan and no run covers them yet.
 
 .. list-table::
    :header-rows: 1
@@ -235,13 +257,18 @@ core, the IIP2 trim and the I/Q balance), so their fixes stand in the plan and n
      - serious
      - The formula takes the phase error from quadrature, with known-answer tests (40.0 dB for 1.01 and 1 degree,
        I and Q swapped alike).
-     - Not built yet: image rejection comes with the I/Q balance.
+     - ``benches/iq.ngs`` with ``tests/cases/iq.sp``: 39.96 dB for Q/I of 1.01 and 1 degree and for I/Q of 1.01
+       (the larger amplitude on either output), the same with the RF below the LO, 9.54 dB for a factor of 2,
+       21.16 dB for 10 degrees either way. The phase error's sign follows the side of the LO, so records of I
+       and Q swapped whole read -39.96 dB, because the tone then lands on the image side. A missing record or
+       side fails. conv: ``image_rejection_db`` (rows image_rejection and image_rejection_mismatch).
    * - U6
      - A 40 ns window reads 1.51 degrees of phase error and 37.5 dB of image rejection where 100 ns reads
        0.014 degrees and 67.0 dB (typical, LO 2.0 GHz).
      - serious
      - Balance figures from a window of whole IF periods.
-     - Not built yet: the balance figures come with the I/Q balance.
+     - conv runs 30 ns of settling and then one whole IF period (100 ns), over which gain, power and the
+       balance are read. At typical and LO 2.0 GHz it reads 0.077 degrees of phase error and 49.4 dB.
    * - U minor
      - The model bench's fault must fail iip3 by its figure and leave the bench running, and model_gain can't
        see a cell fault.

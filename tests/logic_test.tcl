@@ -32,6 +32,7 @@ set bench "FAIL codes after a decision, dq (threshold): di 0100000 dq 0100000 do
 expect bench_failures {counted $bench failures checks} 17
 expect bench_clean {figure "checks = 5\r\nfailures = 0\r\n" failures} 0
 expect reset_unknown {counted "outputs_checked = 2205\nunknown_outputs = 3\n" unknown_outputs outputs_checked} 3
+expect reset_wrong {counted "outputs_checked = 2205\nunknown_outputs = 0\nsearches_checked = 4\nwrong_searches = 2\n" wrong_searches searches_checked} 2
 
 # garbled, missing or repeated lines
 must_fail missing {figure "cases = 2514\nchecks = 85618\n" failures}
@@ -44,6 +45,7 @@ must_fail garbled_tail {figure "failures = 0 of 85618\n" failures}
 must_fail cut_off {figure "checks = 85618\nfailu" failures}
 must_fail repeated {figure "failures = 0\nfailures = 2\n" failures}
 must_fail nothing_checked {counted "checks = 0\nfailures = 0\n" failures checks}
+must_fail no_searches {counted "searches_checked = 0\nwrong_searches = 0\n" wrong_searches searches_checked}
 must_fail count_missing {counted "unknown_outputs = 0\n" unknown_outputs outputs_checked}
 
 # the whole script, where it can't run, exits non-zero and prints no figure

@@ -1,19 +1,23 @@
 # rxfe
 
 rxfe is a self-calibrating wideband zero-IF downconverter front end for IHP SG13G2 (sg13_lv devices, 1.08 to
-1.32 V, -40 to 105 C). It takes 0.4 to 2.0 GHz at a 50 ohm input and delivers a differential I output with at
-least 20 dB of voltage conversion gain, and it trims its own output offset at start-up. The Q transconductor,
-mixer and TIA are built like the I ones and load the LNA, so every I figure is taken with the real LNA load.
+1.32 V, -40 to 105 C). It takes 0.4 to 2.0 GHz at a 50 ohm input and delivers differential I and Q outputs with
+at least 20 dB of voltage conversion gain each, and it trims the offset of both outputs at start-up.
 
 ```
             LNA (balun, noise-cancelling)        I path
  rfin ---+--[CG: Rb, R1]---- lnap ---+--> gm I --> mixer I --> TIA I --+--> outip, outin
  50 ohm  |                           |    (lo0, lo180)          ^       |
-         +--[CS: Cc, R2]---- lnan ---+                          |      cmp <-- clk
-                                     |                        idac      |
-                                     +--> gm Q --> mixer Q --> TIA Q --> outqp, outqn
-                                          (lo90, lo270)         ^   d6..d0, done
-                                                                +--- SAR logic (rtl/sar_cal.sv)
+         +--[CS: Cc, R2]---- lnan ---+                        DAC I    cmp I <-- clk
+                ^                    |                          ^       | cmpi
+                | en                 |                          | di    v
+                +--------------------|------------------ done -- SAR logic (rtl/sar_cal.sv)
+                                     |                          | dq    ^    done stops both
+                                     |                          v       | cmpq  comparator clocks
+                                     |                        DAC Q    cmp Q <-- clk
+                                     |                          v       |
+                                     +--> gm Q --> mixer Q --> TIA Q --+--> outqp, outqn
+                                          (lo90, lo270)
 ```
 
 The common-gate device sets the 50 ohm match and the common-source device senses the same input voltage,
@@ -23,9 +27,14 @@ transconductors on PMOS sources, with a drain common-mode loop and a hold capaci
 are AC-coupled to four-switch passive mixers driven by a 25% four-phase LO through inverter buffers. Each
 mixer's IF side is the virtual ground (0.30 V) of an RC-feedback TIA on a two-stage Miller OTA. Half of each
 TIA's Rf is rsil, whose resistance rises with temperature, so the gain moves less from cold to hot than the
-transistors alone would make it. At start-up a 7-bit current DAC at the I TIA input is set by a
-successive-approximation search, clocked at 40 MHz, on the decisions of a StrongARM comparator that watches the I
-output. A second DAC on the Q TIA is held at 1000000, so both TIAs sit at the same input common mode.
+transistors alone would make it. The Q mixer's LO phases lag the I mixer's by a quarter period, so with the RF
+above the LO the Q output leads the I output by 90 degrees.
+
+At start-up a 7-bit current DAC at each TIA input is set by a successive-approximation search, clocked at
+40 MHz, on the decisions of a StrongARM comparator that watches that TIA's output. Both searches share one
+trial bit in the logic, so they end in the same clock period and raise one done. Done stops both comparators'
+clocks: their clock buffers then hold the latches in precharge, so reception carries no 40 MHz kickback and the
+comparators draw no current. The logic's reset is asynchronous, so a reset clears done and the clocks run again.
 
 The search runs with the antenna connected, so the LNA is muted until done rises. While its enable (`en`, driven
 by done) is low, two small switches pull the CS and CG gates to vss and both devices turn off, while the
@@ -55,15 +64,16 @@ unit-finger instance with m and leaves out the 14 dummies whose terminals are al
 | OTA | `cells/ota.spice` | inp inn outp outn ibias vdd vss |
 | TIA | `cells/tia.spice` | inp inn outp outn ibias vdd vss |
 | offset DAC | `cells/idac.spice` | outp outn d6 d5 d4 d3 d2 d1 d0 ibias vdd vss |
-| comparator | `cells/cmp.spice` | inp inn clk out vdd vss |
+| comparator | `cells/cmp.spice` | inp inn clk stop out vdd vss |
 | bias | `cells/bias.spice` | ibias lna gmi gmq tiai tiaq daci dacq vdd vss |
-| channel | `cells/rxfe.spice` | rfin lo0 lo90 lo180 lo270 clk ibias d6..d0 done cmp outip outin outqp outqn vdd vss |
-| SAR logic | `rtl/sar_cal.sv` | clk rst_n cmp done d[6:0] |
+| channel | `cells/rxfe.spice` | rfin lo0 lo90 lo180 lo270 clk ibias di6..di0 dq6..dq0 done cmpi cmpq outip outin outqp outqn vdd vss |
+| SAR logic | `rtl/sar_cal.sv` | clk rst_n cmpi cmpq done di[6:0] dq[6:0] |
 
 The bench supplies 100 uA into `ibias` from a 1 Mohm source. The bias block hands 200 uA to the LNA, 50 uA to
 each transconductor and TIA, and 20 uA to each DAC. The logic runs beside the channel in ngspice through
-d_cosim and Verilator (`rtl/sar_cal_cosim.sv` has one input vector {clk, rst_n, cmp} and one output vector
-{done, d[6:0]}). It is clocked from the comparator's buffered clock node, so both see the same edge.
+d_cosim and Verilator (`rtl/sar_cal_cosim.sv` has one input vector {clk, rst_n, cmpi, cmpq} and one output
+vector {done, di[6:0], dq[6:0]}). It is clocked from the I comparator's buffered clock node, so both see the same
+edge, and that clock stops with the comparators' while done is high.
 
 ## Results
 
@@ -264,19 +274,28 @@ from `rtl/` and prints two figures. On this tree both are 0, and the bench takes
 | `logic.unknown_outputs` | logic_reset | output bits that are X or Z in Icarus once reset has been asserted |
 
 The testbench drives the d_cosim wrapper, so the vector order is checked along with the search. Its channel
-model puts offset + 1 mV x (code - 64) on the output, and cmp is high when that lies above the comparator's
-own offset (0, +0.3 or -0.45 LSB). We take the ideal answer from the threshold rule, the last code whose output
-is not above the threshold, and check every decision against it. The offsets put the answer at each of the 128
-codes and three codes beyond either end, and lie just either side of every threshold. The testbench also checks
-1000000 in reset and over 500 clocks of held reset, all ones with cmp held low and all zeros with cmp held high,
-done after exactly seven decisions, and a reset in either clock phase of a search. Registers start random in
-Verilator (the same `--x-initial-edge` as the d_cosim library), and in Icarus every input and register starts X,
-so both see what the reset leaves behind. The logic fault (`tests/faults/sar_done_early.patch`) raises done
-one decision early and gives 3913 failures.
+model puts offset + 1 mV x (code - 64) on each output, and each comparator is high when its output lies above
+the comparator's own offset (0, +0.3 or -0.45 LSB). The Q channel gets the opposite offset of the I channel
+about its own comparator, so the two answers add up to 1111111 and the searches take opposite decisions at every
+step, and every pair is run again with I and Q swapped. We take the ideal answer from the threshold rule, the
+last code whose output is not above the threshold, and check di, dq and done after every decision. The offsets
+put the answer at each of the 128 codes and three codes beyond either end, and lie just either side of every
+threshold. The testbench models the channel's clock stop (the logic's clock is clk OR done) and also checks
+1000000 in reset and over 500 clocks of held reset, all ones and all zeros with the comparators held, done after
+exactly seven decisions, a reset in either clock phase of a search, and a reset after done in either phase of
+clk, after which the search runs again with I and Q swapped. Registers start random in Verilator (the same
+`--x-initial-edge` as the d_cosim library), and in Icarus every input and register starts X, so both see what
+the reset leaves behind. On this tree the testbench makes 85618 checks in 2514 cases, and the reset test checks
+2205 output bits.
+
+| planted fault | patch | failures |
+|---|---|---|
+| done raised one decision early | `tests/faults/sar_done_early.patch` | 12732 |
+| the Q search takes the I decision | `tests/faults/sar_q_reads_i.patch` | 25462 |
 
 ## Logic flow
 
-The SAR logic (15 flip-flops) goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with one
+The SAR logic (22 flip-flops) goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with one
 script, `flow/flow.tcl`, which runs the flow's `route` target with `flow/config.mk` and `flow/sar_cal.sdc`.
 Synthesis reads the SystemVerilog with yosys' read_slang. The flow repairs timing at the slow (1.08 V, 125 C)
 and fast (1.32 V, -40 C) Liberty corners of the standard cells, and the SDC carries a 5% derate (early 0.95,
@@ -291,9 +310,9 @@ The ports are constrained as follows.
 | port | constraint | reason |
 |---|---|---|
 | clk | 25 ns period, uncertainty 0.1 ns (setup) and 0.05 ns (hold) | 40 MHz calibration clock |
-| cmp | arrives 0 to 5 ns after the falling edge of clk | the comparator decides while clk is low, resolves within 5 ns and holds its answer through the high half |
-| rst_n | as cmp | it has no timing of its own, so recovery and removal each get about half a period |
-| d[6:0], done | valid 2 ns after the rising edge, 10 fF load, no hold requirement | the DAC step must settle in the TIA before the next decision, and this leaves it over 10 ns of the 12.5 ns |
+| cmpi, cmpq | arrive 0 to 5 ns after the falling edge of clk | the comparators decide while clk is low, resolve within 5 ns and hold their answers through the high half |
+| rst_n | as cmpi | it has no timing of its own, so recovery and removal each get about half a period |
+| di[6:0], dq[6:0], done | valid 2 ns after the rising edge, 10 fF load, no hold requirement | each DAC step must settle in its TIA before the next decision, and this leaves it over 10 ns of the 12.5 ns; done must rise well inside the high half, where it stops the comparators' clocks |
 
 Note that the logic has no reset synchroniser, so rst_n must be released away from a rising edge of clk.
 
