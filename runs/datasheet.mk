@@ -15,7 +15,7 @@ AC_RUNS := $(foreach corner,$(DATASHEET_CORNERS),$(AC_DIR)/$(corner)/lna.status)
 
 datasheet-data: datasheet-conv datasheet-ac datasheet-model
 
-# conversion gain over the LO range, three runs at a time
+# conversion gain over the LO range, three runs at a time, nominal only
 # Each sweep runs on its own export of HEAD, so the tables name the commit that made them.
 datasheet-conv:
 	rm -rf $(CONV_DIR)
@@ -27,7 +27,7 @@ datasheet-conv-runs: $(CONV_RUNS)
 
 $(CONV_DIR)/%.status:
 	@mkdir -p $(@D)
-	@$(call run_bench,$(CONV_DIR)/tree,signoff/rxfe.toml conv --corner $(*D) --at flo=$(*F) -j 1 --out $(abspath $(CONV_DIR))/$*,$(CONV_DIR)/$*)
+	@$(call run_bench,$(CONV_DIR)/tree,signoff/rxfe.toml conv --corner $(*D) --at flo=$(*F) --samples 0 -j 1 --out $(abspath $(CONV_DIR))/$*,$(CONV_DIR)/$*)
 
 # NF, S11 and the TIA loop gain from the curves that the lna and loop benches write
 datasheet-ac:

@@ -67,19 +67,26 @@ def limit_line(ax, value, label):
 
 
 def plot_gain(folder):
-    table = read_table(os.path.join(folder, "conv_gain.csv"), ["corner", "flo_hz", "gain_db"])
-    figure, ax = new_axes()
+    table = read_table(os.path.join(folder, "conv_gain.csv"),
+                       ["corner", "flo_hz", "gain_db", "gain_q_db", "image_rejection_db"])
+    figure, (ax_gain, ax_irr) = new_axes(2, 5.2)
     for corner in CORNERS:
         if corner not in table:
             raise DataError(f"conv_gain.csv: no {corner} rows")
         points = sorted(table[corner])
-        ax.plot([point[0] / 1e9 for point in points], [point[1] for point in points],
-                label=corner, markersize=4, linewidth=1.2, **STYLES[corner])
-    limit_line(ax, 20, "limit 20 dB")
-    ax.set_xlabel("LO frequency (GHz)")
-    ax.set_ylabel("conversion gain (dB)")
-    ax.set_ylim(18, 30)
-    ax.legend(fontsize=8, ncol=4, loc="lower left")
+        frequency = [point[0] / 1e9 for point in points]
+        ax_gain.plot(frequency, [point[1] for point in points],
+                     label=corner, markersize=4, linewidth=1.2, **STYLES[corner])
+        ax_irr.plot(frequency, [point[3] for point in points],
+                    label=corner, markersize=4, linewidth=1.2, **STYLES[corner])
+    limit_line(ax_gain, 20, "limit 20 dB")
+    limit_line(ax_irr, 30, "limit 30 dB")
+    ax_gain.set_ylabel("I conversion gain (dB)")
+    ax_gain.set_ylim(18, 30)
+    ax_gain.legend(fontsize=8, ncol=4, loc="lower left")
+    ax_irr.set_ylabel("image rejection (dB)")
+    ax_irr.set_xlabel("LO frequency (GHz)")
+    ax_irr.set_ylim(20, 100)
     save(figure, os.path.join(folder, "conv_gain.png"))
 
 

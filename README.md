@@ -38,11 +38,11 @@ comparators draw no current. The logic's reset is asynchronous, so a reset clear
 
 The search runs with the antenna connected, so the LNA is muted until done rises. While its enable (`en`, driven
 by done) is low, two small switches pull the CS and CG gates to vss and both devices turn off, while the
-transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the output 46.8 to 50.8 dB
-down. Two holds keep the LNA outputs near their reception level while muted, and each lets go only once its own
+transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the worse output 46.8 to
+50.1 dB down. Two holds keep the LNA outputs near their reception level while muted, and each lets go only once its own
 device carries 60% of its current again. What still reaches the transconductor gates decays in about 8 ns through
-their 0.375 pF coupling capacitors. The channel is ready to receive 75.7 ns after done at typical and 122.4 ns at
-slow_cold, the slowest corner (the receive-ready time, see Results).
+their 0.375 pF coupling capacitors. Both outputs are ready to receive 75.7 ns after done at typical and 125.5 ns
+at slow_hot, the slowest corner (the receive-ready time, see Results).
 
 The LNA is drawn in Magic (`layout/lna.tcl`). Its CS and CG devices and their replicas come from one unit finger
 (2.5 um / 0.13 um) in one common-centroid array, and Rb and its replica from one rppd unit. Every channel bench
@@ -77,17 +77,20 @@ edge, and that clock stops with the comparators' while done is high.
 
 ## Results
 
-Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 94e0860 with an
-empty HOME, pinned to two cores (`taskset -c 0,1`), which took 41 minutes. Each bench ran at the four
-locked corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and
-fast_cold (ff, 1.32 V, -40 C). Every channel bench simulates the extracted layout of the LNA (Magic, capacitance
-only, its identical fingers merged with m) with the other blocks as schematics. The startup and cmp benches have
-no LNA. The model rows come from the Verilog-A model composed at each corner from block runs on the same
-netlists. Both configurations end in SIGNOFF PASS.
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 7af435f with an
+empty HOME, pinned to two cores (`taskset -c 0,1`). Each bench ran at the four locked corners: typical (tt, 1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -40 C). Every
+channel bench simulates the extracted layout of the LNA (Magic, capacitance only, its identical fingers merged
+with m) with the other blocks as schematics. The startup and cmp benches have no LNA. The model rows come from
+the Verilog-A model composed at each corner from block runs on the same netlists. Both configurations end in
+SIGNOFF PASS.
 
 | row | limit | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|---|
-| conversion gain, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 27.0 / 26.3 / 24.3 dB | 22.6 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
+| conversion gain to I, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 27.0 / 26.3 / 24.2 dB | 22.6 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
+| conversion gain to Q, LO 0.4 / 1.0 / 2.0 GHz (own row) | at least 20 dB | 27.0 / 26.3 / 24.3 dB | 22.6 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
+| image rejection, LO 0.4 / 1.0 / 2.0 GHz (own row) | at least 30 dB | 70.8 / 66.7 / 49.4 dB | 42.0 dB (slow_cold, 2.0 GHz) | extracted | `conv` |
+| image rejection, 3 mismatch samples at typical, LO 2.0 GHz (own row) | at least 30 dB | 39.3 dB (sample 3) | typical only | extracted | `conv` |
 | LNA noise figure, highest over 0.4 to 2.0 GHz | at most 5.0 dB | 3.75 dB | 4.41 dB (slow_hot) | extracted | `lna` |
 | S11, highest over 0.4 to 2.0 GHz | at most -7 dB | -8.15 dB | -7.98 dB (slow_hot) | extracted | `lna` |
 | TIA loop phase margin | at least 55 deg | 61.8 deg | 58.7 deg (fast_cold) | extracted | `loop` |
@@ -95,42 +98,50 @@ netlists. Both configurations end in SIGNOFF PASS.
 | transconductor drain loop phase margin | at least 45 deg | 66.4 deg | 60.6 deg (fast_cold) | extracted | `loop` |
 | TIA output common mode over vdd after start-up | 0.4 to 0.6 | 0.529 | 0.538 (fast_cold), 0.496 (slow_cold) | none | `startup` |
 | transconductor drain common mode over vdd | 0.45 to 0.75 | 0.597 | 0.592 (slow_hot) | none | `startup` |
-| residual offset under a -40 dBm tone, 3 mismatch samples | within 12 mV | not a row corner | 1.14 mV (slow_cold) | extracted | `cal` |
-| search time | at most 250 ns | not a row corner | 170.4 ns | extracted | `cal` |
+| residual I offset under a -40 dBm tone, 3 mismatch samples | within 12 mV | not a row corner | 2.86 mV (slow_hot) | extracted | `cal` |
+| residual Q offset, the same runs (own row) | within 12 mV | not a row corner | -4.33 mV (fast_cold) | extracted | `cal` |
+| search time to the common done | at most 250 ns | not a row corner | 170.4 ns | extracted | `cal` |
+| comparator clocks after done, deepest dip or tail-gate rise, the same runs (own row) | at most 0.1 V | not a row corner | 43.5 mV (slow_hot) | extracted | `cal` |
 | supply power, LO 2 GHz | at most 36 mW | 24.5 mW | only typical is a row | extracted | `conv` |
 | calibrate under a tone at 1.010 GHz, then receive it | at least 20 dB | 26.3 dB | only typical is a row | extracted | `chan` |
-| residual offset after that sequence | within 12 mV | -0.01 mV | -0.06 mV (slow_cold) | extracted | `chan` |
-| receive-ready time after done (own row) | at most 150 ns | 75.7 ns | 122.4 ns (slow_cold) | extracted | `chan` |
-| tone while muted, against reception (own row) | at most -30 dB | -49.4 dB | -46.8 dB (slow_hot) | extracted | `chan` |
-| comparator decision on 0.5 mV or less, 3 mismatch samples (own row) | at most 5 ns | not a row corner | 2.95 ns (slow_hot) | none | `cmp` |
-| IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -2.30 dBm | -3.69 dBm (slow_hot) | model, composed from block runs | `model` |
-| model gain less the transistors', LO 1 GHz | within 1 dB | +0.061 dB | +0.067 dB (slow_cold) | model against extracted | `model` |
-| IIP3, stretch | at least -6 dBm | -2.30 dBm | -3.69 dBm (slow_hot) | model, composed from block runs | `model` |
-| input 1 dB compression point, stretch | at least -16 dBm | -14.0 dBm | -15.6 dBm (slow_hot) | model, composed from block runs | `model` |
-| transistors' compression at the model's 1 dB point (own row) | 0.9 to 1.1 dB | 1.025 dB | 1.032 dB (slow_cold) | extracted | `model` |
+| residual offset after that sequence | within 12 mV | -1.99 mV | -2.18 mV (slow_hot) | extracted | `chan` |
+| receive-ready time after done, later of I and Q (own row) | at most 150 ns | 75.7 ns | 125.5 ns (slow_hot) | extracted | `chan` |
+| tone while muted, reset held, worse of I and Q, against reception (own row) | at most -30 dB | -48.4 dB | -46.8 dB (slow_hot) | extracted | `chan` |
+| comparator decision on 0.5 mV or less, 3 mismatch samples (own row) | at most 5 ns | not a row corner | 2.69 ns (slow_cold) | none | `cmp` |
+| IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -1.85 dBm | -3.29 dBm (slow_hot) | model, composed from block runs | `model` |
+| model gain less the transistors', LO 1 GHz | within 1 dB | +0.066 dB | +0.068 dB (slow_cold) | model against extracted | `model` |
+| IIP3, stretch | at least -6 dBm | -1.85 dBm | -3.29 dBm (slow_hot) | model, composed from block runs | `model` |
+| input 1 dB compression point, stretch | at least -16 dBm | -14.0 dBm | -15.5 dBm (slow_hot) | model, composed from block runs | `model` |
+| transistors' compression at the model's 1 dB point (own row) | 0.9 to 1.1 dB | 1.019 dB | 1.037 dB (fast_cold) | extracted | `model` |
 | SAR logic testbench failures, Verilator | 0 | 0 | no corners | none | `logic` |
 | unknown outputs after reset, Icarus | 0 | 0 | no corners | none | `logic` |
+| searches after a reset ending on a wrong code, Icarus (own row) | 0 | 0 | no corners | none | `logic` |
 | routing violations, OpenROAD flow | 0 | 0 | no corners | none | `flow` |
-| setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 1.081 / 0.126 ns | worst of both corners | none | `flow` |
+| setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.976 / 0.127 ns | worst of both corners | none | `flow` |
 
 The drawn LNA itself (`signoff run signoff/lna.toml`, same run) passes DRC and LVS, and its noise figure with
 both transconductor pairs as load is 2.98 to 4.42 dB over the corners (slow_hot highest).
 
-Each planted fault is a patch that signoff applies to a copy of the tree, and each was caught in the CI run of
-94e0860 (two cores, 41 minutes), whose rows read as in the table above:
+The image rejection is read in the conv runs from a fit of the IF tone on both outputs over one whole IF period
+(`benches/iq.ngs`, with known-answer tests in `tests/cases/iq.sp`). The mute row is read in a short run of its own
+at the start of the chan bench, with reset held so that done stays low and both codes stay at 1000000, because
+during the search the codes move on both outputs.
+
+Each planted fault is a patch that signoff applies to a copy of the tree, and each was caught in the same CI run:
 
 | fault | patch in `tests/faults/` | caught by | figure on the faulted copy |
 |---|---|---|---|
 | CMFB inputs swapped in the TIA | `cmfb_inputs_swapped.patch` | startup row | 0.00026 to 0.998 of vdd, worst 0.00026 (fast_cold) |
 | transconductor degeneration shorted | `gm_degeneration_shorted.patch` | startup_gm row | drains at 0.121 to 0.300 of vdd, worst 0.121 (slow_cold) |
-| transconductor degeneration and replica resistors drawn on rsil | `gm_degeneration_rsil.patch` | iip3 row, on the model | IIP3 -13.59 (typical), -16.25 (slow_cold), -14.73 (slow_hot), -11.55 dBm (fast_cold) |
-| done raised one step early | `sar_done_early.patch` | logic bench | 3913 failures |
+| transconductor degeneration and replica resistors drawn on rsil | `gm_degeneration_rsil.patch` | iip3 row, on the model | IIP3 -13.60 (typical), -16.22 (slow_cold), -14.71 (slow_hot), -11.58 dBm (fast_cold) |
+| done raised one step early | `sar_done_early.patch` | logic bench | 12732 failures |
+| the Q search takes the I decision | `sar_q_reads_i.patch` | logic bench | 25462 failures |
 | LNA output column left out of the layout | `lna_outp_column_missing.patch` | LVS of the LNA | 17 NMOS in the layout against 12 |
 
 The rsil fault is a slip in the transconductor cell: its degeneration falls to almost none, so the path gains
-8.1 dB (34.44 dB at typical against 26.30 dB) and the model, composed from the faulted block runs, loses its
+8.2 dB (34.46 dB at typical against 26.30 dB) and the model, composed from the faulted block runs, loses its
 linearity. The model bench runs to its end at all four corners on the faulted copy, and model_gain can't catch
-it, since the model and the transistors share the patched cell (0.16 dB apart at typical). The shorted
+it, since the model and the transistors share the patched cell (0.15 dB apart at typical). The shorted
 degeneration also moves the model. At typical it gives 37.7 dB of gain, an IIP3 of -16.8 dBm and a 1 dB point
 of -26.0 dBm, and the composed model still agrees with the transistors within 0.11 dB (`signoff sim
 signoff/rxfe.toml model --corner typical` on an export of 887b1d0 with the fault's patch applied, extracted
@@ -140,9 +151,13 @@ Figures that the rows do not judge, from the same runs:
 
 | figure | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|
-| offset before trim (code 1000000), 3 mismatch samples | not run | -33.5 mV (slow_hot) | extracted | `cal` |
-| receive-ready time in cal (40 MHz IF) | not run | 88.2 ns (slow_hot) | extracted | `cal` |
-| supply power, LO 2 GHz | 24.5 mW | 30.3 mW (fast_cold) | extracted | `conv` |
+| I offset before trim (code 1000000), 3 mismatch samples | not run | -33.5 mV (slow_hot) | extracted | `cal` |
+| Q offset before trim (code 1000000), the same runs | not run | -21.9 mV (slow_cold) | extracted | `cal` |
+| receive-ready time of I in cal (40 MHz IF) | not run | 85.1 ns (slow_cold) | extracted | `cal` |
+| supply power, LO 2 GHz | 24.5 mW | 30.2 mW (fast_cold) | extracted | `conv` |
+| phase error of Q against I from quadrature, LO 2.0 GHz | +0.077 deg | +0.574 deg (slow_cold) | extracted | `conv` |
+| gain of Q less I, LO 2.0 GHz | +0.057 dB | +0.107 dB (slow_cold) | extracted | `conv` |
+| phase error and gain of Q less I, 3 mismatch samples, LO 2.0 GHz | -0.822 deg, +0.141 dB (sample 3) | typical only | extracted | `conv` |
 | smallest vdd less a mirror-set NMOS gate | 0.446 V | 0.261 V (slow_cold) | extracted | `loop` |
 | I and Q TIA input common mode | 0.366 V, 0.366 V | 0.263 V, 0.263 V (slow_hot) | extracted | `loop` |
 | transconductor drain swing at -40 dBm, LO 0.4 GHz | 66 mV pp | 78 mV pp (fast_cold) | extracted | `conv` |
@@ -231,23 +246,26 @@ own tests (`tests/model_fit_test.tcl`). `doc/notes/model-gain-fitted-to-its-own-
 | figure | typical | slow_cold | slow_hot | fast_cold | from |
 |---|---|---|---|---|---|
 | LNA gain to the transconductor gates, `lna_gain_db` (dB) | 16.927 | 17.410 | 16.185 | 17.499 | extracted LNA, .ac |
-| path gain, gates to output, `path_gain_db` (dB) | 9.432 | 8.996 | 9.498 | 8.759 | transistors, clocked |
-| model gain, `gain_model_db` (dB) | 26.357 | 26.405 | 25.680 | 26.256 | model, composed |
-| channel gain, `gain_transistors_db` (dB) | 26.296 | 26.337 | 25.624 | 26.241 | transistors, extracted LNA, conv deck |
-| model less transistors, `gain_error_db` (dB) | +0.061 | +0.067 | +0.057 | +0.016 | row model_gain |
+| path gain, gates to output, `path_gain_db` (dB) | 9.443 | 8.997 | 9.500 | 8.783 | transistors, clocked |
+| model gain, `gain_model_db` (dB) | 26.368 | 26.405 | 25.683 | 26.280 | model, composed |
+| channel gain, `gain_transistors_db` (dB) | 26.302 | 26.337 | 25.623 | 26.261 | transistors, extracted LNA, conv deck |
+| model less transistors, `gain_error_db` (dB) | +0.066 | +0.068 | +0.059 | +0.019 | row model_gain |
 | port resistance, `rin_ohm` (ohm) | 62.97 | 64.51 | 70.91 | 55.96 | extracted LNA, .ac |
 | TIA pole, `fpole_mhz` (MHz) | 155.1 | 142.8 | 109.8 | 218.7 | transistors, .ac |
-| third-order term, `c3_per_v2` (1/V^2) | -18.06 | -19.46 | -22.55 | -15.10 | transistors, extracted LNA, clocked |
-| fifth-order term, `c5_per_v4` (1/V^4) | -2784 | -6337 | -5003 | -1974 | the same |
-| 1 dB point, `p1db_dbm` (dBm) | -14.02 | -15.33 | -15.60 | -12.79 | model |
-| transistors' compression there, `p1db_compression_db` (dB) | 1.025 | 1.032 | 1.017 | 1.028 | transistors, extracted LNA |
+| third-order term, `c3_per_v2` (1/V^2) | -16.24 | -18.58 | -20.54 | -15.89 | transistors, extracted LNA, clocked |
+| fifth-order term, `c5_per_v4` (1/V^4) | -3227 | -6510 | -5411 | -1817 | the same |
+| 1 dB point, `p1db_dbm` (dBm) | -14.02 | -15.31 | -15.54 | -12.79 | model |
+| transistors' compression there, `p1db_compression_db` (dB) | 1.019 | 1.031 | 1.019 | 1.037 | transistors, extracted LNA |
 | two-tone level, `twotone_dbm` (dBm) | -40 | -45 | -45 | -40 | model |
-| fifth-order share of the product, `iip3_fifth_share_db` (dB) | 0.069 | 0.047 | 0.035 | 0.053 | model |
-| IIP3 from the polynomial, `iip3_formula_dbm` (dBm) | -2.30 | -2.70 | -3.69 | -1.04 | model terms |
-| IIP3 from the record, `iip3_dbm` (dBm) | -2.30 | -2.70 | -3.69 | -1.05 | model |
+| fifth-order share of the product, `iip3_fifth_share_db` (dB) | 0.089 | 0.051 | 0.041 | 0.046 | model |
+| IIP3 from the polynomial, `iip3_formula_dbm` (dBm) | -1.85 | -2.50 | -3.28 | -1.26 | model terms |
+| IIP3 from the record, `iip3_dbm` (dBm) | -1.85 | -2.51 | -3.29 | -1.26 | model |
 
-These come from the model bench in the CI run of commit 94e0860. The model's gain is the sum of the first two
-rows, and the channel gain comes from separate runs of the whole channel.
+These come from the model bench in the CI run of commit 7af435f. The model's gain is the sum of the first two
+rows, and the channel gain comes from separate runs of the whole channel. Against the CI run of 94e0860, where
+the comparator clock ran through reception, the third-order term shrank by 0.9 to 2.0 per V^2 at typical,
+slow_cold and slow_hot, and the IIP3 rose by 0.19 to 0.45 dB there. At fast_cold the term grew by 0.8 per V^2
+and the IIP3 fell by 0.21 dB (`doc/notes/model-terms-comparator-kickback.md`).
 
 The model's IIP3 is checked against a two-tone on the transistors outside CI (`make twotone`, `doc/twotone.md`,
 commit 94e0860, extracted LNA). At the specification's tones the transistors' two products are unequal, and
@@ -266,12 +284,13 @@ tones; at the specification's tones the slope stays bent with the clock held, fo
 
 The SAR logic has a command bench of its own, `logic` (`benches/logic.tcl`), which no analog corner bears on.
 It builds a Verilator testbench (`benches/logic_bench.cpp`) and an Icarus reset test (`benches/logic_reset.sv`)
-from `rtl/` and prints two figures. On this tree both are 0, and the bench takes about 7 s.
+from `rtl/` and prints three figures. On this tree all three are 0, and the bench takes about 7 s.
 
 | figure | row | counts |
 |---|---|---|
 | `logic.failures` | logic_bench | failed checks of the Verilator testbench |
 | `logic.unknown_outputs` | logic_reset | output bits that are X or Z in Icarus once reset has been asserted |
+| `logic.wrong_searches` | logic_restart | searches of the Icarus reset test, each after a reset and one after done with the clocks stopped, that end without done or on a code other than the answer |
 
 The testbench drives the d_cosim wrapper, so the vector order is checked along with the search. Its channel
 model puts offset + 1 mV x (code - 64) on each output, and each comparator is high when its output lies above
@@ -355,8 +374,8 @@ from the last `signoff run`. `make datasheet-data` runs the datasheet's sweeps a
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff/rxfe.limits.toml` and `signoff/lna.limits.toml` are locked copies of the specification's corners and
-limits and are never edited here. The project's own rows (ready, cmp_resolve, p1db_agreement and mute) are in
-`signoff/rxfe.toml`. The layout scripts are Tcl, except `layout/extblock.py` and `layout/lna_png.py`, which use
+limits and are never edited here. The project's own rows (ready, cmp_resolve, p1db_agreement, mute, offset_q,
+clock_stop, gain_q, image_rejection, image_rejection_mismatch and logic_restart) are in `signoff/rxfe.toml`. The layout scripts are Tcl, except `layout/extblock.py` and `layout/lna_png.py`, which use
 KLayout's Python module because KLayout has no Tcl interface.
 
 ## Layout of the repository

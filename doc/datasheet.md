@@ -1,13 +1,13 @@
 # rxfe datasheet
 
 rxfe is a self-calibrating wideband zero-IF downconverter front end for IHP SG13G2 (sg13_lv devices). It takes
-0.4 to 2.0 GHz at a 50 ohm input and delivers a differential I output at baseband with at least 20 dB of voltage
-conversion gain. A noise-cancelling balun LNA drives source-degenerated transconductors for I and Q, which feed
-four-switch passive mixers on a 25% four-phase LO. Each mixer works into the virtual ground of an RC-feedback TIA
-on a two-stage Miller OTA. At start-up a 7-bit current DAC at the I TIA input is set by a successive-approximation
-search on the decisions of a StrongARM comparator, and the LNA stays muted until the search is done. The Q
-transconductor, mixer and TIA are built like the I ones and load the LNA, so every I figure is taken with the
-real load. The Q DAC is held at 1000000.
+0.4 to 2.0 GHz at a 50 ohm input and delivers differential I and Q outputs at baseband, each with at least 20 dB
+of voltage conversion gain. A noise-cancelling balun LNA drives source-degenerated transconductors for I and Q,
+which feed four-switch passive mixers on a 25% four-phase LO. Each mixer works into the virtual ground of an
+RC-feedback TIA on a two-stage Miller OTA. At start-up a 7-bit current DAC at each TIA input is set by a
+successive-approximation search on the decisions of a StrongARM comparator on that TIA's output. Both searches
+run on one clock and end together, and the LNA stays muted until they are done. Done also stops both
+comparators' clocks, so nothing switches at 40 MHz during reception.
 
 The SAR logic (`rtl/sar_cal.sv`) is delivered beside the analog channel and drives its code and done inputs.
 
@@ -19,13 +19,14 @@ The channel is the subcircuit `rxfe` in `cells/rxfe.spice`.
 |---|---|---|
 | rfin | input | RF input, 50 ohm, 0.4 to 2.0 GHz, AC-coupled inside the LNA |
 | lo0, lo90, lo180, lo270 | input | four-phase LO, 25% duty, 0 to vdd (lo0 and lo180 drive the I mixer, lo90 and lo270 the Q mixer) |
-| clk | input | calibration clock, 40 MHz, 0 to vdd (the comparator decides while it is low) |
+| clk | input | calibration clock, 40 MHz, 0 to vdd (the comparators decide while it is low) |
 | ibias | input | bias current, 100 uA into the pin |
-| d6 to d0 | input | offset DAC code from the SAR logic, d6 first. Mid-scale is 1000000, and a higher code steers more current into the I TIA input ifip |
-| done | input | LNA enable from the SAR logic, low to mute the LNA |
-| cmp | output | comparator decision, high when outip is above outin at the last clock |
+| di6 to di0 | input | I offset DAC code from the SAR logic, di6 first. Mid-scale is 1000000, and a higher code steers more current into the I TIA input ifip |
+| dq6 to dq0 | input | Q offset DAC code, the same way into the Q TIA input ifqp |
+| done | input | from the SAR logic: low mutes the LNA and runs both comparator clocks, high enables the LNA and holds both comparators in precharge |
+| cmpi, cmpq | output | comparator decisions, high when outip is above outin (outqp above outqn) at the last clock |
 | outip, outin | output | I output, differential, common mode near vdd/2 |
-| outqp, outqn | output | Q output, built like I, its DAC held at 1000000 |
+| outqp, outqn | output | Q output, differential, leading I by 90 degrees when the RF lies above the LO |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
@@ -33,11 +34,11 @@ The SAR logic has the ports below.
 
 | port | direction | function |
 |---|---|---|
-| clk | input | taken from the comparator's buffered clock (`xcmpi.clkbuf`), so logic and comparator see the same edge |
-| rst_n | input | asynchronous reset, active low, which parks the code at 1000000 |
-| cmp | input | comparator decision |
-| d[6:0] | output | DAC code |
-| done | output | asserted after the seventh decision, then held |
+| clk | input | taken from the I comparator's buffered clock (`xcmpi.clkbuf`), so logic and comparator see the same edge; it stops high while done is high |
+| rst_n | input | asynchronous reset, active low, which parks both codes at 1000000 and clears done |
+| cmpi, cmpq | input | comparator decisions |
+| di[6:0], dq[6:0] | output | DAC codes |
+| done | output | asserted after the seventh decision of both searches, then held |
 
 ## Operating conditions
 
@@ -69,7 +70,7 @@ schematic. "Model" means the Verilog-A model.
 
 | run | command | commit |
 |---|---|---|
-| CI | `.ci/run` on a clean clone with an empty HOME on two cores (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | 71fd6a0 |
+| CI | `.ci/run` on a clean clone with an empty HOME on two cores (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | 7af435f |
 | mismatch | `make mismatch`, the cal bench at slow_cold over 16 seeds (`doc/mismatch.md`) | 887b1d0 |
 | crossings | `make crossings`, each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) | 887b1d0 |
 | sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners | 887b1d0 |
@@ -77,38 +78,75 @@ schematic. "Model" means the Verilog-A model.
 | two-tone | `make datasheet-model`, the model bench at typical, with its two-tone record | 71fd6a0 |
 | band | `make twotone`, the transistor two-tone at LO 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners (`doc/twotone.md`); slow_cold at the specification's tones reran on a7dfbd3 after the 60-minute time-out, which a7dfbd3 raised | 94e0860 |
 
-Commit 887b1d0 has the circuits of 71fd6a0. The two commits after it changed the model's two-tone record,
-left the LNA dummies whose terminals are all on vss out of the merged netlist, and put the cmp bench on the
-trapezoidal rule at 50 ps, so the crossings' cmp table comes from gear at 10 ps. The CI run of 94e0860, whose
-circuits are those of 71fd6a0 and which adds the rsil fault, read the same typical and worst figure in every row.
+Commits 887b1d0 and 94e0860 hold the channel before the Q search, with the Q DAC held at 1000000 and the
+comparator clock running through reception. Commit 7af435f adds the Q search, the comparator clocks that stop at
+done and the conv window of one IF period. The runs on the older commits are named as such wherever their
+figures appear.
 
 The worst corner is the one closest to the limit. Limits are the specification's unless marked as the
 project's own.
 
 | parameter | conditions | typical | worst corner | limit | netlist | run |
 |---|---|---|---|---|---|---|
-| conversion gain | LO 0.4 GHz, 10 MHz IF, -40 dBm | 27.02 dB | 26.42 dB (fast_cold) | at least 20 dB | extracted | CI |
-| conversion gain | LO 1.0 GHz | 26.30 dB | 25.62 dB (slow_hot) | at least 20 dB | extracted | CI |
-| conversion gain | LO 2.0 GHz | 24.30 dB | 22.57 dB (slow_hot) | at least 20 dB | extracted | CI |
+| conversion gain, I | LO 0.4 GHz, 10 MHz IF, -40 dBm | 27.02 dB | 26.43 dB (fast_cold) | at least 20 dB | extracted | CI |
+| conversion gain, I | LO 1.0 GHz | 26.30 dB | 25.62 dB (slow_hot) | at least 20 dB | extracted | CI |
+| conversion gain, I | LO 2.0 GHz | 24.22 dB | 22.56 dB (slow_hot) | at least 20 dB | extracted | CI |
+| conversion gain, Q | LO 0.4 GHz | 27.02 dB | 26.45 dB (fast_cold) | at least 20 dB (the project's own) | extracted | CI |
+| conversion gain, Q | LO 1.0 GHz | 26.31 dB | 25.63 dB (slow_hot) | at least 20 dB (the project's own) | extracted | CI |
+| conversion gain, Q | LO 2.0 GHz | 24.28 dB | 22.58 dB (slow_hot) | at least 20 dB (the project's own) | extracted | CI |
+| image rejection | LO 0.4 GHz, from Q against I over one IF period | 70.8 dB | 53.7 dB (slow_cold) | at least 30 dB (the project's own) | extracted | CI |
+| image rejection | LO 1.0 GHz | 66.7 dB | 48.3 dB (slow_cold) | at least 30 dB (the project's own) | extracted | CI |
+| image rejection | LO 2.0 GHz | 49.4 dB | 42.0 dB (slow_cold) | at least 30 dB (the project's own) | extracted | CI |
+| image rejection | LO 2.0 GHz, typical, 3 mismatch samples | 41.5, 45.9 and 39.3 dB | 39.3 dB (sample 3) | at least 30 dB (the project's own) | extracted | CI |
 | LNA noise figure | highest over 0.4 to 2.0 GHz, both transconductor pairs as load | 3.75 dB | 4.41 dB (slow_hot) | at most 5.0 dB | extracted | CI |
 | S11 | highest over 0.4 to 2.0 GHz | -8.15 dB | -7.98 dB (slow_hot) | at most -7 dB | extracted | CI |
-| supply power | LO 2.0 GHz, whole channel with the Q load | 24.53 mW | 30.26 mW (fast_cold), not judged | at most 36 mW | extracted | CI |
+| supply power | LO 2.0 GHz, whole channel, comparator clocks stopped | 24.47 mW | 30.15 mW (fast_cold), not judged | at most 36 mW | extracted | CI |
 | TIA differential loop phase margin | mixer in one conducting phase | 61.8 deg | 58.7 deg (fast_cold) | at least 55 deg | extracted | CI |
 | TIA common-mode loop phase margin | | 113.2 deg | 101.7 deg (fast_cold) | at least 45 deg | extracted | CI |
 | transconductor drain common-mode loop phase margin | | 66.4 deg | 60.6 deg (fast_cold) | at least 45 deg | extracted | CI |
 | TIA output common mode over vdd | 2 us after a 1 us supply ramp, and from outputs started at vdd | 0.529 | 0.496 (slow_cold) to 0.538 (fast_cold) | 0.4 to 0.6 | schematic | CI |
 | transconductor drain common mode over vdd | the same two runs | 0.597 | 0.592 (slow_hot) | 0.45 to 0.75 | schematic | CI |
-| residual offset after calibration | LO 1 GHz, -40 dBm tone at 1.040 GHz, 3 mismatch samples at slow_cold, slow_hot and fast_cold | not judged | 1.14 mV (slow_cold) | within 12 mV | extracted | CI |
-| offset before trim | code 1000000, the same samples | not judged | -33.5 mV (slow_hot) | printed only | extracted | CI |
-| search time | reset release to done, the same samples | not judged | 170.4 ns | at most 250 ns | extracted | CI |
-| comparator decision | 0.5 mV or less past its own offset, from the falling clock edge, the same corners and 3 samples | not judged | 2.95 ns (slow_hot) | at most 5 ns (the project's own) | schematic | CI |
-| residual offset after calibration | slow_cold, 16 seeds | | within 4.36 mV | within 12 mV | extracted | mismatch |
-| offset before trim | code 1000000, the same 16 seeds | | -38.0 mV, sigma 20.8 mV | printed only | extracted | mismatch |
-| calibrate, then receive | LO 1 GHz, tone at 1.010 GHz from the start | 26.32 dB | only typical is judged | at least 20 dB | extracted | CI |
-| residual offset after that sequence | | -0.01 mV | -0.06 mV (slow_cold) | within 12 mV | extracted | CI |
-| receive-ready time | done to the point after which the output stays within 1 mV of the fitted offset and tone | 75.7 ns | 122.4 ns (slow_cold) | at most 150 ns (the project's own) | extracted | CI |
-| tone while muted | Q output, against reception | -49.4 dB | -46.8 dB (slow_hot) | at most -30 dB (the project's own) | extracted | CI |
+| residual offset after calibration, I | LO 1 GHz, -40 dBm tone at 1.040 GHz, 3 mismatch samples at slow_cold, slow_hot and fast_cold | not judged | 2.86 mV (slow_hot) | within 12 mV | extracted | CI |
+| residual offset after calibration, Q | the same runs | not judged | -4.33 mV (fast_cold) | within 12 mV (the project's own) | extracted | CI |
+| offset before trim, I and Q | code 1000000, the same runs | not judged | -33.5 mV (I, slow_hot), -21.9 mV (Q, slow_cold) | printed only | extracted | CI |
+| search time | reset release to the common done, the same runs | not judged | 170.4 ns | at most 250 ns | extracted | CI |
+| clock stop | after done, deepest dip of either buffered comparator clock or highest rise of its tail gate, the same runs | not judged | 43.5 mV (slow_hot) | at most 0.1 V (the project's own) | extracted | CI |
+| comparator decision | 0.5 mV or less past its own offset, from the falling clock edge, the same corners and 3 samples | not judged | 2.69 ns (slow_cold) | at most 5 ns (the project's own) | schematic | CI |
+| residual offset after calibration, I | slow_cold, 16 seeds, before the Q search | | within 4.36 mV | within 12 mV | extracted | mismatch |
+| offset before trim, I | code 1000000, the same 16 seeds | | -38.0 mV, sigma 20.8 mV | printed only | extracted | mismatch |
+| calibrate, then receive | LO 1 GHz, tone at 1.010 GHz from the start, I output | 26.32 dB | only typical is judged | at least 20 dB | extracted | CI |
+| residual offset after that sequence, I | | -1.99 mV | -2.18 mV (slow_hot) | within 12 mV | extracted | CI |
+| receive-ready time | done to the point after which both outputs stay within 1 mV of the fitted offset and tone | 75.7 ns | 125.5 ns (slow_hot) | at most 150 ns (the project's own) | extracted | CI |
+| tone while muted | reset held, both codes at 1000000, worse of I and Q, against reception | -48.4 dB | -46.8 dB (slow_hot) | at most -30 dB (the project's own) | extracted | CI |
 | drawn LNA noise figure | `signoff/lna.toml`, highest over 0.4 to 2.0 GHz, both transconductor pairs as load, Magic's netlist | 3.75 dB | 4.42 dB (slow_hot) | at most 5.0 dB | extracted | CI |
+
+The conv bench settles for 30 ns and then reads gain, power and the balance over one whole IF period (100 ns).
+The image rejection comes from the amplitude ratio g of Q to I and the phase error p of Q against I from
+quadrature (its sign set by the side of the LO, positive when the outputs lie more than 90 degrees apart), as
+10 log((1 + 2 g cos p + g^2) / (1 - 2 g cos p + g^2)). The balance behind each figure is given below.
+
+| LO | corner | Q less I | phase error | image rejection |
+|---|---|---|---|---|
+| 0.4 GHz | typical | +0.005 dB | +0.000 deg | 70.8 dB |
+| 0.4 GHz | slow_cold | +0.036 dB | -0.002 deg | 53.7 dB |
+| 0.4 GHz | slow_hot | +0.001 dB | -0.003 deg | 86.5 dB |
+| 0.4 GHz | fast_cold | +0.013 dB | -0.011 deg | 62.4 dB |
+| 1.0 GHz | typical | +0.008 dB | +0.007 deg | 66.7 dB |
+| 1.0 GHz | slow_cold | +0.065 dB | +0.112 deg | 48.3 dB |
+| 1.0 GHz | slow_hot | +0.000 dB | -0.004 deg | 87.3 dB |
+| 1.0 GHz | fast_cold | +0.024 dB | +0.030 deg | 57.0 dB |
+| 2.0 GHz | typical | +0.057 dB | +0.077 deg | 49.4 dB |
+| 2.0 GHz | slow_cold | +0.107 dB | +0.574 deg | 42.0 dB |
+| 2.0 GHz | slow_hot | +0.020 dB | +0.312 deg | 50.6 dB |
+| 2.0 GHz | fast_cold | +0.033 dB | +0.254 deg | 50.7 dB |
+| 2.0 GHz | typical, sample 1 | +0.135 dB | +0.357 deg | 41.5 dB |
+| 2.0 GHz | typical, sample 2 | -0.001 dB | -0.582 deg | 45.9 dB |
+| 2.0 GHz | typical, sample 3 | +0.141 dB | -0.822 deg | 39.3 dB |
+
+Without mismatch the phase error grows with the LO frequency and is largest at slow_cold and 2.0 GHz, where
+0.57 deg is about 0.8 ps of the LO period. It is the circuit's, not the time step's: a copy of the conv deck at
+5 ps steps on gear with reltol 1e-4 read 0.46 deg, +0.090 dB and 43.7 dB there (`signoff sim` at slow_cold and
+LO 2.0 GHz on the circuits of 7af435f, outside CI). The drawn LO and mixer core will set this figure again.
 
 The cal and chan benches read offset and gain only from 150 ns after done, the receive-ready time that the
 channel is allowed.
@@ -139,10 +177,10 @@ model's own 1 dB point.
 
 | parameter | conditions | typical | worst corner | limit | netlist | run |
 |---|---|---|---|---|---|---|
-| IIP3 | tones at 1005 and 1006 MHz, LO 1 GHz, worse side, at the level in the next table | -2.30 dBm | -3.69 dBm (slow_hot) | at least -10 dBm (stretch -6 dBm) | model | CI |
-| input 1 dB compression point | LO 1 GHz, tone at 1.010 GHz | -14.02 dBm | -15.60 dBm (slow_hot) | at least -16 dBm (stretch) | model | CI |
-| model gain less the transistors' | LO 1 GHz, -40 dBm | +0.061 dB | +0.067 dB (slow_cold) | within 1 dB | model against extracted | CI |
-| compression at the model's 1 dB point | LO 1 GHz, tone at 1.010 GHz | 1.025 dB | 1.032 dB (slow_cold) | 0.9 to 1.1 dB (the project's own) | extracted | CI |
+| IIP3 | tones at 1005 and 1006 MHz, LO 1 GHz, worse side, at the level in the next table | -1.85 dBm | -3.29 dBm (slow_hot) | at least -10 dBm (stretch -6 dBm) | model | CI |
+| input 1 dB compression point | LO 1 GHz, tone at 1.010 GHz | -14.02 dBm | -15.54 dBm (slow_hot) | at least -16 dBm (stretch) | model | CI |
+| model gain less the transistors' | LO 1 GHz, -40 dBm | +0.066 dB | +0.068 dB (slow_cold) | within 1 dB | model against extracted | CI |
+| compression at the model's 1 dB point | LO 1 GHz, tone at 1.010 GHz | 1.019 dB | 1.037 dB (fast_cold) | 0.9 to 1.1 dB (the project's own) | extracted | CI |
 
 The composed gain is set beside the transistors' at each corner below. The LNA gain comes from .ac of the
 extracted LNA, the path gain from one clocked transconductor, mixer and TIA, and their sum is the model's gain.
@@ -150,13 +188,18 @@ The channel gain is the conv deck's, a separate run of the whole channel with th
 
 | corner | LNA gain (dB) | path gain (dB) | model gain (dB) | channel gain, transistors (dB) | difference (dB) | two-tone level (dBm) | IIP3 (dBm) | 1 dB point (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 16.927 | 9.432 | 26.357 | 26.296 | +0.061 | -40 | -2.30 | -14.02 |
-| slow_cold | 17.410 | 8.996 | 26.405 | 26.337 | +0.067 | -45 | -2.70 | -15.33 |
-| slow_hot | 16.185 | 9.498 | 25.680 | 25.624 | +0.057 | -45 | -3.69 | -15.60 |
-| fast_cold | 17.499 | 8.759 | 26.256 | 26.241 | +0.016 | -40 | -1.05 | -12.79 |
+| typical | 16.927 | 9.443 | 26.368 | 26.302 | +0.066 | -40 | -1.85 | -14.02 |
+| slow_cold | 17.410 | 8.997 | 26.405 | 26.337 | +0.068 | -45 | -2.51 | -15.31 |
+| slow_hot | 16.185 | 9.500 | 25.683 | 25.623 | +0.059 | -45 | -3.29 | -15.54 |
+| fast_cold | 17.499 | 8.783 | 26.280 | 26.261 | +0.019 | -40 | -1.26 | -12.79 |
 
 All of these come from the model bench in run CI. The LNA gain is extracted, the path gain is transistors with
-every block as its schematic, the channel gain is extracted, and IIP3 and the 1 dB point are the model's.
+every block as its schematic, the channel gain is extracted, and IIP3 and the 1 dB point are the model's. The
+model's channel runs still read a 40 ns window after 30 ns of settling. With the comparator clocks stopped the
+third-order term went from -18.06 to -16.24 per V^2 at typical and from -15.10 to -15.89 at fast_cold against
+the CI run of 94e0860, and the IIP3 moved by -0.21 (fast_cold) to +0.45 dB (typical). The running
+comparator's kickback, which a 40 ns window does not average out, is the likely cause. It was not run down on
+its own (`doc/notes/model-terms-comparator-kickback.md`).
 
 ### Linearity on transistors
 
@@ -221,24 +264,31 @@ After the supply comes up the bias, the transconductor drain loops and the TIA c
 own. The startup bench ramps vdd from zero in 1 us and reads both common modes 2 us later, and again with the TIA
 outputs started at vdd, which is the state that a PMOS input pair could otherwise stay in.
 
-While rst_n is low the code is 1000000 and done is low, so the LNA is muted. Two small switches pull the CS and CG
+While rst_n is low both codes are 1000000 and done is low, so the LNA is muted and both comparators are clocked. Two small switches pull the CS and CG
 gates to vss, while the LO, the transconductors, the mixers and the TIAs run as they do in reception. The channel
 therefore settles to the offset that will stay, with the antenna connected but the received signal held out. In
 the benches rst_n is released 30 ns after time zero with the LO and a -40 dBm tone already running.
 
-The search takes one bit per period of the 40 MHz clock. The logic samples the comparator on the rising edge of
-the clock and sets the next bit, and the TIA then settles for the high half of the period (12.5 ns) before the
-comparator decides while the clock is low. A high decision (outip above outin) clears the bit under trial. The
-first rising edge after reset release takes the decision on d6, and done rises on the edge of the seventh decision,
-six clock periods later. The code then holds until the next reset. The search time therefore depends on where
-reset release falls in the clock period. The benches release it 20 ns before a rising edge.
+The two searches take one bit per period of the 40 MHz clock, side by side. The logic samples both comparators
+on the rising edge of the clock and sets the next bit of each code, and each TIA then settles for the high half of
+the period (12.5 ns) before its comparator decides while the clock is low. A high decision (outip above outin, or
+outqp above outqn) clears the bit under trial in that output's code. The first rising edge after reset release
+takes the decisions on di6 and dq6, and done rises on the edge of the seventh decision, six clock periods later.
+The codes then hold until the next reset. The search time therefore depends on where reset release falls in the
+clock period. The benches release it 20 ns before a rising edge.
+
+Done rises about 0.15 ns after a rising clock edge, while the clock is high, and from then on each comparator's
+clock buffer holds its buffered clock high. The latches rest in precharge, the logic sees no more edges, and
+nothing switches at 40 MHz during reception. In the cal runs the buffered clocks dip by at most 43.5 mV after
+done, and the tail gates rise by at most 5.3 mV (run CI). A reset clears done at once, and the clocks then
+follow clk again. If clk is low at that moment the buffered clock falls, which is no edge that the logic takes.
 
 | event | time | run |
 |---|---|---|
-| rst_n rises, code 1000000, LNA muted | 0 | |
-| first decision (d6) | first rising clock edge, 20 ns in the benches | |
-| done rises, LNA enabled | 170.4 ns after rst_n, the longest of the cal samples | CI |
-| ready to receive | 75.7 ns after done at typical, 122.4 ns at slow_cold, 112.1 ns at slow_hot | CI |
+| rst_n rises, both codes 1000000, LNA muted | 0 | |
+| first decisions (di6, dq6) | first rising clock edge, 20 ns in the benches | |
+| done rises, LNA enabled, comparator clocks stopped | 170.4 ns after rst_n, the longest of the cal samples | CI |
+| both outputs ready to receive | 75.7 ns after done at typical, 122.3 ns at slow_cold, 125.5 ns at slow_hot, 71.7 ns at fast_cold | CI |
 
 When done rises the LNA gates come back to their bias and the LNA outputs step back to their reception level. Two
 holds keep the outputs near that level while muted and each lets go only once its own device carries 60% of its
