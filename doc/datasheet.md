@@ -146,7 +146,7 @@ quadrature (its sign set by the side of the LO, positive when the outputs lie mo
 Without mismatch the phase error grows with the LO frequency and is largest at slow_cold and 2.0 GHz, where
 0.57 deg is about 0.8 ps of the LO period. It is the circuit's, not the time step's: a copy of the conv deck at
 5 ps steps on gear with reltol 1e-4 read 0.46 deg, +0.090 dB and 43.7 dB there (`signoff sim` at slow_cold and
-LO 2.0 GHz on the circuits of 7af435f, outside CI). The drawn LO and mixer core will set this figure again.
+LO 2.0 GHz on the circuits of 7af435f, outside CI).
 
 The cal and chan benches read offset and gain only from 150 ns after done, the receive-ready time that the
 channel is allowed.
