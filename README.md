@@ -200,12 +200,13 @@ the startup bench. The longest run (the rsil fault's model run at fast_cold, 5.7
 minutes aimed at for one run, and the whole CI is within the 100 minutes kept for two cores, but 11 minutes
 over the 30 minutes that the specification aims CI at, which stands in `signoff/pending`.
 
-At the crossings of the ranges (`make crossings`, `doc/crossings.md`, commit 887b1d0, whose circuits are those of
-this tree) every block works. The lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO
+At the crossings of the ranges (`make crossings`, `doc/crossings.md`, commit 887b1d0, before the Q search and
+the clock stop, I figures only) every block works. The lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO
 2.0 GHz), and the lowest TIA phase margin is 55.4 deg (ss, 1.08 V, -40 C, bcs passives), where Rf is lowest. The
 LNA noise figure at ss, 1.08 V, 105 C with bcs passives is 5.02 dB, which misses the specification's 5.0 dB and
 stands in `signoff/pending`. Over 16 mismatch samples at slow_cold (`make mismatch`, `doc/mismatch.md`, the same
-commit) the residual offset stays within 4.4 mV, and every sample ran.
+commit, I only) the residual offset stays within 4.4 mV, and every sample ran. Neither was run again on this tree,
+so the Q offset, the Q gain and the image rejection have no crossing or 16-seed figures yet.
 
 A bench run is `signoff sim signoff/rxfe.toml BENCH --corner CORNER` on this tree.
 

@@ -148,6 +148,11 @@ Without mismatch the phase error grows with the LO frequency and is largest at s
 5 ps steps on gear with reltol 1e-4 read 0.46 deg, +0.090 dB and 43.7 dB there (`signoff sim` at slow_cold and
 LO 2.0 GHz on the circuits of 7af435f, outside CI).
 
+The residual offsets are read with the comparator clocks stopped, so they hold whatever the comparators saw
+during the search and the outputs no longer carry, such as the mean of their kickback. The channel without
+mismatch ends the chan sequence at -1.7 to -2.2 mV on I against -0.06 to -0.01 mV in the CI run of 94e0860, when
+the clock ran through the late window too.
+
 The cal and chan benches read offset and gain only from 150 ns after done, the receive-ready time that the
 channel is allowed.
 
@@ -161,10 +166,11 @@ an estimate from .noise and is not given here.
 ### Crossings of the ranges
 
 The locked corners pair slow transistors with slow passives. At the crossings that the ranges allow
-(`doc/crossings.md`, run crossings, extracted) the lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs
-passives, LO 2.0 GHz), and the lowest TIA loop phase margin 55.4 deg (ss, 1.08 V, -40 C, bcs passives, where
-Rf is lowest). The LNA noise figure at ss, 1.08 V, 105 C with bcs passives is 5.02 dB, which misses the
-specification's 5.0 dB and stands in `signoff/pending` (`doc/notes/lna-nf-ss-hot-bcs.md`).
+(`doc/crossings.md`, run crossings, extracted, before the Q search and with I figures only) the lowest conversion
+gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO 2.0 GHz), and the lowest TIA loop phase margin 55.4 deg
+(ss, 1.08 V, -40 C, bcs passives, where Rf is lowest). The LNA noise figure at ss, 1.08 V, 105 C with bcs
+passives is 5.02 dB, which misses the specification's 5.0 dB and stands in `signoff/pending`
+(`doc/notes/lna-nf-ss-hot-bcs.md`).
 
 ### Model
 
