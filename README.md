@@ -165,40 +165,43 @@ Figures that the rows do not judge, from the same runs:
 
 ## Run time
 
-The CI run of 94e0860 took 41 minutes on two cores. A second run, on c63d3ed, whose changes from 94e0860 lie
-outside CI, took 45.9 minutes (87.3 core-minutes) with a two-tone run on the other six cores. Each bench's runs are single-threaded and signoff runs two
-at a time there. The table gives the sum of each bench's run times in that run (`make core-minutes`, from the
-times of each run's deck and log), and the longest of its runs.
+The CI run of 7af435f took 51 minutes on two cores (`taskset -c 0,1`, from the clone to the last line), with a
+two-tone run on the other six cores. Each bench's runs are single-threaded and signoff runs two at a time there.
+The table gives the sum of each bench's run times in that run (`make core-minutes`, from the times of each run's
+deck and log), and the longest of its runs.
 
 | bench | runs | core-minutes | longest run (min) |
 |---|---|---|---|
-| rxfe cal | 9 | 24.4 | 3.2 |
-| rxfe chan | 4 | 13.9 | 3.9 |
-| rxfe model | 4 | 10.4 | 3.0 |
-| rxfe conv | 12 | 6.8 | 1.0 |
+| rxfe cal | 9 | 24.7 | 3.1 |
+| rxfe chan | 4 | 18.3 | 5.3 |
+| rxfe conv | 15 | 17.6 | 1.9 |
+| rxfe model | 4 | 10.9 | 3.1 |
+| rxfe flow | 1 | 1.0 | 1.0 |
 | rxfe cmp | 9 | 0.9 | 0.1 |
-| rxfe flow | 1 | 0.6 | 0.6 |
-| rxfe startup | 4 | 0.4 | 0.1 |
-| rxfe loop | 4 | 0.4 | 0.1 |
+| rxfe loop | 4 | 0.7 | 0.4 |
+| rxfe startup | 4 | 0.5 | 0.1 |
 | rxfe lna | 4 | 0.2 | 0.1 |
 | rxfe logic | 1 | 0.1 | 0.1 |
-| rxfe fault gm_degeneration_rsil, model | 4 | 18.2 | 5.7 |
-| rxfe fault cmfb_inputs_swapped, startup | 4 | 0.7 | 0.3 |
-| rxfe fault gm_degeneration_shorted, startup | 4 | 0.8 | 0.3 |
+| rxfe fault gm_degeneration_rsil, model | 4 | 20.3 | 6.0 |
+| rxfe fault cmfb_inputs_swapped, startup | 4 | 0.9 | 0.3 |
+| rxfe fault gm_degeneration_shorted, startup | 4 | 0.9 | 0.4 |
+| rxfe fault sar_q_reads_i, logic | 1 | 0.2 | 0.2 |
 | rxfe fault sar_done_early, logic | 1 | 0.1 | 0.1 |
-| lna lna | 4 | 0.2 | 0.1 |
-| total | | 78.1 | |
+| lna lna | 4 | 0.3 | 0.1 |
+| total | | 97.8 | |
 
-The rsil fault's model runs take 18.2 core-minutes against 10.4 for the clean model: 4.9 to 5.7 minutes at
-typical, slow_hot and fast_cold against 2.4 to 3.0, and 2.6 minutes at slow_cold as on the clean tree. Its
-fast_cold run, 5.7 minutes, is the longest run of CI. The cause of the longer runs was not looked into.
+Against the CI run of 94e0860 (78.1 core-minutes, 41 minutes) the Q search added 20 core-minutes. The conv runs
+read one whole IF period (130 ns in place of 70 ns) and three mismatch samples at typical and LO 2.0 GHz for the
+image rejection (+10.8). The chan bench reads the muted tone in a run of its own, 130 ns with reset held (+4.4).
+The rsil fault's model run at fast_cold, 6.0 minutes, is the longest run of CI. Its model runs take 20.3
+core-minutes against 10.9 for the clean model, and the cause of the longer runs was not looked into.
 
 What made it fit is in `doc/notes/ci-two-cores.md`: the LNA's fingers merged with m, the channel transients on
 the trapezoidal rule with steps of at most 20 ps, the spare comparator moved out of the cal bench into its own
 short bench, the late windows of cal and chan started at the ready limit, and the transconductor fault aimed at
-the startup bench. The longest run (the rsil fault's model run at fast_cold, 5.7 minutes) is within the 10
-minutes aimed at for one run, and the whole CI is within the 100 minutes kept for two cores, but 11 minutes
-over the 30 minutes that the specification aims CI at, which stands in `signoff/pending`.
+the startup bench. The longest run is within the 10 minutes aimed at for one run, and the whole CI is within the
+100 minutes kept for two cores, but 21 minutes over the 30 minutes that the specification aims CI at, which
+stands in `signoff/pending`.
 
 At the crossings of the ranges (`make crossings`, `doc/crossings.md`, commit 887b1d0, before the Q search and
 the clock stop, I figures only) every block works. The lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO
