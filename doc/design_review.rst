@@ -245,12 +245,12 @@ the IIP2 trim), so their fixes stand in the plan and no run covers them yet.
        with known-answer tests in ``tests/linefit_test.tcl``), 200 ns of settling, a window of whole periods, and
        the slope of both products between two levels at slow_cold. The clock lines that the review did not
        name are in ``doc/notes/twotone-clock-lines.md``. The IIP2 tone placement comes with the IIP2 bench.
-     - ``make twotone`` on 94e0860 (``doc/twotone.md``, extracted LNA): at slow_cold both products rise 2.91
-       to 3.18 dB per dB at LO 0.4 and 1.0 GHz, so those figures stand. At 2.0 GHz (2.04 and -0.21 dB per dB)
-       and at the specification's tones (4.15 and 2.71 dB per dB) they do not. At 2.0 GHz the running comparator
-       clock leaves a line of tens of microvolts that hardly moves with the tones; at the specification's tones
-       the slope stays bent with the clock held, for a reason not yet found. The bound and the runs that tried
-       to lower the line are in ``doc/notes/twotone-floor-2ghz.md``.
+     - ``make twotone`` on 7af435f (``doc/twotone.md``, extracted LNA, comparator clocks stopped at done): at
+       slow_cold both products rise 2.84 to 3.33 dB per dB at LO 0.4 and 1.0 GHz, so those figures stand. At
+       2.0 GHz (2.51 and 1.09 dB per dB) and at the specification's tones (4.05 and 2.70 dB per dB) they do not.
+       The line that the running comparator clock left at 2.0 GHz on 94e0860 has gone (IM2 0.4 to 7.9 uV against
+       30 to 45 uV); the residual at slow_cold and 2.0 GHz and the bent slope at the specification's tones were
+       not run down (``doc/notes/twotone-floor-2ghz.md``).
    * - U5
      - Image rejection computed with the phase between the outputs in place of the phase error gives about
        0 dB for every channel (1.01 and 1 degree read -0.15 dB for 40.0 dB).

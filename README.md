@@ -272,17 +272,18 @@ slow_cold and slow_hot, and the IIP3 rose by 0.19 to 0.45 dB there. At fast_cold
 and the IIP3 fell by 0.21 dB (`doc/notes/model-terms-comparator-kickback.md`).
 
 The model's IIP3 is checked against a two-tone on the transistors outside CI (`make twotone`, `doc/twotone.md`,
-commit 94e0860, extracted LNA). At the specification's tones the transistors' two products are unequal, and
-their worse side lies 0.47 (typical) to 1.83 dB (slow_cold) under the model, at -2.77, -4.53, -4.87 and
--2.21 dBm at typical, slow_cold, slow_hot and fast_cold. The model is memoryless and gives equal sides, so this
-is stated as a limit of the model (`doc/notes/model-iip3-unequal-sides.md`). Across the band, with tones at
-LO + 22.5 and 30 MHz, the transistors' IIP3 stays between -5.60 dBm (slow_hot, 2.0 GHz) and 0.14 dBm
-(fast_cold, 1.0 GHz). At slow_cold, where the bench reads the slope between -35 and -29 dBm, the figures at
-0.4 and 1.0 GHz stand, and those at 2.0 GHz and at the specification's tones do not. At 2.0 GHz the running
-comparator clock leaves a line of tens of microvolts on the products and on IM2 that hardly moves with the
-tones; at the specification's tones the slope stays bent with the clock held, for a reason not yet found
-(`doc/notes/twotone-floor-2ghz.md`). The bench's line fit (`benches/linefit.tcl`) has its own tests
-(`tests/linefit_test.tcl`).
+commit 7af435f, extracted LNA). At the specification's tones the transistors' two products are unequal, and
+their worse side lies 0.09 (typical) to 1.82 dB (slow_cold) under the model at three corners and 0.47 dB above
+it at fast_cold, at -1.94, -4.33, -3.88 and -0.79 dBm at typical, slow_cold, slow_hot and fast_cold. The model
+is memoryless and gives equal sides, so this is stated as a limit of the model
+(`doc/notes/model-iip3-unequal-sides.md`). Across the band, with tones at LO + 22.5 and 30 MHz, the transistors'
+IIP3 stays between -4.48 dBm (slow_hot, 0.4 GHz) and 0.73 dBm (fast_cold, 2.0 GHz). At slow_cold, where the
+bench reads the slope between -35 and -29 dBm, the figures at 0.4 and 1.0 GHz stand, and those at 2.0 GHz and
+at the specification's tones do not. Since the comparator clocks stop at done, the line of tens of microvolts
+that the running clock left on the products at 2.0 GHz has gone, and the figures at 2.0 GHz rose by 3.0 to
+4.6 dB at the other three corners. The residual at slow_cold and 2.0 GHz and the bent slope at the
+specification's tones were not run down (`doc/notes/twotone-floor-2ghz.md`). The bench's line fit
+(`benches/linefit.tcl`) has its own tests (`tests/linefit_test.tcl`).
 
 ## Logic bench
 
@@ -368,7 +369,7 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 `doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
 `make fingers` compares the merged LNA netlist with Magic's, `make twotone` runs the transistor two-tone at LO
 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners and writes
-`doc/twotone.md` (about 7.6 core-hours, seven runs at a time), and `make layout-png`
+`doc/twotone.md` (about 6.5 core-hours on 7af435f, seven runs at a time by default), and `make layout-png`
 draws `doc/lna_layout.png`.
 `make flow` runs the flow script alone, outside its bench. `make core-minutes` prints the run-time table above
 from the last `signoff run`. `make datasheet-data` runs the datasheet's sweeps and writes their tables in

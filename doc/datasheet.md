@@ -73,10 +73,10 @@ schematic. "Model" means the Verilog-A model.
 | CI | `.ci/run` on a clean clone with an empty HOME on two cores (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | 7af435f |
 | mismatch | `make mismatch`, the cal bench at slow_cold over 16 seeds (`doc/mismatch.md`) | 887b1d0 |
 | crossings | `make crossings`, each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) | 887b1d0 |
-| sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners | 887b1d0 |
+| sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners, without mismatch | e70e84f (the circuits of 7af435f) |
 | curves | `make datasheet-ac`, the lna bench at the four corners and the loop bench at typical and fast_cold, with their curves | 887b1d0 |
-| two-tone | `make datasheet-model`, the model bench at typical, with its two-tone record | 71fd6a0 |
-| band | `make twotone`, the transistor two-tone at LO 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners (`doc/twotone.md`); slow_cold at the specification's tones reran on a7dfbd3 after the 60-minute time-out, which a7dfbd3 raised | 94e0860 |
+| two-tone | `make datasheet-model`, the model bench at typical, with its two-tone record | 25aecef (the circuits of 7af435f) |
+| band | `make twotone`, the transistor two-tone at LO 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners (`doc/twotone.md`), six runs at a time | 7af435f |
 
 Commits 887b1d0 and 94e0860 hold the channel before the Q search, with the Q DAC held at 1000000 and the
 comparator clock running through reception. Commit 7af435f adds the Q search, the comparator clocks that stop at
@@ -210,59 +210,56 @@ its own (`doc/notes/model-terms-comparator-kickback.md`).
 ### Linearity on transistors
 
 The iip3 rows are read on the model, as the specification asks. The transistors are measured by the two-tone bench
-(`benches/twotone.tcl`) in run band: two tones of -35 dBm each from 50 ohm, the DAC at 1000000, 200 ns of
-settling, then one least-squares fit of an offset, a ramp and every line above the products over 400 ns. The
-band tones sit at LO + 22.5 and 30 MHz, which keeps both third-order products (15 and 37.5 MHz) off IM2, off the
-tones' harmonics and off the lines where the running 40 MHz comparator clock moves a tone
-(`doc/notes/twotone-clock-lines.md`). Each side's IIP3 sets the product against its own tone, and the worse side
-is the figure. All figures are extracted.
+(`benches/twotone.tcl`) in run band: two tones of -35 dBm each from 50 ohm, both DACs at 1000000 and done high,
+so the comparator clocks are stopped, 200 ns of settling, then one least-squares fit of an offset, a ramp and
+every line above the products over 400 ns. The band tones sit at LO + 22.5 and 30 MHz, which keeps both
+third-order products (15 and 37.5 MHz) off IM2, off the tones' harmonics and off the lines of the 40 MHz clock
+(`doc/notes/twotone-clock-lines.md`), which the fit still carries. Each side's IIP3 sets the product against its
+own tone, and the worse side is the figure. All figures are extracted.
 
 | corner | LO 0.4 GHz | LO 1.0 GHz | LO 2.0 GHz |
 |---|---|---|---|
-| typical | -3.78 dBm | -1.76 dBm | -5.29 dBm |
-| slow_cold | -4.33 dBm | -3.48 dBm | -5.02 dBm, does not stand |
-| slow_hot | -4.46 dBm | -4.23 dBm | -5.60 dBm |
-| fast_cold | -2.26 dBm | 0.14 dBm | -3.26 dBm |
+| typical | -2.43 dBm | -1.73 dBm | -0.73 dBm |
+| slow_cold | -4.24 dBm | -3.57 dBm | -3.30 dBm, does not stand |
+| slow_hot | -4.48 dBm | -4.04 dBm | -2.61 dBm |
+| fast_cold | -1.49 dBm | -1.05 dBm | 0.73 dBm |
 
-Every figure lies above the stretch row's -6 dBm, and the lowest is -5.60 dBm at slow_hot and 2.0 GHz. At
-slow_cold each run also takes tones of -29 dBm. At 0.4 and 1.0 GHz both products then rise 2.91 to 3.18 dB per
-dB, so those figures stand. At 2.0 GHz the lower product rises 2.04 dB per dB and the upper one not at all, so
-that figure does not stand. A line of about 30 to 45 uV lies on each product and on IM2 at LO 2.0 GHz at every
-corner and hardly moves with the tones. It comes from the comparator, whose 40 MHz clock runs through reception
-and whose decisions on the tones kick back onto the TIA outputs: with the clock held low in a trial copy, IM2
-fell from 43.6 to 4.06 uV. Under that line the lower side at slow_cold and 2.0 GHz lies between -6.7 and
--2.2 dBm, and it reads -2.15 dBm at -29 dBm. Longer settling, a shorter step, a tighter tolerance and a slow
-onset did not lower it (`doc/notes/twotone-floor-2ghz.md`). The same line is a spur of the channel as it
-stands, about 2 to 3 uV at the input for two tones of -35 dBm at LO 2.0 GHz, and it goes once the comparator
-clocks stop at done. `doc/twotone.md` has both sides, the gains, the slopes and the run times.
+Every figure lies above the stretch row's -6 dBm, and the lowest is -4.48 dBm at slow_hot and 0.4 GHz, where the
+open LO quarter is longest and the transconductor drains swing most. At slow_cold each run also takes tones of
+-29 dBm. At 0.4 and 1.0 GHz both products then rise 2.84 to 3.33 dB per dB, so those figures stand. At 2.0 GHz
+the lower product rises 2.51 dB per dB and the upper one, 9.7 uV at -35 dBm, only 1.09, so that figure does not
+stand. Against run band on 94e0860, where the comparator clock ran through reception, the figures at 2.0 GHz
+rose by 3.0 to 4.6 dB at typical, slow_hot and fast_cold, and IM2 at 2.0 GHz fell from 30 to 45 uV to 0.4 to
+7.9 uV. The line that the running comparator left on the products has gone with it. What stays at slow_cold and
+2.0 GHz is the smaller residual that a trial with the clock held low had shown (2.50 and 1.34 dB per dB), not run
+down (`doc/notes/twotone-floor-2ghz.md`). `doc/twotone.md` has both sides, the gains, the slopes and the run
+times.
 
 At LO 1 GHz the model's IIP3 is set beside the transistors at the specification's own tones, 1005 and 1006 MHz,
 over a 1 us window, in the same run.
 
 | corner | model | transistors, lower side | transistors, upper side | from the mean product | worse side less the model |
 |---|---|---|---|---|---|
-| typical | -2.30 dBm | -2.03 dBm | -2.77 dBm | -2.41 dBm | -0.47 dB |
-| slow_cold | -2.70 dBm | 0.81 dBm | -4.53 dBm | -2.63 dBm | -1.83 dB, does not stand |
-| slow_hot | -3.69 dBm | -4.44 dBm | -4.87 dBm | -4.66 dBm | -1.18 dB |
-| fast_cold | -1.05 dBm | -1.02 dBm | -2.21 dBm | -1.65 dBm | -1.16 dB |
+| typical | -1.85 dBm | -1.21 dBm | -1.94 dBm | -1.59 dBm | -0.09 dB |
+| slow_cold | -2.51 dBm | 0.76 dBm | -4.33 dBm | -2.49 dBm | -1.82 dB, does not stand |
+| slow_hot | -3.29 dBm | -3.71 dBm | -3.88 dBm | -3.80 dBm | -0.59 dB |
+| fast_cold | -1.26 dBm | -0.75 dBm | -0.79 dBm | -0.77 dBm | +0.47 dB |
 
-At slow_cold the run also takes tones of -29 dBm. Between the two levels the lower product rises 4.15 dB per dB
-and the upper one 2.71, and IM2 only 0.6 dB per dB, so the -35 dBm figure does not stand. At -29 dBm the sides
-read -2.65 and -3.68 dBm, and the worse side lies 0.98 dB under the model. Here the comparator is not the cause:
-with its clock held low in a trial copy the run read almost the same (3.95 and 2.71 dB per dB, worse side
--4.45 dBm at -35 dBm and -3.60 dBm at -29 dBm), and what bends the slope at these tones was not found.
+At slow_cold the run also takes tones of -29 dBm. Between the two levels the lower product rises 4.05 dB per dB
+and the upper one 2.70, so the -35 dBm figure does not stand. At -29 dBm the worse side reads -3.46 dBm, 0.95 dB
+under the model. As in run band on 94e0860, where a trial copy with the clock held low read almost the same,
+what bends the slope at these tones was not found.
 
-The model reads 0.47 to 1.83 dB above the transistors' worse side, and this is a limit of the model. The model
-is memoryless, so its two products are equal, and its third-order term comes from single-tone compression, where
-the envelope does not move. On the transistors the two sides differ by up to 5.3 dB in IIP3 (slow_cold), and
-the difference changes with the tone spacing. At typical the worse side reads -2.77 dBm at 1 MHz spacing and
--1.76 dBm at 7.5 MHz. The transconductor pairs are pseudo-differential, so their even-order current reaches
-the TIA inputs as common mode, which follows the envelope and moves the switches' drive and the OTA's input pair
-with it. In a trial copy with ten times the common-mode capacitance at the TIA inputs the sides came from 10.6 to
-7.3 dB apart in product at slow_cold (`doc/notes/model-iip3-unequal-sides.md`). The intercept from the mean
-of the two products (mean tone against mean product) lies within 0.97 dB of the model at every corner
-(slow_hot). The transistors' worse side at the specification's tones still meets the iip3 row (-10 dBm) by
-5.1 dB and the stretch row by 1.1 dB at slow_hot, the lowest corner.
+The model reads up to 1.82 dB above the transistors' worse side (slow_cold, a figure that does not stand) and
+0.59 dB at slow_hot, and this is a limit of the model. The model is memoryless, so its two products are equal, and
+its third-order term comes from single-tone compression, where the envelope does not move. On the transistors the
+two sides differ by up to 5.1 dB in IIP3 at slow_cold, and the difference changes with the tone spacing. The
+transconductor pairs are pseudo-differential, so their even-order current reaches the TIA inputs as common mode,
+which follows the envelope and moves the switches' drive and the OTA's input pair with it
+(`doc/notes/model-iip3-unequal-sides.md`). The intercept from the mean of the two products (mean tone against
+mean product) lies within 0.51 dB of the model at every corner (slow_hot). The transistors' worse side at the
+specification's tones meets the iip3 row (-10 dBm) by 5.7 dB and the stretch row by 1.7 dB at slow_cold, the
+lowest corner.
 
 ## Start-up and calibration
 
@@ -308,13 +305,14 @@ of electrical characteristics).
 The curves below are made by `make datasheet-plots` (`doc/plots/plots.py`) from the small tables in `doc/plots/`,
 which `make datasheet-data` collects from the runs named under each plot.
 
-### Conversion gain against LO frequency
+### Conversion gain and image rejection against LO frequency
 
-![conversion gain against LO frequency at the four corners](plots/conv_gain.png)
+![I conversion gain and image rejection against LO frequency at the four corners](plots/conv_gain.png)
 
-Extracted. Run sweep: `signoff sim signoff/rxfe.toml conv --corner CORNER --at flo=F -j 1` for F of 0.4, 0.7, 1.0,
-1.4 and 2.0 GHz at each corner, on an export of commit 887b1d0 (`doc/plots/conv_gain.csv`). The IF is 10 MHz and the
-tone -40 dBm, with the DAC at 1000000.
+Extracted. Run sweep: `signoff sim signoff/rxfe.toml conv --corner CORNER --at flo=F --samples 0 -j 1` for F of 0.4,
+0.7, 1.0, 1.4 and 2.0 GHz at each corner, on an export of commit e70e84f (`doc/plots/conv_gain.csv`, which also
+holds the Q gain and the power). The IF is 10 MHz and the tone -40 dBm, with both DACs at 1000000. The image
+rejection is lowest at 2.0 GHz at every corner, and at slow_hot it stays above 85 dB up to 1.4 GHz.
 
 ### LNA noise figure and S11
 
@@ -344,7 +342,7 @@ prints, collected by `runs/report.tcl`). All 16 seeds ran.
 
 Model. Run two-tone: the model's record at typical (`doc/plots/twotone.csv`), two tones of -40 dBm each at 1005 and
 1006 MHz with the LO at 1 GHz, fitted at every multiple of 1 MHz over exactly 2 us. The tones come out at 5 and
-6 MHz at -22.69 dBV and the third-order products at 4 and 7 MHz at -98.09 and -98.10 dBV, 75.4 dB under
+6 MHz at -22.68 dBV and the third-order products at 4 and 7 MHz at -98.98 and -98.99 dBV, 76.3 dB under
 them. The other lines are the simulation's own floor.
 
 ### Layout

@@ -76,3 +76,20 @@ spacing was not found.
 The line is also a fault of the channel as it stands, not only of the bench: with the comparator clocking during
 reception, two tones of -35 dBm leave about 30 to 45 uV at each intermodulation frequency of the output at
 LO 2.0 GHz, 2 to 3 uV at the input. The gated comparator clocks of the Q search remove its source.
+
+## With the comparator clocks stopped
+
+On 7af435f done stops both comparator clocks, and the two-tone bench holds done high, so no comparator switches
+during its records (`make twotone`, extracted LNA). At LO 2.0 GHz and -35 dBm:
+
+| corner | IM2 on 94e0860 (uV) | IM2 on 7af435f (uV) | IIP3 on 94e0860 (dBm) | IIP3 on 7af435f (dBm) |
+|---|---|---|---|---|
+| typical | 30 to 45 | 1.24 | -5.29 | -0.73 |
+| slow_cold | 43.6 | 7.91 | -5.02, does not stand | -3.30, does not stand |
+| slow_hot | 30 to 45 | 0.38 | -5.60 | -2.61 |
+| fast_cold | 30 to 45 | 1.11 | -3.26 | 0.73 |
+
+The line has gone with its source. At slow_cold the products now rise 2.51 and 1.09 dB per dB, close to the
+2.50 and 1.34 that the trial with the clock held low read, and the upper product is 9.7 uV at -35 dBm. That
+smaller residual was not run down, so the figure still does not stand. At the specification's tones the slope
+stays bent (4.05 and 2.70 dB per dB, IM2 53.6 uV at -35 dBm), as the held-clock trial had shown.
