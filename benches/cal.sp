@@ -20,18 +20,16 @@ tran 20p 375n
 * evaluate is a runt that the logic or the latch could take.
 let half = v(vdd)[0]/2
 meas tran tdone when v(done)=half rise=1
-meas tran clki_low min v(xdut.xcmpi.clkbuf) from=tdone
-meas tran clkq_low min v(xdut.xcmpq.clkbuf) from=tdone
-meas tran evali_high max v(xdut.xcmpi.evaluate) from=tdone
-meas tran evalq_high max v(xdut.xcmpq.evaluate) from=tdone
-let dip_i = v(vdd)[0] - clki_low
-let dip_q = v(vdd)[0] - clkq_low
-let dip = (dip_i gt dip_q)*dip_i + (dip_i le dip_q)*dip_q
-let rise = (evali_high gt evalq_high)*evali_high + (evali_high le evalq_high)*evalq_high
-let runt = (dip gt rise)*dip + (dip le rise)*rise
-echo "clock_dip_v = $&dip"
-echo "evaluate_rise_v = $&rise"
-echo "stop_runt_v = $&runt"
+let stop_clki = v(xdut.xcmpi.clkbuf)
+let stop_clkq = v(xdut.xcmpq.clkbuf)
+let stop_evali = v(xdut.xcmpi.evaluate)
+let stop_evalq = v(xdut.xcmpq.evaluate)
+let stop_vdd = v(vdd)[0]
+let stop_from = tdone
+source benches/stop.ngs
+echo "clock_dip_v = $&stop_dip"
+echo "evaluate_rise_v = $&stop_rise"
+echo "stop_runt_v = $&stop_runt"
 
 linearize v(outip) v(outin) v(outqp) v(outqn) v(done) v(di5) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)
 let half = v(vdd)[0]/2

@@ -71,7 +71,10 @@ source benches/ready.ngs
 let ready_i = ready_at
 let offset = fit_off*1e3
 let received_i = fit_amp
-let ready = ((ready_i gt ready_q)*ready_i + (ready_i le ready_q)*ready_q - tdone)*1e9
+let larger_a = ready_i
+let larger_b = ready_q
+source benches/larger.ngs
+let ready = (larger - tdone)*1e9
 echo "ready_ns = $&ready"
 echo "offset_mv = $&offset"
 echo "offset_q_mv = $&offset_q"
@@ -91,7 +94,10 @@ echo "gain_q_db = $&gain_q"
 * mute depth, worse of I and Q
 let mute_i = db($muted_i/received_i)
 let mute_q = db($muted_q/received_q)
-let mute = (mute_i gt mute_q)*mute_i + (mute_i le mute_q)*mute_q
+let larger_a = mute_i
+let larger_b = mute_q
+source benches/larger.ngs
+let mute = larger
 echo "mute_i_db = $&mute_i"
 echo "mute_q_db = $&mute_q"
 echo "mute_db = $&mute"

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs, tone_port.ngs, tone_gain.ngs, ready.ngs, pm.ngs and iq.ngs) on circuits with known answers.
+# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs, tone_port.ngs, tone_gain.ngs, ready.ngs, pm.ngs, iq.ngs, stop.ngs and larger.ngs) on circuits with known answers.
 # Run from the project root. A case listed in tests/misses is reported and does not fail the run.
 
 # case, then figure, expected value, tolerance; a case marked "error" must fail in ngspice
@@ -74,6 +74,22 @@ set cases {
         g_phase_deg -10.0 0.005
         g_irr_db 21.1610 0.001
     }
+    stop.sp {
+        a_dip_v 0.05 0.0005
+        a_rise_v 0.03 0.0005
+        a_runt_v 0.05 0.0005
+        b_dip_v 0.05 0.0005
+        b_rise_v 0.03 0.0005
+        b_runt_v 0.05 0.0005
+        c_runt_v 0.08 0.0005
+        d_runt_v 0.6 0.0005
+    }
+    larger.sp {
+        ab_up 5 0.001
+        ab_down 5 0.001
+        negative_up -46.8 0.001
+        negative_down -46.8 0.001
+    }
     fit_missing.sp error
     tone_gain_no_port.sp error
     tone_port_missing.sp error
@@ -85,6 +101,10 @@ set cases {
     pm_no_crossing.sp error
     iq_missing.sp error
     iq_side.sp error
+    stop_missing.sp error
+    stop_late.sp error
+    larger_missing.sp error
+    larger_stale.sp error
 }
 
 proc run_case {file} {

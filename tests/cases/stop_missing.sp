@@ -1,0 +1,14 @@
+runt on stopped comparator clocks with no Q tail gate record must fail
+V1 a 0 0
+R1 a 0 1k
+.control
+tran 0.1n 100n 0 0.1n
+let stop_clki = 1.2 + 0*time
+let stop_clkq = 1.2 + 0*time
+let stop_evali = 0*time
+let stop_vdd = 1.2
+let stop_from = 50n
+source benches/stop.ngs
+echo "runt_v = $&stop_runt"
+.endc
+.end
