@@ -125,7 +125,9 @@ both transconductor pairs as load is 2.98 to 4.42 dB over the corners (slow_hot 
 The image rejection is read in the conv runs from a fit of the IF tone on both outputs over one whole IF period
 (`benches/iq.ngs`, with known-answer tests in `tests/cases/iq.sp`). The mute row is read in a short run of its own
 at the start of the chan bench, with reset held so that done stays low and both codes stay at 1000000, because
-during the search the codes move on both outputs.
+during the search the codes move on both outputs. The clock_stop row is read in the cal runs by
+`benches/stop.ngs`, and the worse of I and Q in chan by `benches/larger.ngs`, each with known-answer tests in
+`tests/cases/`.
 
 Each planted fault is a patch that signoff applies to a copy of the tree, and each was caught in the same CI run:
 
