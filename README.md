@@ -83,7 +83,9 @@ empty HOME, pinned to two cores (`taskset -c 0,1`). Each bench ran at the four l
 channel bench simulates the extracted layout of the LNA (Magic, capacitance only, its identical fingers merged
 with m) with the other blocks as schematics. The startup and cmp benches have no LNA. The model rows come from
 the Verilog-A model composed at each corner from block runs on the same netlists. Both configurations end in
-SIGNOFF PASS.
+SIGNOFF PASS. A later run on a clean clone of f04b470, which moved the clock-stop and worse-of picks into scripts
+of their own, read the same value in every row and also ended in SIGNOFF PASS (its time is no measure, since an
+earlier run shared its two cores for its first hour).
 
 | row | limit | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|---|
