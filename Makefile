@@ -37,6 +37,7 @@ measure-tests:
 	tclsh tests/run.tcl
 	tclsh tests/model_fit_test.tcl
 	tclsh tests/linefit_test.tcl
+	tclsh tests/iip2_test.tcl
 	tclsh tests/logic_test.tcl
 
 # SAR logic: Verilator testbench and Icarus reset test

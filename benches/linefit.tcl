@@ -172,6 +172,114 @@ proc linefit::fit {times values frequencies} {
         phases $phases residual [expr {sqrt($squares/$points)}]]
 }
 
+# The same fit on a uniform grid whose window holds whole periods of every line, which can then take many
+# lines: each line is then orthogonal to the offset and to every other line, so only the ramp is solved
+# for against them (a Schur complement), and the cost grows with points times lines.
+proc linefit::fit_whole {times values frequencies} {
+    set points [llength $times]
+    if {$points != [llength $values]} {
+        error "$points times but [llength $values] values"
+    }
+    if {$points < 4 + 4*[llength $frequencies]} {
+        error "$points points are too few for [llength $frequencies] lines"
+    }
+    if {[llength [lsort -unique -real $frequencies]] != [llength $frequencies]} {
+        error "a line is listed twice in $frequencies"
+    }
+    set start [lindex $times 0]
+    set step [expr {([lindex $times end] - $start)/($points - 1)}]
+    if {!($step > 0)} {
+        error "the record does not move forward in time"
+    }
+    set index 0
+    foreach time $times {
+        if {abs($time - ($start + $index*$step)) > 1e-6*$step} {
+            error "point $index at $time s is off the uniform grid"
+        }
+        incr index
+    }
+    set window [expr {$points*$step}]
+    foreach frequency $frequencies {
+        if {!([string is double -strict $frequency] && $frequency > 0)} {
+            error "line frequency $frequency is not a positive number"
+        }
+        if {$frequency*$step >= 0.5} {
+            error "line $frequency Hz is above half the sampling rate"
+        }
+    }
+    whole_periods $window $frequencies
+
+    # the ramp, scaled to one at the window's ends, and its and the record's projections on each line
+    set middle [expr {$start + 0.5*($points - 1)*$step}]
+    set half [expr {0.5*($points - 1)*$step}]
+    set pi2 [expr {2*acos(-1)}]
+    set sum_x 0.0
+    set sum_u 0.0
+    set sum_xu 0.0
+    set sum_uu 0.0
+    foreach time $times value $values {
+        set ramp [expr {($time - $middle)/$half}]
+        set sum_x [expr {$sum_x + $value}]
+        set sum_u [expr {$sum_u + $ramp}]
+        set sum_xu [expr {$sum_xu + $value*$ramp}]
+        set sum_uu [expr {$sum_uu + $ramp*$ramp}]
+    }
+    set x_proj [list [expr {$sum_x/$points}]]
+    set u_proj [list [expr {$sum_u/$points}]]
+    set xu [expr {$sum_xu - $sum_x*$sum_u/$points}]
+    set uu [expr {$sum_uu - $sum_u*$sum_u/$points}]
+    foreach frequency $frequencies {
+        set xc 0.0
+        set xs 0.0
+        set uc 0.0
+        set us 0.0
+        foreach time $times value $values {
+            set angle [expr {$pi2*$frequency*$time}]
+            set cosine [expr {cos($angle)}]
+            set sine [expr {sin($angle)}]
+            set ramp [expr {($time - $middle)/$half}]
+            set xc [expr {$xc + $value*$cosine}]
+            set xs [expr {$xs + $value*$sine}]
+            set uc [expr {$uc + $ramp*$cosine}]
+            set us [expr {$us + $ramp*$sine}]
+        }
+        lappend x_proj [expr {2*$xc/$points}] [expr {2*$xs/$points}]
+        lappend u_proj [expr {2*$uc/$points}] [expr {2*$us/$points}]
+        set xu [expr {$xu - ($xc*$uc + $xs*$us)*2/$points}]
+        set uu [expr {$uu - ($uc*$uc + $us*$us)*2/$points}]
+    }
+    if {$uu < 1e-9*$points} {
+        error "the ramp is spanned by the lines over this record"
+    }
+    set ramp_coefficient [expr {$xu/$uu}]
+    set solution {}
+    foreach x $x_proj u $u_proj {
+        lappend solution [expr {$x - $ramp_coefficient*$u}]
+    }
+
+    # residual
+    set squares 0.0
+    foreach time $times value $values {
+        set model [expr {[lindex $solution 0] + $ramp_coefficient*($time - $middle)/$half}]
+        set index 1
+        foreach frequency $frequencies {
+            set angle [expr {$pi2*$frequency*$time}]
+            set model [expr {$model + [lindex $solution $index]*cos($angle) + [lindex $solution $index+1]*sin($angle)}]
+            incr index 2
+        }
+        set squares [expr {$squares + ($value - $model)**2}]
+    }
+
+    set amplitudes {}
+    set phases {}
+    foreach {cosine sine} [lrange $solution 1 end] {
+        lappend amplitudes [expr {hypot($cosine, $sine)}]
+        lappend phases [expr {atan2(-$sine, $cosine)}]
+    }
+    return [dict create offset [lindex $solution 0] ramp [expr {$ramp_coefficient/$half}] amplitudes $amplitudes \
+        phases $phases residual [expr {sqrt($squares/$points)}]]
+}
+
 # amplitude of one line from a fit over the given lines
 proc linefit::amplitude {result frequencies frequency} {
     foreach line $frequencies amplitude [dict get $result amplitudes] {

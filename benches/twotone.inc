@@ -3,16 +3,5 @@
 
 .include benches/clocks.inc
 .include cells/rxfe.spice
+.include benches/tones.inc
 .include benches/dac_mid.inc
-
-.param arf={sqrt(8*50*1e-3*pow(10, prf/10))}
-
-* RF port: both tones start at ton
-Vrf1 srf1 0 sin(0 {arf} {f1} {ton})
-Vrf2 srf srf1 sin(0 {arf} {f2} {ton})
-Rrf srf rfin 50
-
-xdut rfin lo0 lo90 lo180 lo270 clk ibias di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 done
-+ cmpi cmpq outip outin outqp outqn vdd 0 rxfe
-Ccmpi cmpi 0 5f
-Ccmpq cmpq 0 5f

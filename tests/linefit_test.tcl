@@ -74,6 +74,30 @@ fails window_fraction {linefit::whole_periods 100e-9 {10e6 25e6 30e6}}
 fails window_lo {linefit::whole_periods 200e-9 {1.0025e9}}
 check window_whole [expr {![catch {linefit::whole_periods 200e-9 {5e6 10e6 40e6 1.03e9 2e9}}]}] "a whole window fails"
 
+# the fit over whole periods agrees with the general one, and takes lines that the general one would be slow on
+set lines {20e6 410e6 430e6 1e9 2410e6}
+set values [signal $times 1e-3 3e3 {20e6 5e-6 0.3 410e6 0.03 0 430e6 0.02 1.2 2410e6 2e-3 -1.5707963 3e9 1e-4 0}]
+set general [linefit::fit $times $values $lines]
+set whole [linefit::fit_whole $times $values $lines]
+foreach key {offset ramp residual} {
+    near whole_same_$key [dict get $whole $key] [dict get $general $key] [expr {1e-9*max(1.0, abs([dict get $general $key]))}]
+}
+foreach line $lines {
+    near whole_same_[expr {$line/1e6}]MHz [linefit::amplitude $whole $lines $line] [linefit::amplitude $general $lines $line] 1e-13
+}
+near whole_weak [linefit::amplitude $whole $lines 20e6] 5e-6 5e-9
+near whole_phase [lindex [dict get $whole phases] 0] 0.3 1e-3
+near whole_ramp [dict get $whole ramp] 3e3 1
+set result [linefit::fit_whole $times [signal $times 0 -5e3 {30e6 0.1 0}] {30e6}]
+near whole_ramp_sign [dict get $result ramp] -5e3 1e-3
+
+# its grid must be uniform, its lines whole and under half the sampling rate
+fails whole_uneven {linefit::fit_whole $uneven $port $port_lines}
+fails whole_fraction {linefit::fit_whole $times $values {22.5e6}}
+fails whole_aliased {linefit::fit_whole $times $values {30e9}}
+fails whole_twice {linefit::fit_whole $times $values {20e6 20e6}}
+fails whole_length {linefit::fit_whole $times [lrange $values 1 end] {20e6}}
+
 # a bad fit request fails
 fails fit_too_few {linefit::fit {0 1e-9 2e-9} {0 1 2} {30e6}}
 fails fit_length {linefit::fit $times [lrange $values 1 end] {30e6}}
