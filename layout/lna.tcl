@@ -8,7 +8,7 @@ set cg_fingers 40
 set m3_fingers 4
 set m4_fingers 4
 set m7_fingers 8
-set cin_side 115.42
+set cin_side 148.0
 set ccs_side 51.59
 set cg_side 44.67
 set rb_w 1.0
@@ -18,7 +18,7 @@ set r4_series 5
 array set res {
     R1  {4 6.82}
     R2  {16 6.99}
-    R3  {0.5 4}
+    R3  {0.5 5}
     R5  {0.5 5.68}
     Rhp {4 10.4}
     Rhn {16 6}
@@ -476,6 +476,7 @@ proc pmos_y_of {def} {
     return [expr {$pmos_y + [ring_of $pmos_mirror] - [ring_of $def]}]
 }
 
+# R3 is 2.7 kohm, where its noise at 0.4 GHz is small and the CS gate still recovers in time after the mute
 lassign [resistor $rdef(R3) 163.5 $top_y [lindex $res(R3) 1]] head_top head_bottom
 drop {*}$head_bottom ibias 2
 hwire metal2 [lindex $head_top 1] 163.5 164.6 0.37
@@ -626,18 +627,19 @@ stack $rb_tap [expr {$unit_y - $unit_head}] 2 5
 vwire metal5 $rb_tap $xbus_y [expr {$unit_y - $unit_head}] 0.6
 
 # input capacitor beside the RF port
+# Its top and right edges stay where Ccs and the x bus begin, so it grows to the left and down.
+set cin_high 120.62
 set cin_unit [expr {$cin_side / $cin_split}]
 set cin_def [device cap_cmim w $cin_unit l $cin_unit lmax 75 wmax 75]
 set cin_pitch [expr {$cin_unit + 3.0}]
 set cin_half [expr {$cin_unit / 2.0 + 0.6}]
-set cin_origin [expr {$cin_half + 1.0}]
+set cin_origin [expr {$cin_high - $cin_half - ($cin_split - 1) * $cin_pitch}]
 for {set i 0} {$i < $cin_split} {incr i} {
     for {set j 0} {$j < $cin_split} {incr j} {
         place $cin_def [expr {$cin_origin + $i * $cin_pitch}] [expr {$cin_origin + $j * $cin_pitch}]
     }
 }
 set cin_low [expr {$cin_origin - $cin_half}]
-set cin_high [expr {$cin_origin + ($cin_split - 1) * $cin_pitch + $cin_half}]
 rect metal5 $cin_low $cin_low $cin_high $cin_high
 rect metal6 [expr {$cin_low + 0.6}] [expr {$cin_low + 0.6}] [expr {$cin_high - 0.6}] [expr {$cin_high - 0.6}]
 

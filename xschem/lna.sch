@@ -6,7 +6,7 @@ S {}
 E {}
 T {Noise-cancelling balun LNA} -400 -260 0 0 0.5 0.5 {}
 T {Unit finger 2.5u / 0.13u for M1, M2, M3, M4 and M7 (common-centroid array)} -400 -200 0 0 0.25 0.25 {}
-T {input coupling, 20 pF} -60 60 0 0 0.2 0.2 {}
+T {input coupling, 33 pF, so its reactance at 0.4 GHz stays small against the source (NF)} -60 60 0 0 0.2 0.2 {}
 T {CG device, 40 unit fingers, 1 mA} 240 60 0 0 0.2 0.2 {}
 T {CG source return, input at 0.2 V, four rppd units} 540 60 0 0 0.2 0.2 {}
 T {CG load} 840 60 0 0 0.2 0.2 {}
@@ -14,7 +14,7 @@ T {CS gate coupling} 1140 60 0 0 0.2 0.2 {}
 T {CS device, 100 unit fingers, 5 mA} 1440 60 0 0 0.2 0.2 {}
 T {CS load} 1740 60 0 0 0.2 0.2 {}
 T {CS replica, four unit fingers at 200 uA} -60 380 0 0 0.2 0.2 {}
-T {CS gate bias, 2 kohm for recovery after the mute} 240 380 0 0 0.2 0.2 {}
+T {CS gate bias, 2.7 kohm: its noise at 0.4 GHz against the recovery after the mute} 240 380 0 0 0.2 0.2 {}
 T {mirror for the CG replica, four unit fingers} 540 380 0 0 0.2 0.2 {}
 T {PMOS mirror input} 840 380 0 0 0.2 0.2 {}
 T {PMOS mirror output, 200 uA} 1140 380 0 0 0.2 0.2 {}
@@ -179,8 +179,8 @@ C {devices/iopin.sym} -400 40 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 80 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin
 model=cap_cmim
-w=115.42u
-l=115.42u
+w=148u
+l=148u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1
@@ -281,7 +281,7 @@ pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 300 320 0 0 {name=R3
 w=0.5u
-l=4u
+l=5u
 model=rppd
 body=vss
 spiceprefix=X
