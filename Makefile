@@ -11,6 +11,7 @@ include layout/layout.mk
 include runs/runs.mk
 include runs/datasheet.mk
 include runs/twotone.mk
+include runs/iip2.mk
 
 # LNA netlist from its schematic
 # xschem wants a ~/.xschem folder, so it gets a home of its own under build/.
@@ -38,6 +39,7 @@ measure-tests:
 	tclsh tests/model_fit_test.tcl
 	tclsh tests/linefit_test.tcl
 	tclsh tests/iip2_test.tcl
+	tclsh tests/iip2_codes_test.tcl
 	tclsh tests/logic_test.tcl
 
 # SAR logic: Verilator testbench and Icarus reset test

@@ -5,6 +5,7 @@ rxfe offset calibration under a -40 dBm tone at 1.040 GHz with the LO at 1 GHz
 .include benches/stimulus.inc
 .include benches/logic.inc
 .include cells/rxfe.spice
+.include benches/trim_mid.inc
 
 .control
 save v(outip) v(outin) v(outqp) v(outqn) v(done) v(di5) v(vdd) v(tap_trel) v(tap_flo) v(tap_frf)

@@ -5,6 +5,7 @@ rxfe channel: offset search under a -40 dBm tone at 1.010 GHz with the LO at 1 G
 .include benches/stimulus.inc
 .include benches/logic.inc
 .include cells/rxfe.spice
+.include benches/trim_mid.inc
 
 .control
 * With code models present ngspice drops trtol to 1 unless xtrtol says otherwise, which doubled the steps.

@@ -3,6 +3,7 @@
 
 .include benches/stimulus.inc
 .include cells/rxfe.spice
+.include benches/trim_mid.inc
 .include benches/dac_mid.inc
 
 .control

@@ -4,6 +4,7 @@ rxfe conversion gain, supply power and I/Q balance, DACs at 1000000
 
 .include benches/stimulus.inc
 .include cells/rxfe.spice
+.include benches/trim_mid.inc
 .include benches/dac_mid.inc
 
 .control

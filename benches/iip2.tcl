@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# rxfe IIP2 on transistors: two interferers outside the channel and their product at the spacing
+# rxfe IIP2 on transistors: two interferers outside the channel, their product at the spacing, and the trim
 
 source [file join [file dirname [info script]] linefit.tcl]
 source [file join [file dirname [info script]] iip2lib.tcl]
@@ -34,7 +34,10 @@ set gain_settle 30e-9
 set temperatures {27 -40 105}
 set codes_file benches/iip2_codes.txt
 set step_code 8
+set code_low -32
+set code_high 31
 set slope_db 6
+set floor_dbm -200
 set switch_gate 0
 set lop_gate 0
 set mode_a 0
@@ -52,20 +55,19 @@ set rise0 0
 set rise90 0
 set rise180 0
 set rise270 0
-set exact_lobuf 0
-set exact_mixer 0
-set exact_gm 0
-set exact_tia 0
-set exact_lna 0
 set gm_gate 0
 set tia_input 0
 set lo_edge 0
 
-# --at NAME=VALUE sets any of these, for the search and for checks of the floor
+# The slope of the product against the tone level and the tone-free floor are read once, in the search
+# of the first fixed-seed sample.
+set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+set slope [expr {$seed eq "1"}]
+
+# --at NAME=VALUE sets any of these, for the study of the floor and of the product's causes
 foreach name {flo if_low if_high level_dbm pilot_dbm step reltol trtol trel ready settle window gain_settle temperature
-        step_code slope_db switch_gate lop_gate mode_a mode_b study_mixer gm_gate tia_input lo_edge
-        exact_lobuf exact_mixer exact_gm exact_tia exact_lna gate0 gate90 gate180 gate270 delay0 delay90 delay180
-        delay270 rise0 rise90 rise180 rise270} {
+        step_code slope slope_db floor_dbm switch_gate lop_gate mode_a mode_b study_mixer gm_gate tia_input lo_edge
+        gate0 gate90 gate180 gate270 delay0 delay90 delay180 delay270 rise0 rise90 rise180 rise270} {
     if {[info exists env(SIGNOFF_[string toupper $name])]} {
         set $name $env(SIGNOFF_[string toupper $name])
     }
@@ -77,8 +79,8 @@ set mode [lindex $argv 0]
 if {$mode eq ""} {
     set mode check
 }
-if {$mode ne "study"} {
-    puts stderr "iip2 bench: mode $mode is not study"
+if {$mode ni {check search study}} {
+    puts stderr "iip2 bench: mode $mode is not check, search or study"
     exit 1
 }
 
@@ -120,26 +122,15 @@ if {[catch {
 
 write_spiceinit $work $root
 
-# channel netlist, with device offsets or without some blocks' mismatch for the study of the product's causes
+# channel netlist, with device offsets for the study of the product's causes
 set channel [file join $root cells rxfe.spice]
 set netlist $env(SIGNOFF_NETLIST)
 set extra {}
-set exact {}
-foreach {flag names} {exact_lobuf lobuf exact_mixer mixer exact_gm {gm_core gm_cmfb} exact_tia {ota_core ota_cmfb tia_fb}
-        exact_lna lna} {
-    if {[set $flag]} {
-        lappend exact {*}$names
-    }
-}
-if {[llength $exact]} {
-    set netlist [iip2study::exact $exact $netlist $work]
-}
 if {$switch_gate != 0 || $lop_gate != 0 || $mode_a != 0 || $mode_b != 0 || $gm_gate != 0 || $tia_input != 0
         || $gate0 != 0 || $gate90 != 0 || $gate180 != 0 || $gate270 != 0} {
     if {[catch {iip2study::shifted [list mixer $study_mixer switch_gate $switch_gate lop_gate $lop_gate \
             mode_a $mode_a mode_b $mode_b gm_gate $gm_gate tia_input $tia_input \
-            phase_gates [list $gate0 $gate90 $gate180 $gate270]] \
-            $netlist $channel $work} result]} {
+            phase_gates [list $gate0 $gate90 $gate180 $gate270]] $netlist $channel $work} result]} {
         puts stderr "iip2 bench: $result"
         exit 1
     }
@@ -162,7 +153,7 @@ proc deck_head {channel_out title temperature params} {
 # One two-tone record. The offset search runs first under the tones, as at start-up, so the products are
 # read with each output's offset trimmed. The port is kept on the simulator's own points and both outputs
 # on a uniform grid.
-proc record {name temperature level} {
+proc record {name temperature level codes} {
     global work root flo f1 f2 step settle window reltol trtol lo_edge trel ready
     set logic [file join $work logic.inc]
     if {![file exists $logic]} {
@@ -172,10 +163,12 @@ proc record {name temperature level} {
     }
     set deck [file join $work $name.sp]
     set out [open $deck w]
-    deck_head $out "rxfe IIP2 bench: tones at $f1 and $f2 Hz, $level dBm each, $temperature C" $temperature \
-        "flo=$flo f1=$f1 f2=$f2 prf=$level ton=0 trel=$trel"
+    lassign $codes code_i code_q
+    deck_head $out "rxfe IIP2 bench: tones at $f1 and $f2 Hz, $level dBm each, $temperature C, trim codes $codes" \
+        $temperature "flo=$flo f1=$f1 f2=$f2 prf=$level ton=0 trel=$trel code_i=$code_i code_q=$code_q"
     puts $out ".include benches/clocks.inc"
     puts $out ".include benches/tones.inc"
+    puts $out ".include benches/trim.inc"
     puts $out ".include $logic"
     puts $out ".option reltol=$reltol trtol=$trtol"
     puts $out ".control"
@@ -223,6 +216,7 @@ proc record {name temperature level} {
         exit 1
     }
     dict set result done $done
+    dict set result codes $codes
     return $result
 }
 
@@ -267,14 +261,16 @@ proc fit_record {name} {
 }
 
 # gain at an IF of the spacing, from a small tone over one IF period
-proc gain_run {name temperature} {
+proc gain_run {name temperature codes} {
     global work flo spacing pilot_dbm gain_settle
     set deck [file join $work $name.sp]
     set out [open $deck w]
-    deck_head $out "rxfe IIP2 bench: gain at a [expr {$spacing/1e6}] MHz IF, $temperature C" $temperature \
-        "flo=$flo frf={flo+$spacing} prf=$pilot_dbm ton=0"
+    lassign $codes code_i code_q
+    deck_head $out "rxfe IIP2 bench: gain at a [expr {$spacing/1e6}] MHz IF, $temperature C, trim codes $codes" \
+        $temperature "flo=$flo frf={flo+$spacing} prf=$pilot_dbm ton=0 code_i=$code_i code_q=$code_q"
     puts $out ".include benches/stimulus.inc"
     puts $out ".include benches/dac_mid.inc"
+    puts $out ".include benches/trim.inc"
     puts $out ".control"
     puts $out "save v(rfin) v(outip) v(outin) v(outqp) v(outqn) v(tap_flo) v(tap_frf)"
     puts $out "tran 20p [expr {$gain_settle + 1/$spacing}] $gain_settle"
@@ -324,12 +320,155 @@ proc report {prefix result} {
     }
 }
 
+proc tag {temperature} {
+    return [string map {- m} $temperature]c
+}
+
+# products of a record, each divided by its output's gain: {{real imaginary} {real imaginary}}
+proc referred {result gains} {
+    set products {}
+    foreach side {i q} gain $gains {
+        lassign [dict get $result product_$side] real imag
+        lappend products [list [expr {$real/$gain}] [expr {$imag/$gain}]]
+    }
+    return $products
+}
+
+# committed trim codes of a sample: the seed, or "nominal" for a run without mismatch
+proc committed {path key} {
+    if {![file readable $path]} {
+        error "no trim codes $path"
+    }
+    set found {}
+    set row 0
+    foreach line [split [iip2study::slurp $path] \n] {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3 || ![string is integer -strict [lindex $fields 1]] \
+                || ![string is integer -strict [lindex $fields 2]]} {
+            error "$path line $row is not a sample and two codes: $line"
+        }
+        if {[lindex $fields 0] eq $key} {
+            if {$found ne {}} {
+                error "$path gives sample $key twice"
+            }
+            set found [lrange $fields 1 2]
+        }
+    }
+    if {$found eq {}} {
+        error "$path has no codes for sample $key"
+    }
+    return $found
+}
+
+proc print_codes {codes} {
+    lassign $codes code_i code_q
+    puts "code_i = $code_i"
+    puts "code_q = $code_q"
+}
+
+# IIP2 of both outputs at one temperature, printed under the temperature's tag
+proc print_iip2 {prefix temperature result gains level} {
+    lassign [intercepts $result $gains $level] iip2_i iip2_q
+    set suffix [tag $temperature]
+    puts [format "%siip2_i_%s_dbm = %.2f" $prefix $suffix $iip2_i]
+    puts [format "%siip2_q_%s_dbm = %.2f" $prefix $suffix $iip2_q]
+    puts [format "%sproduct_i_%s_uv = %.3f" $prefix $suffix [expr {1e6*[dict get $result amplitude_i]}]]
+    puts [format "%sproduct_q_%s_uv = %.3f" $prefix $suffix [expr {1e6*[dict get $result amplitude_q]}]]
+    return [list $iip2_i $iip2_q]
+}
+
+# at the committed codes: each output's IIP2 at each temperature, all judged by the row
+if {$mode eq "check"} {
+    set key [expr {$seed eq "" ? "nominal" : $seed}]
+    if {[catch {committed [file join $root $codes_file] $key} codes]} {
+        puts stderr "iip2 bench: $codes"
+        exit 1
+    }
+    print_codes $codes
+    foreach temperature $temperatures {
+        set gains [gain_run gain_[tag $temperature] $temperature $codes]
+        set result [record trimmed_[tag $temperature] $temperature $level_dbm $codes]
+        foreach iip2 [print_iip2 "" $temperature $result $gains $level_dbm] {
+            puts [format "iip2_dbm = %.2f" $iip2]
+        }
+        puts [format "gain_i_%s_db = %.3f" [tag $temperature] [expr {20*log10([lindex $gains 0])}]]
+        puts [format "gain_q_%s_db = %.3f" [tag $temperature] [expr {20*log10([lindex $gains 1])}]]
+    }
+    exit 0
+}
+
+# Search: both products move linearly with both codes, so at 27 C a record at no trim and one with each
+# code stepped give every pair's products, and the pair whose worse product is smallest is read again.
+# The codes are then kept at -40 and 105 C, where IIP2 is read before and after the trim.
+if {$mode eq "search"} {
+    set room [lindex $temperatures 0]
+    set none {0 0}
+    set gains [gain_run gain_[tag $room] $room $none]
+    set base [record before_[tag $room] $room $level_dbm $none]
+    set step_i [record step_i $room $level_dbm [list $step_code 0]]
+    set step_q [record step_q $room $level_dbm [list 0 $step_code]]
+    if {[catch {iip2::codes [referred $base $gains] [referred $step_i $gains] [referred $step_q $gains] \
+            $step_code $code_low $code_high} found]} {
+        puts stderr "iip2 bench: $found"
+        exit 1
+    }
+    lassign $found code_i code_q predicted_i predicted_q
+    set codes [list $code_i $code_q]
+    print_codes $codes
+    foreach side {i q} predicted [list $predicted_i $predicted_q] {
+        puts [format "predicted_iip2_%s_%s_dbm = %.2f" $side [tag $room] \
+            [expr {$level_dbm + 20*log10([dict get $base port]/$predicted)}]]
+    }
+    print_iip2 before_ $room $base $gains $level_dbm
+    set after [record after_[tag $room] $room $level_dbm $codes]
+    set trimmed [print_iip2 after_ $room $after $gains $level_dbm]
+    foreach temperature [lrange $temperatures 1 end] {
+        set gains_t [gain_run gain_[tag $temperature] $temperature $codes]
+        print_iip2 before_ $temperature [record before_[tag $temperature] $temperature $level_dbm $none] \
+            $gains_t $level_dbm
+        foreach iip2 [print_iip2 after_ $temperature [record after_[tag $temperature] $temperature $level_dbm $codes] \
+                $gains_t $level_dbm] {
+            lappend trimmed $iip2
+        }
+    }
+    foreach iip2 $trimmed {
+        puts [format "iip2_dbm = %.2f" $iip2]
+    }
+
+    # slope of the untrimmed product against the tone level, and the floor with no tones at the codes
+    if {$slope} {
+        set lower [expr {$level_dbm - $slope_db}]
+        set second [record before_[tag $room]_lower $room $lower $none]
+        set standing 1
+        foreach side {i q} {
+            set value [linefit::slope $level_dbm [dict get $base amplitude_$side] $lower [dict get $second amplitude_$side]]
+            puts [format "slope_%s_db_per_db = %.3f" $side $value]
+            if {![linefit::stands $value 2 0.5]} {
+                set standing 0
+            }
+        }
+        puts "iip2_stands = $standing"
+        set quiet [record floor_[tag $room] $room $floor_dbm $codes]
+        foreach side {i q} {
+            set margin [expr {20*log10([dict get $after amplitude_$side]/[dict get $quiet amplitude_$side])}]
+            puts [format "floor_%s_uv = %.4f" $side [expr {1e6*[dict get $quiet amplitude_$side]}]]
+            puts [format "floor_margin_%s_db = %.1f" $side $margin]
+        }
+    }
+    exit 0
+}
+
 # design study: one record and its gain at each temperature
 if {$mode eq "study"} {
     foreach temperature $temperatures {
         set tag [string map {- m} $temperature]
-        set result [record study_$tag $temperature $level_dbm]
-        set gains [gain_run gain_$tag $temperature]
+        set result [record study_$tag $temperature $level_dbm {0 0}]
+        set gains [gain_run gain_$tag $temperature {0 0}]
         report "t${tag}_" $result
         lassign [intercepts $result $gains $level_dbm] iip2_i iip2_q
         puts [format "t%s_gain_i_db = %.3f" $tag [expr {20*log10([lindex $gains 0])}]]

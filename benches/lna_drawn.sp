@@ -8,7 +8,7 @@ Vrf srf 0 dc 0 ac 1
 Rrf srf rfin 50 temp=-10.15
 
 Ven en 0 {vdd}
-xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq vdd 0 bias
+xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq ib_trimi ib_trimq vdd 0 bias
 xdut rfin lnap lnan ib_lna en vdd 0 lna
 XCLP lnap 0 cparasitic c=25f
 XCLN lnan 0 cparasitic c=25f
@@ -28,6 +28,8 @@ Rtiai ib_tiai ssink 1k
 Rtiaq ib_tiaq ssink 1k
 Rdaci ib_daci ssink 1k
 Rdacq ib_dacq ssink 1k
+Rtrimi ib_trimi ssink 1k
+Rtrimq ib_trimq ssink 1k
 
 .include cells/bias.spice
 .include cells/gm.spice

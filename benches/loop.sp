@@ -14,11 +14,20 @@ xlo270 lo270 l270 vdd 0 lobuf
 Vrf srf 0 0
 Rrf srf rfin 50
 
+* Switch gates are AC-coupled, so the held lo0 and lo90 pairs are turned on through their bias lines
+* and the other two held off.
+Rbip vdd bip 1k
+Rbin bin 0 1k
+Rbqp vdd bqp 1k
+Rbqn bqn 0 1k
+Rtrimi vdd ib_trimi 10k
+Rtrimq vdd ib_trimq 10k
+
 * bias, LNA and Q load, closed
-xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq vdd 0 bias
+xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq ib_trimi ib_trimq vdd 0 bias
 xlna rfin lnap lnan ib_lna done vdd 0 lna
 xgmq lnap lnan gqp gqn ib_gmq vdd 0 gm
-xmixq gqp gqn ifqp ifqn l90 l270 0 mixer
+xmixq gqp gqn ifqp ifqn l90 l270 bqp bqn 0 mixer
 xtiaq ifqp ifqn outqp outqn ib_tiaq vdd 0 tia
 xdacq ifqp ifqn dq6 dq5 dq4 dq3 dq2 dq1 dq0 ib_dacq vdd 0 idac
 xcmpq outqp outqn clk done cmpq vdd 0 cmp
@@ -30,7 +39,7 @@ Vpg pg_core pg_amp dc 0 ac 0
 Ipg 0 pg_amp dc 0 ac 0
 
 * I mixer
-xmixi gip gin ifip ifin l0 l180 0 mixer
+xmixi gip gin ifip ifin l0 l180 bip bin 0 mixer
 
 * I TIA: differential loop opened at the OTA outputs, common-mode loop at its control node
 xcore ifip ifin oap oan pcm_core ib_tiai vdd 0 ota_core
@@ -73,6 +82,16 @@ let cm_i = (v(ifip) + v(ifin))/2
 let cm_q = (v(ifqp) + v(ifqn))/2
 echo "tia_i_cm_v = $&cm_i"
 echo "tia_q_cm_v = $&cm_q"
+
+* held switch gates: the lo0 and lo90 pairs on, the lo180 and lo270 pairs off
+let gate_i_on = v(xmixi.gp)
+let gate_q_on = v(xmixq.gp)
+let gate_i_off = v(xmixi.gn)
+let gate_q_off = v(xmixq.gn)
+echo "held_gate_i_on_v = $&gate_i_on"
+echo "held_gate_q_on_v = $&gate_q_on"
+echo "held_gate_i_off_v = $&gate_i_off"
+echo "held_gate_q_off_v = $&gate_q_off"
 
 * voltage injection, then current injection, at each break
 alter vdp acmag=1

@@ -9,7 +9,7 @@ Ren sen en 1k
 * loaded LNA, as in the channel
 Vrf srf 0 dc 0 ac 1
 Rrf srf rfin 50
-xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq vdd 0 bias
+xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq ib_trimi ib_trimq vdd 0 bias
 xlna rfin lnap lnan ib_lna en vdd 0 lna
 XCLP lnap 0 cparasitic c=25f
 XCLN lnan 0 cparasitic c=25f
@@ -29,19 +29,23 @@ Rtiai ib_tiai ssink 1k
 Rtiaq ib_tiaq ssink 1k
 Rdaci ib_daci ssink 1k
 Rdacq ib_dacq ssink 1k
+Rtrimi ib_trimi ssink 1k
+Rtrimq ib_trimq ssink 1k
 
 * Two more LNAs, each with a bias block of its own and a matched port, give the output impedance of one
 * side with nothing on it. A unit current into that side is the only source of each.
 .subckt bare rfin outp outn vdd
 Ibias 0 ibias 100u
 Rbias 0 ibias 1meg
-xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq vdd 0 bias
+xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq ib_trimi ib_trimq vdd 0 bias
 Rgmi ib_gmi 0 10k
 Rgmq ib_gmq 0 10k
 Rtiai vdd ib_tiai 10k
 Rtiaq vdd ib_tiaq 10k
 Rdaci vdd ib_daci 10k
 Rdacq vdd ib_dacq 10k
+Rtrimi vdd ib_trimi 10k
+Rtrimq vdd ib_trimq 10k
 Rrf rfin 0 50
 xlna rfin outp outn ib_lna vdd vdd 0 lna
 .ends

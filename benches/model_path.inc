@@ -5,12 +5,14 @@
 
 .include benches/clocks.inc
 .include benches/dac_mid.inc
+.include benches/trim_mid.inc
 
-xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq vdd 0 bias
+xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq ib_trimi ib_trimq vdd 0 bias
 Rlna ib_lna 0 10k
 Rgmq ib_gmq 0 10k
 Rtiaq vdd ib_tiaq 10k
 Rdacq vdd ib_dacq 10k
+Rtrimq vdd ib_trimq 10k
 
 * the LNA's two sides: a tone in antiphase behind each output's impedance
 Vsp sp 0 dc {lnap_dc} sin({lnap_dc} {vsrc/2} {frf})
@@ -26,7 +28,8 @@ XCLN lnan 0 cparasitic c=25f
 xlo0 lo0 l0 vdd 0 lobuf
 xlo180 lo180 l180 vdd 0 lobuf
 xgmi lnap lnan gip gin ib_gmi vdd 0 gm
-xmixi gip gin ifip ifin l0 l180 0 mixer
+xmixi gip gin ifip ifin l0 l180 bip bin 0 mixer
+xtrimi bip bin ti5 ti4 ti3 ti2 ti1 ti0 ib_trimi vdd 0 gtrim
 xtiai ifip ifin outip outin ib_tiai vdd 0 tia
 xdaci ifip ifin di6 di5 di4 di3 di2 di1 di0 ib_daci vdd 0 idac
 xcmpi outip outin clk done cmpi vdd 0 cmp

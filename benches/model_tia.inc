@@ -2,7 +2,7 @@
 
 .include benches/held.inc
 
-xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq vdd 0 bias
+xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq ib_trimi ib_trimq vdd 0 bias
 xtia ifp ifn outp outn ib_tiai vdd 0 tia
 xdac ifp ifn di6 di5 di4 di3 di2 di1 di0 ib_daci vdd 0 idac
 Cout outp 0 20f

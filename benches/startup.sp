@@ -3,16 +3,20 @@ rxfe start-up of the TIA and the transconductor drain loops, from a supply ramp 
 * one copy per start; each is bias, one transconductor pair, its mixer in one conducting phase, the I TIA,
 * the DAC at 1000000 and the comparator as load
 .subckt slice vdd ibias outp outn
-xbias ibias ib_lna ib_gmi ib_gmq ib_tia ib_tiaq ib_dac ib_dacq vdd 0 bias
+xbias ibias ib_lna ib_gmi ib_gmq ib_tia ib_tiaq ib_dac ib_dacq ib_trimi ib_trimq vdd 0 bias
 Rdacq ib_dacq vdd 10k
 Rlna ib_lna 0 10k
 Rgmq ib_gmq 0 10k
 Rtiaq vdd ib_tiaq 10k
+Rtrimi vdd ib_trimi 10k
+Rtrimq vdd ib_trimq 10k
 Vlna slna 0 0.65
 Rlnap slna lnap 200
 Rlnan slna lnan 200
 xgm lnap lnan gp gn ib_gmi vdd 0 gm
-xmix gp gn ifp ifn vdd 0 0 mixer
+xmix gp gn ifp ifn vdd 0 bp bn 0 mixer
+Rbp vdd bp 1k
+Rbn bn 0 1k
 xtia ifp ifn outp outn ib_tia vdd 0 tia
 xdac ifp ifn vdd 0 0 0 0 0 0 ib_dac vdd 0 idac
 xcmp outp outn vdd 0 cmp vdd 0 cmp

@@ -5,3 +5,4 @@
 .include cells/rxfe.spice
 .include benches/tones.inc
 .include benches/dac_mid.inc
+.include benches/trim_mid.inc

@@ -1,6 +1,6 @@
 * rxfe bias distribution
 
-.subckt bias ibias lna gmi gmq tiai tiaq daci dacq vdd vss
+.subckt bias ibias lna gmi gmq tiai tiaq daci dacq trimi trimq vdd vss
 
 * reference diode, 100 uA from the bench
 XMREF ibias ibias vss vss sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 10 uA a finger, near 0.2 V overdrive
@@ -11,6 +11,8 @@ XMTIAI tiai ibias vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u 
 XMTIAQ tiaq ibias vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ 50 uA
 XMDACI daci ibias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
 XMDACQ dacq ibias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
+XMTRIMI trimi ibias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
+XMTRIMQ trimq ibias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
 XMPREF pref ibias vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ 50 uA into the PMOS diode
 
 * PMOS sources for the NMOS replicas
@@ -27,6 +29,8 @@ XCTIAI tiai vss cparasitic c=20f
 XCTIAQ tiaq vss cparasitic c=20f
 XCDACI daci vss cparasitic c=20f
 XCDACQ dacq vss cparasitic c=20f
+XCTRIMI trimi vss cparasitic c=20f
+XCTRIMQ trimq vss cparasitic c=20f
 XCPREF pref vss cparasitic c=10f
 
 .ends bias
