@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # rxfe IIP2 trim codes from the search runs: the committed codes file and the search's record
-#   tclsh runs/iip2_codes.tcl RUNS COMMIT_FILE CODES_FILE RECORD_FILE
+#   tclsh runs/iip2_codes.tcl COMMIT_FILE CODES_FILE RECORD_FILE RUNS...
 
 namespace eval iip2codes {}
 
@@ -35,7 +35,10 @@ proc iip2codes::figures {path names} {
 # Every run folder of the search, keyed by its sample ("nominal" for the run without mismatch).
 # Returns a dict of sample to figures, with the codes whole numbers in the trim's range.
 proc iip2codes::collect {runs names} {
-    set folders [lsort [glob -nocomplain -types d [file join $runs spec iip2_search *]]]
+    set folders {}
+    foreach run $runs {
+        lappend folders {*}[lsort [glob -nocomplain -types d [file join $run spec iip2_search *]]]
+    }
     if {![llength $folders]} {
         error "no search runs under $runs"
     }
@@ -75,7 +78,8 @@ proc iip2codes::write {path text} {
     close $channel
 }
 
-proc iip2codes::main {runs commit_file codes_file record_file} {
+proc iip2codes::main {commit_file codes_file record_file args} {
+    set runs $args
     set temperatures {27c m40c 105c}
     set names {}
     foreach stage {before after} {
@@ -89,7 +93,11 @@ proc iip2codes::main {runs commit_file codes_file record_file} {
     if {![dict exists $samples 1]} {
         error "no search run of sample 1, which reads the slope and the floor"
     }
-    set checks [figures [file join [lindex [glob -types d [file join $runs spec iip2_search *_sample_1]] 0] command.log] \
+    set first {}
+    foreach run $runs {
+        lappend first {*}[glob -nocomplain -types d [file join $run spec iip2_search *_sample_1]]
+    }
+    set checks [figures [file join [lindex $first 0] command.log] \
         {slope_i_db_per_db slope_q_db_per_db iip2_stands floor_margin_i_db floor_margin_q_db}]
     set commit [string trim [slurp $commit_file]]
     if {![regexp {^[0-9a-f]{7,40}$} $commit]} {
@@ -128,8 +136,8 @@ proc iip2codes::main {runs commit_file codes_file record_file} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "iip2_codes.tcl"} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: tclsh runs/iip2_codes.tcl RUNS COMMIT_FILE CODES_FILE RECORD_FILE"
+    if {[llength $argv] < 4} {
+        puts stderr "usage: tclsh runs/iip2_codes.tcl COMMIT_FILE CODES_FILE RECORD_FILE RUNS..."
         exit 2
     }
     if {[catch {iip2codes::main {*}$argv} message]} {

@@ -17,7 +17,7 @@ proc read_file {path} {
 }
 
 # good: the nominal run first, then the samples in number order, 10 after 2
-iip2codes::main $cases/good $cases/good.commit $out/codes.txt $out/record.md
+iip2codes::main $cases/good.commit $out/codes.txt $out/record.md $cases/good $cases/nominal
 set rows {}
 foreach line [split [read_file $out/codes.txt] \n] {
     if {$line ne "" && [string index $line 0] ne "#"} {
@@ -43,8 +43,9 @@ fails committed_no_file {committed $out/absent.txt 1}
 
 # bad runs fail
 foreach name {twice range fraction garbled noslope nofirst empty absent} {
-    fails runs_$name {iip2codes::main $cases/$name $cases/good.commit $out/codes.txt $out/record.md}
+    fails runs_$name {iip2codes::main $cases/good.commit $out/codes.txt $out/record.md $cases/$name}
 }
-fails commit_garbled {iip2codes::main $cases/good $cases/garbled.commit $out/codes.txt $out/record.md}
+fails runs_nominal_twice {iip2codes::main $cases/good.commit $out/codes.txt $out/record.md $cases/good $cases/nominal $cases/nominal}
+fails commit_garbled {iip2codes::main $cases/garbled.commit $out/codes.txt $out/record.md $cases/good $cases/nominal}
 
 finish "iip2 codes"
