@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs, tone_port.ngs, tone_gain.ngs, ready.ngs, pm.ngs, iq.ngs, stop.ngs and larger.ngs) on circuits with known answers.
+# Tests of the benches' measurement code (benches/measure.ngs, fit.ngs, tone_port.ngs, tone_gain.ngs, ready.ngs, pm.ngs, iq.ngs, stop.ngs, larger.ngs and dnl.ngs) on circuits with known answers.
 # Run from the project root. A case listed in tests/misses is reported and does not fail the run.
 
 # case, then figure, expected value, tolerance; a case marked "error" must fail in ngspice
@@ -90,6 +90,15 @@ set cases {
         negative_up -46.8 0.001
         negative_down -46.8 0.001
     }
+    dnl.sp {
+        ideal_lsb_mv 2 1e-9
+        ideal_dnl 0 1e-9
+        stuck_early_dnl 1 1e-9
+        stuck_late_dnl 1 1e-9
+        half_dnl 0.5 1e-9
+        falling_lsb_mv -2 1e-9
+        falling_dnl 0 1e-9
+    }
     fit_missing.sp error
     tone_gain_no_port.sp error
     tone_port_missing.sp error
@@ -105,6 +114,8 @@ set cases {
     stop_late.sp error
     larger_missing.sp error
     larger_stale.sp error
+    dnl_missing.sp error
+    dnl_flat.sp error
 }
 
 proc run_case {file} {
