@@ -74,6 +74,10 @@ XMIP0B dd0 db0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMUX sx ibias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.38p ad=0.38p ps=2.8u pd=2.8u $ unit source
 XMSX outn vss sx vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch held on
 
+* Each gate's LO current through the mixer's 1 kohm put 0.55 V of ripple on a bare line, and the two lines'
+* unlike sources turned it into a gate bias difference that read as an IIP2 product of 9 to 14 uV at no trim.
+XCFP outp vss cap_cmim w=51.6u l=51.6u $ 4 pF, 50 mV of ripple left, and the bias settles in about 7 ns
+XCFN outn vss cap_cmim w=51.6u l=51.6u $ matched to XCFP
 XCWP outp vss cparasitic c=10f $ wiring
 XCWN outn vss cparasitic c=10f $ wiring
 .ends gtrim

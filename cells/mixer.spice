@@ -8,7 +8,7 @@ XCGP gp lop cap_cmim w=36.5u l=36.5u $ 2 pF against about 0.25 pF of gates, 0.9 
 XCPGP lop vss cparasitic c=21f $ MIM bottom plate on the buffer side
 XCGN gn lon cap_cmim w=36.5u l=36.5u $ matched to XCGP
 XCPGN lon vss cparasitic c=21f $ MIM bottom plate on the buffer side
-XRBP bp gp vss rppd w=1u l=3.6u $ 1 kohm, with the trim's 1 kohm the bias settles in 4.5 ns
+XRBP bp gp vss rppd w=1u l=3.6u $ 1 kohm, with the trim's 1 kohm and 4 pF the bias settles in about 7 ns
 XRBN bn gn vss rppd w=1u l=3.6u $ matched to XRBP
 
 * straight pair, on in the lop quarter
