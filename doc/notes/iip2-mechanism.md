@@ -18,12 +18,13 @@ product of 20 uV is +60 dBm and 63 uV is +50 dBm.
 |---|---|---|---|
 | trapezoidal rule, reltol 1e-3, trtol 20, 20 ps (the channel benches' settings) | | 1.46, 0.81 | +83.4, +88.4 |
 | the same at 10 ps | `step=10e-12` | 0.89, 0.91 | +87.6, +87.5 |
-| reltol 1e-5, trtol 7 | `reltol=1e-5 trtol=7` | RELTOL5 | |
-| reltol 1e-4, trtol 7 | `reltol=1e-4 trtol=7` | RELTOL4 | |
+| reltol 1e-5, trtol 7 | `reltol=1e-5 trtol=7` | 1.18, 1.68 | +85.2, +82.1 |
+| reltol 1e-4, trtol 7 | `reltol=1e-4 trtol=7` | 5.00, 0.37 | +72.7, +95.4 |
 | no tones, the same settling and window | `level_dbm=-200` | 0.92, 0.20 | |
 
-The floor sits near 1 uV, +83 dBm or more, which is over 20 dB above both +50 and +60 dBm, so the channel
-benches' settings serve. The record with no tones reads as much as the nominal channel with them: what is left
+The floor sits near 1 uV, +82 dBm or more, which is over 20 dB above both +50 and +60 dBm, so the channel
+benches' settings serve. They agree with reltol 1e-5 within 0.9 uV, while reltol 1e-4 with trtol 7 reads 5 uV on
+I, the only run that departs from the others, and takes twice the CPU. The record with no tones reads as much as the nominal channel with them: what is left
 at 20 MHz is the settling after the offset search, not the tones.
 
 ## Offsets one device at a time
