@@ -12,6 +12,6 @@ saved). The two lines of a mixer are fed by unlike sources at code 100000, one 3
 and five smaller ones and the spare on the lon line, so the same ripple met unlike drain capacitances and output
 conductances, and the two pairs' gates rested on slightly different waveforms.
 
-Fix: 4 pF of MIM from each line to vss in `cells/gtrim.spice`. The ripple falls to 49 mV, the gate tops sit at
+Fix: 4 pF of MIM from each line to vss in `cells/gtrim.spice` (525e645). On a copy of 5aa36a7 with these capacitors the ripple falls to 49 mV, the gate tops sit at
 1.197 V on both pairs, and the nominal channel reads 1.01 and 1.62 uV (+86.6 and +82.5 dBm), back at the bench's
 floor (`doc/notes/iip2-mechanism.md`). The bias now settles in about 7 ns when the LO starts.
