@@ -34,8 +34,7 @@ set gain_settle 30e-9
 set temperatures {27 -40 105}
 set codes_file benches/iip2_codes.txt
 set step_code 8
-set code_low -32
-set code_high 31
+set step_skew 4
 set slope_db 6
 set floor_dbm -200
 set switch_gate 0
@@ -66,7 +65,7 @@ set slope [expr {$seed eq "1"}]
 
 # --at NAME=VALUE sets any of these, for the study of the floor and of the product's causes
 foreach name {flo if_low if_high level_dbm pilot_dbm step reltol trtol trel ready settle window gain_settle temperature
-        step_code slope slope_db floor_dbm switch_gate lop_gate mode_a mode_b study_mixer gm_gate tia_input lo_edge
+        step_code step_skew slope slope_db floor_dbm switch_gate lop_gate mode_a mode_b study_mixer gm_gate tia_input lo_edge
         gate0 gate90 gate180 gate270 delay0 delay90 delay180 delay270 rise0 rise90 rise180 rise270} {
     if {[info exists env(SIGNOFF_[string toupper $name])]} {
         set $name $env(SIGNOFF_[string toupper $name])
@@ -137,6 +136,19 @@ if {$switch_gate != 0 || $lop_gate != 0 || $mode_a != 0 || $mode_b != 0 || $gm_g
     lassign $result channel extra
 }
 
+# the trim codes, {gate I, gate Q, skew I, skew Q}, as the parameters of benches/trim.inc
+set code_names {code_i code_q skew_i skew_q}
+set code_ranges {{-32 31} {-32 31} {-16 15} {-16 15}}
+
+proc code_params {codes} {
+    global code_names
+    set params {}
+    foreach name $code_names code $codes {
+        lappend params $name=$code
+    }
+    return [join $params]
+}
+
 proc deck_head {channel_out title temperature params} {
     global env channel extra netlist
     puts $channel_out $title
@@ -163,9 +175,8 @@ proc record {name temperature level codes} {
     }
     set deck [file join $work $name.sp]
     set out [open $deck w]
-    lassign $codes code_i code_q
     deck_head $out "rxfe IIP2 bench: tones at $f1 and $f2 Hz, $level dBm each, $temperature C, trim codes $codes" \
-        $temperature "flo=$flo f1=$f1 f2=$f2 prf=$level ton=0 trel=$trel code_i=$code_i code_q=$code_q"
+        $temperature "flo=$flo f1=$f1 f2=$f2 prf=$level ton=0 trel=$trel [code_params $codes]"
     puts $out ".include benches/clocks.inc"
     puts $out ".include benches/tones.inc"
     puts $out ".include benches/trim.inc"
@@ -265,9 +276,8 @@ proc gain_run {name temperature codes} {
     global work flo spacing pilot_dbm gain_settle
     set deck [file join $work $name.sp]
     set out [open $deck w]
-    lassign $codes code_i code_q
     deck_head $out "rxfe IIP2 bench: gain at a [expr {$spacing/1e6}] MHz IF, $temperature C, trim codes $codes" \
-        $temperature "flo=$flo frf={flo+$spacing} prf=$pilot_dbm ton=0 code_i=$code_i code_q=$code_q"
+        $temperature "flo=$flo frf={flo+$spacing} prf=$pilot_dbm ton=0 [code_params $codes]"
     puts $out ".include benches/stimulus.inc"
     puts $out ".include benches/dac_mid.inc"
     puts $out ".include benches/trim.inc"
@@ -348,15 +358,15 @@ proc committed {path key} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3 || ![string is integer -strict [lindex $fields 1]] \
-                || ![string is integer -strict [lindex $fields 2]]} {
-            error "$path line $row is not a sample and two codes: $line"
+        set codes [lrange $fields 1 end]
+        if {[llength $codes] != 4 || [llength [lsearch -all -not -regexp $codes {^-?[0-9]+$}]]} {
+            error "$path line $row is not a sample and four codes: $line"
         }
         if {[lindex $fields 0] eq $key} {
             if {$found ne {}} {
                 error "$path gives sample $key twice"
             }
-            set found [lrange $fields 1 2]
+            set found $codes
         }
     }
     if {$found eq {}} {
@@ -366,9 +376,10 @@ proc committed {path key} {
 }
 
 proc print_codes {codes} {
-    lassign $codes code_i code_q
-    puts "code_i = $code_i"
-    puts "code_q = $code_q"
+    global code_names
+    foreach name $code_names code $codes {
+        puts "$name = $code"
+    }
 }
 
 # IIP2 of both outputs at one temperature, printed under the temperature's tag
@@ -402,23 +413,28 @@ if {$mode eq "check"} {
     exit 0
 }
 
-# Search: both products move linearly with both codes, so at 27 C a record at no trim and one with each
-# code stepped give every pair's products, and the pair whose worse product is smallest is read again.
+# Search: both products move linearly with every code, so at 27 C a record at no trim and one with each
+# code stepped give every code set's products, and the set whose worse product is smallest is read again.
 # The codes are then kept at -40 and 105 C, where IIP2 is read before and after the trim.
 if {$mode eq "search"} {
     set room [lindex $temperatures 0]
-    set none {0 0}
+    set none {0 0 0 0}
     set gains [gain_run gain_[tag $room] $room $none]
     set base [record before_[tag $room] $room $level_dbm $none]
-    set step_i [record step_i $room $level_dbm [list $step_code 0]]
-    set step_q [record step_q $room $level_dbm [list 0 $step_code]]
-    if {[catch {iip2::codes [referred $base $gains] [referred $step_i $gains] [referred $step_q $gains] \
-            $step_code $code_low $code_high} found]} {
+    set steps {}
+    set sizes {}
+    foreach name $code_names size [list $step_code $step_code $step_skew $step_skew] index {0 1 2 3} {
+        set codes $none
+        lset codes $index $size
+        lappend steps [referred [record step_$name $room $level_dbm $codes] $gains]
+        lappend sizes $size
+    }
+    if {[catch {iip2::codes [referred $base $gains] $steps $sizes $code_ranges} found]} {
         puts stderr "iip2 bench: $found"
         exit 1
     }
-    lassign $found code_i code_q predicted_i predicted_q
-    set codes [list $code_i $code_q]
+    set codes [lrange $found 0 3]
+    lassign [lrange $found 4 5] predicted_i predicted_q
     print_codes $codes
     foreach side {i q} predicted [list $predicted_i $predicted_q] {
         puts [format "predicted_iip2_%s_%s_dbm = %.2f" $side [tag $room] \
@@ -467,8 +483,8 @@ if {$mode eq "search"} {
 if {$mode eq "study"} {
     foreach temperature $temperatures {
         set tag [string map {- m} $temperature]
-        set result [record study_$tag $temperature $level_dbm {0 0}]
-        set gains [gain_run gain_$tag $temperature {0 0}]
+        set result [record study_$tag $temperature $level_dbm {0 0 0 0}]
+        set gains [gain_run gain_$tag $temperature {0 0 0 0}]
         report "t${tag}_" $result
         lassign [intercepts $result $gains $level_dbm] iip2_i iip2_q
         puts [format "t%s_gain_i_db = %.3f" $tag [expr {20*log10([lindex $gains 0])}]]

@@ -29,66 +29,140 @@ proc iip2::phasor {amplitude phase} {
     return [list [expr {$amplitude*cos($phase)}] [expr {$amplitude*sin($phase)}]]
 }
 
-# Both products move linearly with both trim codes, so a record at codes {0 0} and one with each code
-# stepped give their slopes, and every code pair can be predicted. Products are phasors {real imaginary}
-# of the I and Q outputs, each divided by that output's gain so that they compare as input-referred.
-# Returns {code_i code_q predicted_i predicted_q}: the pair whose worse predicted product is smallest, and
-# of pairs that tie there, the one whose other product is smallest.
-proc iip2::codes {base step_i step_q step low high} {
-    foreach code [list $step $low $high] {
-        if {![string is integer -strict $code]} {
-            error "code '$code' is not an integer"
+# Both products move linearly with every trim code, so a record at no trim and one with each code stepped
+# give every code set's products. Products are phasors {real imaginary} of the I and Q outputs, each divided
+# by that output's gain so that they compare as input-referred. base is the record at no trim, steps one
+# record for each code, sizes the step of each code and ranges its {low high}. The least-squares null is
+# taken first, clamped to the ranges, and every code set within three steps of it is then predicted.
+# Returns the codes followed by {predicted_i predicted_q}: the set whose worse predicted product is smallest,
+# and of sets that tie there, the one whose other product is smallest.
+proc iip2::codes {base steps sizes ranges} {
+    set count [llength $steps]
+    if {$count == 0 || [llength $sizes] != $count || [llength $ranges] != $count} {
+        error "each code needs one step record, one step size and one range"
+    }
+    foreach size $sizes range $ranges {
+        if {![string is integer -strict $size] || $size == 0} {
+            error "step '$size' is not a whole number of codes"
+        }
+        if {[llength $range] != 2 || ![string is integer -strict [lindex $range 0]]
+                || ![string is integer -strict [lindex $range 1]] || [lindex $range 0] > [lindex $range 1]} {
+            error "'$range' is not a code range"
         }
     }
-    if {$step == 0 || $low > $high} {
-        error "a step of $step or a code range of $low..$high can't be searched"
-    }
-    foreach record [list $base $step_i $step_q] {
+    set vectors {}
+    foreach record [concat [list $base] $steps] {
         if {[llength $record] != 2} {
             error "'$record' is not a pair of products"
         }
+        set vector {}
         foreach product $record {
             if {[llength $product] != 2 || ![string is double -strict [lindex $product 0]] \
                     || ![string is double -strict [lindex $product 1]]} {
                 error "'$product' is not a phasor"
             }
+            lappend vector {*}$product
+        }
+        lappend vectors $vector
+    }
+    set origin [lindex $vectors 0]
+    set slopes {}
+    foreach vector [lrange $vectors 1 end] size $sizes {
+        set slope {}
+        foreach value $vector zero $origin {
+            lappend slope [expr {($value - $zero)/double($size)}]
+        }
+        lappend slopes $slope
+    }
+
+    # least-squares null from the normal equations, Gaussian elimination with partial pivoting
+    for {set row 0} {$row < $count} {incr row} {
+        set right($row) 0.0
+        foreach a [lindex $slopes $row] b $origin {
+            set right($row) [expr {$right($row) - $a*$b}]
+        }
+        for {set column 0} {$column < $count} {incr column} {
+            set sum 0.0
+            foreach a [lindex $slopes $row] b [lindex $slopes $column] {
+                set sum [expr {$sum + $a*$b}]
+            }
+            set matrix($row,$column) $sum
         }
     }
-    foreach side {0 1} {
-        lassign [lindex $base $side] real imag
-        set base_real($side) $real
-        set base_imag($side) $imag
-        foreach trim {i q} record [list $step_i $step_q] {
-            lassign [lindex $record $side] real imag
-            set slope_real($side,$trim) [expr {($real - $base_real($side))/double($step)}]
-            set slope_imag($side,$trim) [expr {($imag - $base_imag($side))/double($step)}]
+    for {set pivot 0} {$pivot < $count} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $count} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
+                set best $row
+            }
         }
+        if {abs($matrix($best,$pivot)) < 1e-12*max(1e-300, abs($matrix(0,0)))} {
+            error "the codes do not move the products independently"
+        }
+        if {$best != $pivot} {
+            for {set column 0} {$column < $count} {incr column} {
+                set swap $matrix($pivot,$column)
+                set matrix($pivot,$column) $matrix($best,$column)
+                set matrix($best,$column) $swap
+            }
+            set swap $right($pivot)
+            set right($pivot) $right($best)
+            set right($best) $swap
+        }
+        for {set row [expr {$pivot + 1}]} {$row < $count} {incr row} {
+            set factor [expr {$matrix($row,$pivot)/$matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column < $count} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor*$matrix($pivot,$column)}]
+            }
+            set right($row) [expr {$right($row) - $factor*$right($pivot)}]
+        }
+    }
+    for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
+        set sum $right($row)
+        for {set column [expr {$row + 1}]} {$column < $count} {incr column} {
+            set sum [expr {$sum - $matrix($row,$column)*$null($column)}]
+        }
+        set null($row) [expr {$sum/$matrix($row,$row)}]
+    }
+
+    # every code set within three steps of the clamped null
+    set candidates {{}}
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $ranges $index] low high
+        set centre [expr {max($low, min($high, round($null($index))))}]
+        set next {}
+        foreach partial $candidates {
+            for {set code [expr {max($low, $centre - 3)}]} {$code <= min($high, $centre + 3)} {incr code} {
+                lappend next [concat $partial $code]
+            }
+        }
+        set candidates $next
     }
     set best {}
-    for {set code_i $low} {$code_i <= $high} {incr code_i} {
-        for {set code_q $low} {$code_q <= $high} {incr code_q} {
-            set worst 0.0
-            set squares 0.0
-            set predicted {}
-            foreach side {0 1} {
-                set real [expr {$base_real($side) + $code_i*$slope_real($side,i) + $code_q*$slope_real($side,q)}]
-                set imag [expr {$base_imag($side) + $code_i*$slope_imag($side,i) + $code_q*$slope_imag($side,q)}]
-                set size [expr {hypot($real, $imag)}]
-                lappend predicted $size
-                set worst [expr {max($worst, $size)}]
-                set squares [expr {$squares + $size*$size}]
+    foreach codes $candidates {
+        set vector $origin
+        foreach code $codes slope $slopes {
+            set moved {}
+            foreach value $vector a $slope {
+                lappend moved [expr {$value + $code*$a}]
             }
-            if {$best eq {}} {
-                set better 1
-            } else {
-                lassign $best best_worst best_squares
-                set tolerance [expr {1e-9*$best_worst}]
-                set better [expr {$worst < $best_worst - $tolerance
-                    || ($worst <= $best_worst + $tolerance && $squares < $best_squares)}]
-            }
-            if {$better} {
-                set best [list $worst $squares $code_i $code_q {*}$predicted]
-            }
+            set vector $moved
+        }
+        lassign $vector real_i imag_i real_q imag_q
+        set size_i [expr {hypot($real_i, $imag_i)}]
+        set size_q [expr {hypot($real_q, $imag_q)}]
+        set worst [expr {max($size_i, $size_q)}]
+        set squares [expr {$size_i*$size_i + $size_q*$size_q}]
+        if {$best eq {}} {
+            set better 1
+        } else {
+            lassign $best best_worst best_squares
+            set tolerance [expr {1e-9*$best_worst}]
+            set better [expr {$worst < $best_worst - $tolerance
+                || ($worst <= $best_worst + $tolerance && $squares < $best_squares)}]
+        }
+        if {$better} {
+            set best [list $worst $squares {*}$codes $size_i $size_q]
         }
     }
     return [lrange $best 2 end]

@@ -145,8 +145,8 @@ Third review: the Q search, I/Q balance, the IIP2 trim, the model from blocks an
 ------------------------------------------------------------------------------------------------
 
 A reviewer read the specification, the changed plan and the landed project and ran no simulation. The findings
-below are those that bear on the run time, the model and the Q search. The IIP2 trim (the rest of T2, and T4)
-comes with its own parts.
+below are those that bear on the run time, the model and the Q search. T2 and T4 were covered
+once the IIP2 trim was built.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,10 @@ comes with its own parts.
      - cal, 3 mismatch samples at slow_cold, slow_hot and fast_cold: ``stop_runt_v`` (project row
        clock_stop, at most 0.1 V), the deepest clkbuf dip or highest tail-gate rise after done, 2.1 to
        43.5 mV in the run of a1cae81 (``doc/datasheet.md``). logic bench: a reset after done restarts both
-       searches (rows logic_bench and logic_restart). The IIP2 measurement is not built yet.
+       searches (rows logic_bench and logic_restart). iip2 bench (``benches/iip2.tcl``): tones at LO + 410 and
+       430 MHz, out of the channel and off the clock's harmonics, the product at 20 MHz over four of its periods,
+       read after the offset search with both clocks stopped. The search of ``make iip2-search`` shows on sample
+       1 that the untrimmed product moves SLOPE dB per dB of tone level (``doc/iip2_search.md``).
    * - T3
      - With the Q search, the 100 ns before done holds Q DAC steps of 2 to 8 mV, which put 2 to 6 mV into the
        muted-tone fit against about 68 mV received, -31 to -21 dB against the -30 dB row.
@@ -189,6 +192,16 @@ comes with its own parts.
        against its own reception.
      - chan, every corner: ``mute_db`` (project row mute), the worse of I and Q, -50.1 to -46.8 dB (slow_hot)
        in the run of a1cae81.
+   * - T4
+     - IIP2 at four corners and three samples with a trim search in each run would cost 120 to 240
+       core-minutes, beyond the budget of CI on two cores, and its slow runs would repeat each other.
+     - serious
+     - IIP2 at the typical process and supply only, three fixed-seed samples, each run taking -40, 27 and
+       105 C itself. The search runs outside CI (``make iip2-search``, ``runs/iip2.toml``) and commits its codes
+       with their generator (``benches/iip2_codes.txt``, ``runs/iip2_codes.tcl``). CI reads IIP2 at the
+       committed codes, one record a sample and temperature. The floor against reltol and the time step was
+       recorded first (``doc/notes/iip2-mechanism.md``).
+     - iip2 bench in CI (row iip2): CIRUN. The README's run-time table gives its core-minutes.
    * - T5
      - At typical and fast_cold the transistors compress only 0.44 to 0.52 dB at -16 dBm, so a term fitted
        there is extrapolated to the 1 dB point, and a fifth-order term moves the IIP3 read at -25 dBm.
@@ -204,8 +217,8 @@ Fourth review: the model's fault, two-tone records, the IIP2 trim's gate couplin
 ------------------------------------------------------------------------------------------------------------------
 
 A reviewer read the specification, the changed plan and the landed project and ran no simulation. U6 was found in
-a check on the landed tree. U1, U2 and U3 bear on parts that are not built yet (the drawn LO and mixer core and
-the IIP2 trim), so their fixes stand in the plan and no run covers them yet.
+a check on the landed tree. U1 and U2 bear on the drawn LO and mixer core, which is not built yet, so their fixes
+stand in the plan and no run covers them yet. U3 came with the IIP2 trim.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +249,10 @@ the IIP2 trim), so their fixes stand in the plan and no run covers them yet.
      - serious
      - Gate bias lines as mixer ports driven by the trim DACs, held phases driven to vdd through 1 kohm, and
        Rb (Cc + Cg) of a few nanoseconds.
-     - Not built yet: the switch gates are DC-driven until the IIP2 trim lands.
+     - loop and startup benches: the held pairs' bias lines go to vdd and to vss through 1 kohm (loop prints
+       ``held_gate_i_on_v``, 1.2 V at typical, and the off gates at 0 V). The bias settles in about 7 ns
+       (2 pF coupling, 1 kohm in the mixer and 1 kohm with 4 pF on the trim's line). conv at slow_hot and
+       LO 2.0 GHz on a copy of 525e645 read 22.637 dB after 30 ns and 22.623 dB after 80 ns of settling.
    * - U4
      - A one-line fit over a short settle lets drift and unfitted lines into the products, and a product under
        a floor that falls 1.5 dB per dB reads as third order.
