@@ -34,7 +34,6 @@ set gain_settle 30e-9
 set temperatures {27 -40 105}
 set codes_file benches/iip2_codes.txt
 set step_code 8
-set step_skew 4
 set slope_db 6
 set floor_dbm -200
 set switch_gate 0
@@ -65,7 +64,7 @@ set slope [expr {$seed eq "1"}]
 
 # --at NAME=VALUE sets any of these, for the study of the floor and of the product's causes
 foreach name {flo if_low if_high level_dbm pilot_dbm step reltol trtol trel ready settle window gain_settle temperature
-        step_code step_skew slope slope_db floor_dbm switch_gate lop_gate mode_a mode_b study_mixer gm_gate tia_input lo_edge
+        step_code slope slope_db floor_dbm switch_gate lop_gate mode_a mode_b study_mixer gm_gate tia_input lo_edge
         gate0 gate90 gate180 gate270 delay0 delay90 delay180 delay270 rise0 rise90 rise180 rise270} {
     if {[info exists env(SIGNOFF_[string toupper $name])]} {
         set $name $env(SIGNOFF_[string toupper $name])
@@ -136,9 +135,9 @@ if {$switch_gate != 0 || $lop_gate != 0 || $mode_a != 0 || $mode_b != 0 || $gm_g
     lassign $result channel extra
 }
 
-# the trim codes, {gate I, gate Q, skew I, skew Q}, as the parameters of benches/trim.inc
-set code_names {code_i code_q skew_i skew_q}
-set code_ranges {{-32 31} {-32 31} {-16 15} {-16 15}}
+# the trim codes of the I and Q mixers, as the parameters of benches/trim.inc
+set code_names {code_i code_q}
+set code_ranges {{-32 31} {-32 31}}
 
 proc code_params {codes} {
     global code_names
@@ -359,8 +358,8 @@ proc committed {path key} {
         }
         set fields [regexp -all -inline {\S+} $line]
         set codes [lrange $fields 1 end]
-        if {[llength $codes] != 4 || [llength [lsearch -all -not -regexp $codes {^-?[0-9]+$}]]} {
-            error "$path line $row is not a sample and four codes: $line"
+        if {[llength $codes] != 2 || [llength [lsearch -all -not -regexp $codes {^-?[0-9]+$}]]} {
+            error "$path line $row is not a sample and two codes: $line"
         }
         if {[lindex $fields 0] eq $key} {
             if {$found ne {}} {
@@ -413,28 +412,28 @@ if {$mode eq "check"} {
     exit 0
 }
 
-# Search: both products move linearly with every code, so at 27 C a record at no trim and one with each
-# code stepped give every code set's products, and the set whose worse product is smallest is read again.
+# Search: both products move linearly with both codes, so at 27 C a record at no trim and one with each
+# code stepped give every code pair's products, and the pair whose worse product is smallest is read again.
 # The codes are then kept at -40 and 105 C, where IIP2 is read before and after the trim.
 if {$mode eq "search"} {
     set room [lindex $temperatures 0]
-    set none {0 0 0 0}
+    set none {0 0}
     set gains [gain_run gain_[tag $room] $room $none]
     set base [record before_[tag $room] $room $level_dbm $none]
     set steps {}
     set sizes {}
-    foreach name $code_names size [list $step_code $step_code $step_skew $step_skew] index {0 1 2 3} {
+    foreach name $code_names index {0 1} {
         set codes $none
-        lset codes $index $size
+        lset codes $index $step_code
         lappend steps [referred [record step_$name $room $level_dbm $codes] $gains]
-        lappend sizes $size
+        lappend sizes $step_code
     }
     if {[catch {iip2::codes [referred $base $gains] $steps $sizes $code_ranges} found]} {
         puts stderr "iip2 bench: $found"
         exit 1
     }
-    set codes [lrange $found 0 3]
-    lassign [lrange $found 4 5] predicted_i predicted_q
+    set codes [lrange $found 0 1]
+    lassign [lrange $found 2 3] predicted_i predicted_q
     print_codes $codes
     foreach side {i q} predicted [list $predicted_i $predicted_q] {
         puts [format "predicted_iip2_%s_%s_dbm = %.2f" $side [tag $room] \
@@ -483,8 +482,8 @@ if {$mode eq "search"} {
 if {$mode eq "study"} {
     foreach temperature $temperatures {
         set tag [string map {- m} $temperature]
-        set result [record study_$tag $temperature $level_dbm {0 0 0 0}]
-        set gains [gain_run gain_$tag $temperature {0 0 0 0}]
+        set result [record study_$tag $temperature $level_dbm {0 0}]
+        set gains [gain_run gain_$tag $temperature {0 0}]
         report "t${tag}_" $result
         lassign [intercepts $result $gains $level_dbm] iip2_i iip2_q
         puts [format "t%s_gain_i_db = %.3f" $tag [expr {20*log10([lindex $gains 0])}]]

@@ -27,7 +27,6 @@ XCLN lnan 0 cparasitic c=25f
 * I path, as in the channel
 xlo0 lo0 l0 vdd 0 lobuf
 xlo180 lo180 l180 vdd 0 lobuf
-xskewi l0 l180 si4 si3 si2 si1 si0 vdd 0 ltrim
 xgmi lnap lnan gip gin ib_gmi vdd 0 gm
 xmixi gip gin ifip ifin l0 l180 bip bin 0 mixer
 xtrimi bip bin ti5 ti4 ti3 ti2 ti1 ti0 ib_trimi vdd 0 gtrim

@@ -10,7 +10,6 @@ Vrf2 srf srf1 sin(0 {arf} {f2} {ton})
 Rrf srf rfin 50
 
 xdut rfin lo0 lo90 lo180 lo270 clk ibias di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 done
-+ cmpi cmpq ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 si4 si3 si2 si1 si0 sq4 sq3 sq2 sq1 sq0
-+ outip outin outqp outqn vdd 0 rxfe
++ cmpi cmpq ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 outip outin outqp outqn vdd 0 rxfe
 Ccmpi cmpi 0 5f
 Ccmpq cmpq 0 5f

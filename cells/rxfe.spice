@@ -1,8 +1,7 @@
 * rxfe channel: LNA, I and Q paths, offset DACs, comparators and IIP2 trims
 
 .subckt rxfe rfin lo0 lo90 lo180 lo270 clk ibias di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 done
-+ cmpi cmpq ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 si4 si3 si2 si1 si0 sq4 sq3 sq2 sq1 sq0
-+ outip outin outqp outqn vdd vss
++ cmpi cmpq ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 outip outin outqp outqn vdd vss
 
 * bias
 xbias ibias ib_lna ib_gmi ib_gmq ib_tiai ib_tiaq ib_daci ib_dacq ib_trimi ib_trimq vdd vss bias
@@ -17,8 +16,6 @@ xlo0 lo0 l0 vdd vss lobuf
 xlo90 lo90 l90 vdd vss lobuf
 xlo180 lo180 l180 vdd vss lobuf
 xlo270 lo270 l270 vdd vss lobuf
-xskewi l0 l180 si4 si3 si2 si1 si0 vdd vss ltrim
-xskewq l90 l270 sq4 sq3 sq2 sq1 sq0 vdd vss ltrim
 
 * I path
 xgmi lnap lnan gip gin ib_gmi vdd vss gm

@@ -24,11 +24,11 @@ foreach line [split [read_file $out/codes.txt] \n] {
         lappend rows $line
     }
 }
-same codes_rows $rows {{nominal 0 0 3 -16} {1 5 -12 3 -16} {2 -3 31 3 -16} {10 -32 7 3 -16}}
+same codes_rows $rows {{nominal 0 0} {1 5 -12} {2 -3 31} {10 -32 7}}
 check codes_commit [string match "*commit 0123456*" [read_file $out/codes.txt]] "the codes do not name their commit"
 check codes_generator [string match "*make iip2-search*" [read_file $out/codes.txt]] "the codes do not name their generator"
 set record [read_file $out/record.md]
-check record_row [string match "*| 1, 27 C | 5, -12 | 3, -16 | 55.5, 55.5 | 46.4, 61.3 |*" $record] "sample 1 at 27 C is not in the record"
+check record_row [string match "*| 1, 27 C | 5, -12 | 55.5, 55.5 | 46.4, 61.3 |*" $record] "sample 1 at 27 C is not in the record"
 check record_slope [string match "*moves 2.01 dB per dB*on I and 1.98 on Q*" $record] "the slope is not in the record"
 
 # the committed-codes reader of the bench takes what the collection wrote
@@ -36,13 +36,13 @@ source benches/iip2study.tcl
 set script [read_file benches/iip2.tcl]
 regexp {proc committed \{path key\} \{.*?\n\}\n} $script definition
 eval $definition
-same committed_seed [committed $out/codes.txt 2] {-3 31 3 -16}
-same committed_nominal [committed $out/codes.txt nominal] {0 0 3 -16}
+same committed_seed [committed $out/codes.txt 2] {-3 31}
+same committed_nominal [committed $out/codes.txt nominal] {0 0}
 fails committed_absent {committed $out/codes.txt 4}
 fails committed_no_file {committed $out/absent.txt 1}
 
 # bad runs fail
-foreach name {twice range skew_range fraction garbled noslope nofirst empty absent} {
+foreach name {twice range fraction garbled noslope nofirst empty absent} {
     fails runs_$name {iip2codes::main $cases/good.commit $out/codes.txt $out/record.md $cases/$name}
 }
 fails runs_nominal_twice {iip2codes::main $cases/good.commit $out/codes.txt $out/record.md $cases/good $cases/nominal $cases/nominal}
