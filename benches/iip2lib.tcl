@@ -1,5 +1,7 @@
 # rxfe IIP2: the intercept from a two-tone record and the trim code that nulls the product
 
+source [file join [file dirname [info script]] linefit.tcl]
+
 namespace eval iip2 {}
 
 proc iip2::positive {args} {
@@ -75,7 +77,7 @@ proc iip2::codes {base steps sizes ranges} {
         lappend slopes $slope
     }
 
-    # least-squares null from the normal equations, Gaussian elimination with partial pivoting
+    # least-squares null from the normal equations
     for {set row 0} {$row < $count} {incr row} {
         set right($row) 0.0
         foreach a [lindex $slopes $row] b $origin {
@@ -89,40 +91,11 @@ proc iip2::codes {base steps sizes ranges} {
             set matrix($row,$column) $sum
         }
     }
-    for {set pivot 0} {$pivot < $count} {incr pivot} {
-        set best $pivot
-        for {set row [expr {$pivot + 1}]} {$row < $count} {incr row} {
-            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
-                set best $row
-            }
-        }
-        if {abs($matrix($best,$pivot)) < 1e-12*max(1e-300, abs($matrix(0,0)))} {
-            error "the codes do not move the products independently"
-        }
-        if {$best != $pivot} {
-            for {set column 0} {$column < $count} {incr column} {
-                set swap $matrix($pivot,$column)
-                set matrix($pivot,$column) $matrix($best,$column)
-                set matrix($best,$column) $swap
-            }
-            set swap $right($pivot)
-            set right($pivot) $right($best)
-            set right($best) $swap
-        }
-        for {set row [expr {$pivot + 1}]} {$row < $count} {incr row} {
-            set factor [expr {$matrix($row,$pivot)/$matrix($pivot,$pivot)}]
-            for {set column $pivot} {$column < $count} {incr column} {
-                set matrix($row,$column) [expr {$matrix($row,$column) - $factor*$matrix($pivot,$column)}]
-            }
-            set right($row) [expr {$right($row) - $factor*$right($pivot)}]
-        }
-    }
-    for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
-        set sum $right($row)
-        for {set column [expr {$row + 1}]} {$column < $count} {incr column} {
-            set sum [expr {$sum - $matrix($row,$column)*$null($column)}]
-        }
-        set null($row) [expr {$sum/$matrix($row,$row)}]
+    set index 0
+    foreach value [linefit::solve matrix right $count [expr {1e-12*max(1e-300, abs($matrix(0,0)))}] \
+            "the codes do not move the products independently"] {
+        set null($index) $value
+        incr index
     }
 
     # every code set within three steps of the clamped null

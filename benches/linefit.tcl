@@ -54,6 +54,53 @@ proc linefit::whole_periods {window frequencies} {
     }
 }
 
+# Solves the count x count system in the arrays matrix(row,column) and vector(row) of the caller, which it
+# overwrites, by Gaussian elimination with partial pivoting. A pivot under floor means that the system is
+# singular, and fails with the message. Returns the solution as a list.
+proc linefit::solve {matrix_name vector_name count floor message} {
+    upvar 1 $matrix_name matrix $vector_name vector
+    for {set pivot 0} {$pivot < $count} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $count} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
+                set best $row
+            }
+        }
+        if {abs($matrix($best,$pivot)) < $floor} {
+            error "$message (term $pivot)"
+        }
+        if {$best != $pivot} {
+            for {set column 0} {$column < $count} {incr column} {
+                set swap $matrix($pivot,$column)
+                set matrix($pivot,$column) $matrix($best,$column)
+                set matrix($best,$column) $swap
+            }
+            set swap $vector($pivot)
+            set vector($pivot) $vector($best)
+            set vector($best) $swap
+        }
+        for {set row [expr {$pivot + 1}]} {$row < $count} {incr row} {
+            set factor [expr {$matrix($row,$pivot)/$matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column < $count} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor*$matrix($pivot,$column)}]
+            }
+            set vector($row) [expr {$vector($row) - $factor*$vector($pivot)}]
+        }
+    }
+    for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
+        set sum $vector($row)
+        for {set column [expr {$row + 1}]} {$column < $count} {incr column} {
+            set sum [expr {$sum - $matrix($row,$column)*$solution($column)}]
+        }
+        set solution($row) [expr {$sum/$matrix($row,$row)}]
+    }
+    set result {}
+    for {set row 0} {$row < $count} {incr row} {
+        lappend result $solution($row)
+    }
+    return $result
+}
+
 # Least-squares fit of x(t) = offset + ramp (t - tmid) + sum (a cos 2 pi f t + b sin 2 pi f t) over the record.
 # Returns a dict with offset, ramp (per second), and amplitude and phase (radians) lists in the order of the
 # frequencies, and the rms residual.
@@ -110,41 +157,10 @@ proc linefit::fit {times values frequencies} {
         }
     }
 
-    # Gaussian elimination with partial pivoting
-    for {set pivot 0} {$pivot < $columns} {incr pivot} {
-        set best $pivot
-        for {set row [expr {$pivot + 1}]} {$row < $columns} {incr row} {
-            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
-                set best $row
-            }
-        }
-        if {abs($matrix($best,$pivot)) < 1e-12*$points} {
-            error "the terms are not independent over this record (term $pivot)"
-        }
-        if {$best != $pivot} {
-            for {set column 0} {$column < $columns} {incr column} {
-                set swap $matrix($pivot,$column)
-                set matrix($pivot,$column) $matrix($best,$column)
-                set matrix($best,$column) $swap
-            }
-            set swap $vector($pivot)
-            set vector($pivot) $vector($best)
-            set vector($best) $swap
-        }
-        for {set row [expr {$pivot + 1}]} {$row < $columns} {incr row} {
-            set factor [expr {$matrix($row,$pivot)/$matrix($pivot,$pivot)}]
-            for {set column $pivot} {$column < $columns} {incr column} {
-                set matrix($row,$column) [expr {$matrix($row,$column) - $factor*$matrix($pivot,$column)}]
-            }
-            set vector($row) [expr {$vector($row) - $factor*$vector($pivot)}]
-        }
-    }
-    for {set row [expr {$columns - 1}]} {$row >= 0} {incr row -1} {
-        set sum $vector($row)
-        for {set column [expr {$row + 1}]} {$column < $columns} {incr column} {
-            set sum [expr {$sum - $matrix($row,$column)*$solution($column)}]
-        }
-        set solution($row) [expr {$sum/$matrix($row,$row)}]
+    set index 0
+    foreach value [solve matrix vector $columns [expr {1e-12*$points}] "the terms are not independent over this record"] {
+        set solution($index) $value
+        incr index
     }
 
     # residual

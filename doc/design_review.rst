@@ -260,7 +260,10 @@ stand in the plan and no run covers them yet. U3 came with the IIP2 trim.
      - One least-squares fit of an offset, a ramp and every line above the products (``benches/linefit.tcl``,
        with known-answer tests in ``tests/linefit_test.tcl``), 200 ns of settling, a window of whole periods, and
        the slope of both products between two levels at slow_cold. The clock lines that the review did not
-       name are in ``doc/notes/twotone-clock-lines.md``. The IIP2 tone placement comes with the IIP2 bench.
+       name are in ``doc/notes/twotone-clock-lines.md``. The IIP2 bench places its tones at LO + 410 and
+       430 MHz, with the product at 20 MHz over a 200 ns window of whole periods, and fits every intermodulation
+       line of the tones up to third order around each LO harmonic beside the offset and the ramp
+       (``linefit::fit_whole``, with known-answer tests in ``tests/linefit_test.tcl``).
      - ``make twotone`` on 7af435f (``doc/twotone.md``, extracted LNA, comparator clocks stopped at done): at
        slow_cold both products rise 2.84 to 3.33 dB per dB at LO 0.4 and 1.0 GHz, so those figures stand. At
        2.0 GHz (2.51 and 1.09 dB per dB) and at the specification's tones (4.05 and 2.70 dB per dB) they do not.

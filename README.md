@@ -2,10 +2,12 @@
 
 rxfe is a self-calibrating wideband zero-IF downconverter front end for IHP SG13G2 (sg13_lv devices, 1.08 to
 1.32 V, -40 to 105 C). It takes 0.4 to 2.0 GHz at a 50 ohm input and delivers differential I and Q outputs with
-at least 20 dB of voltage conversion gain each, and it trims the offset of both outputs at start-up.
+at least 20 dB of voltage conversion gain each, and it trims the offset of both outputs at start-up. Static codes
+found at test trim the second-order intercept (IIP2) of each output.
 
 ```
-            LNA (balun, noise-cancelling)        I path
+            LNA (balun, noise-cancelling)        I path        IIP2 trim I (ti5..ti0)
+                                                                v
  rfin ---+--[CG: Rb, R1]---- lnap ---+--> gm I --> mixer I --> TIA I --+--> outip, outin
  50 ohm  |                           |    (lo0, lo180)          ^       |
          +--[CS: Cc, R2]---- lnan ---+                        DAC I    cmp I <-- clk
@@ -17,7 +19,8 @@ at least 20 dB of voltage conversion gain each, and it trims the offset of both 
                                      |                        DAC Q    cmp Q <-- clk
                                      |                          v       |
                                      +--> gm Q --> mixer Q --> TIA Q --+--> outqp, outqn
-                                          (lo90, lo270)
+                                          (lo90, lo270) ^
+                                            IIP2 trim Q (tq5..tq0)
 ```
 
 The common-gate device sets the 50 ohm match and the common-source device senses the same input voltage,
@@ -29,6 +32,14 @@ mixer's IF side is the virtual ground (0.30 V) of an RC-feedback TIA on a two-st
 TIA's Rf is rsil, whose resistance rises with temperature, so the gain moves less from cold to hot than the
 transistors alone would make it. The Q mixer's LO phases lag the I mixer's by a quarter period, so with the RF
 above the LO the Q output leads the I output by 90 degrees.
+
+Each mixer carries an IIP2 trim. Its switch gates are AC-coupled from their LO buffers through 2 pF and biased
+through 1 kohm from two gate bias lines, one for the lop pair and one for the lon pair. A 6-bit signed current
+DAC for each mixer (`cells/gtrim.spice`, codes ti5..ti0 and tq5..tq0) sets the lines 2 mV a code apart, at about
+0.32 vdd, so the top of the gate swing sits at vdd, and 4 pF on each line keeps the LO's ripple off it. A code
+widens one pair's conduction window against the other's, which moves the second-order product that mismatch
+leaves at the IF. The codes are found at test for each part, like any factory trim, and the start-up calibration
+does not touch them.
 
 At start-up a 7-bit current DAC at each TIA input is set by a successive-approximation search, clocked at
 40 MHz, on the decisions of a StrongARM comparator that watches that TIA's output. Both searches share one
@@ -60,17 +71,18 @@ unit-finger instance with m and leaves out the 14 dummies whose terminals are al
 | LNA | `xschem/lna.sch`, drawn by `layout/lna.tcl` | rfin outp outn ibias en vdd vss |
 | transconductor | `cells/gm.spice` | inp inn outp outn vbn vdd vss |
 | LO buffer | `cells/lobuf.spice` | in out vdd vss |
-| mixer | `cells/mixer.spice` | rfp rfn ifp ifn lop lon vss |
+| mixer | `cells/mixer.spice` | rfp rfn ifp ifn lop lon bp bn vss |
+| IIP2 trim | `cells/gtrim.spice` | outp outn t5 t4 t3 t2 t1 t0 ibias vdd vss |
 | OTA | `cells/ota.spice` | inp inn outp outn ibias vdd vss |
 | TIA | `cells/tia.spice` | inp inn outp outn ibias vdd vss |
 | offset DAC | `cells/idac.spice` | outp outn d6 d5 d4 d3 d2 d1 d0 ibias vdd vss |
 | comparator | `cells/cmp.spice` | inp inn clk stop out vdd vss |
-| bias | `cells/bias.spice` | ibias lna gmi gmq tiai tiaq daci dacq vdd vss |
-| channel | `cells/rxfe.spice` | rfin lo0 lo90 lo180 lo270 clk ibias di6..di0 dq6..dq0 done cmpi cmpq outip outin outqp outqn vdd vss |
+| bias | `cells/bias.spice` | ibias lna gmi gmq tiai tiaq daci dacq trimi trimq vdd vss |
+| channel | `cells/rxfe.spice` | rfin lo0 lo90 lo180 lo270 clk ibias di6..di0 dq6..dq0 done cmpi cmpq ti5..ti0 tq5..tq0 outip outin outqp outqn vdd vss |
 | SAR logic | `rtl/sar_cal.sv` | clk rst_n cmpi cmpq done di[6:0] dq[6:0] |
 
 The bench supplies 100 uA into `ibias` from a 1 Mohm source. The bias block hands 200 uA to the LNA, 50 uA to
-each transconductor and TIA, and 20 uA to each DAC. The logic runs beside the channel in ngspice through
+each transconductor and TIA, and 20 uA to each offset DAC and each gate trim. The logic runs beside the channel in ngspice through
 d_cosim and Verilator (`rtl/sar_cal_cosim.sv` has one input vector {clk, rst_n, cmpi, cmpq} and one output
 vector {done, di[6:0], dq[6:0]}). It is clocked from the I comparator's buffered clock node, so both see the same
 edge, and that clock stops with the comparators' while done is high.
@@ -288,6 +300,42 @@ that the running clock left on the products at 2.0 GHz has gone, and the figures
 4.6 dB at the other three corners. The residual at slow_cold and 2.0 GHz and the bent slope at the
 specification's tones were not run down (`doc/notes/twotone-floor-2ghz.md`). The bench's line fit
 (`benches/linefit.tcl`) has its own tests (`tests/linefit_test.tcl`).
+
+## IIP2 trim
+
+A balanced channel makes no second-order product of its own, and mismatch makes it. The `iip2` bench
+(`benches/iip2.tcl`, a command bench) puts two tones of -25 dBm at LO + 410 and 430 MHz with the LO at 1 GHz,
+out of the channel and off the 40 MHz clock's harmonics, and reads their product at 20 MHz. Each record runs the
+offset search first under the tones, as at start-up, with both comparator clocks stopped at done, then waits
+160 ns and fits a window of 200 ns, four periods of the product and whole periods of every line. One
+least-squares fit takes an offset, a ramp and every intermodulation line of the tones up to third order around
+each LO harmonic (`linefit::fit_whole`, whose lines are orthogonal over such a window, so 326 lines cost little).
+The product is referred to the input with the channel's gain at a 20 MHz IF from a short run of its own, so
+IIP2 = Pin + 20 log(gain x port tone / product). Each ngspice run includes signoff's header, whose fixed seed
+draws the same mismatch in every record of a sample, and sets its own temperature with `.temp`.
+
+The study that chose the trim is in `doc/notes/iip2-mechanism.md`. On the nominal channel the bench reads about
+1 uV (+82 dBm or more) against reltol and the time step, and with no tones. One picosecond on one LO edge moves
+the product by about 30 uV, 5 mV on a TIA input by 35 uV, 5 mV on a pair of switch gates by about 5 uV, and a
+transconductor gate by nothing measurable. The mismatch samples' LO edges lie up to 1.8 ps apart, so the LO
+timing sets the product. The gate trim moves each mixer's windows in width only, about 1 uV a millivolt, so two
+codes can null only the part of the two products that lies along their lines (`doc/notes/iip2-trim-gate-only.md`).
+A skew trim of each mixer's LO lines beside it was tried and made every sample worse, because the product does
+not follow the skew linearly (`doc/notes/iip2-trim-skew.md`), and it was taken out.
+
+The codes are found outside CI by `make iip2-search` (`runs/iip2.toml`, bench `iip2_search`), once for each
+fixed-seed sample and for the run without mismatch, at the typical process and supply. At 27 C a record at no
+trim and one with each code stepped by 8 give every code pair's products, since both products move linearly
+with both codes (`iip2::codes` in `benches/iip2lib.tcl`, with known-answer tests in
+`tests/iip2_test.tcl`). The least-squares null, clamped to the codes' range, and every pair within three codes of
+it are predicted, the pair whose worse output is smallest is read again, and the codes are then kept at -40 and
+105 C. On sample 1 the bench also reads the product's slope against the tone level and a record with no tones.
+`runs/iip2_codes.tcl` writes the codes into `benches/iip2_codes.txt` and the search's figures into
+`doc/iip2_search.md`, both generated and committed. CI's `iip2` bench reads IIP2 at the committed codes, one
+record a sample and temperature, so a change of the circuit that moves a null fails the row until the search is
+run again.
+
+SEARCHTABLE
 
 ## Logic bench
 

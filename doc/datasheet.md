@@ -10,6 +10,7 @@ run on one clock and end together, and the LNA stays muted until they are done. 
 comparators' clocks, so nothing switches at 40 MHz during reception.
 
 The SAR logic (`rtl/sar_cal.sv`) is delivered beside the analog channel and drives its code and done inputs.
+The two IIP2 trim codes are static and are set for each part at test (see IIP2 below).
 
 ## Pins
 
@@ -25,6 +26,7 @@ The channel is the subcircuit `rxfe` in `cells/rxfe.spice`.
 | dq6 to dq0 | input | Q offset DAC code, the same way into the Q TIA input ifqp |
 | done | input | from the SAR logic: low mutes the LNA and runs both comparator clocks, high enables the LNA and holds both comparators in precharge |
 | cmpi, cmpq | output | comparator decisions, high when outip is above outin (outqp above outqn) at the last clock |
+| ti5 to ti0, tq5 to tq0 | input | static IIP2 gate trim of the I and Q mixer, ti5 first, 100000 for none. A higher code raises the gate bias of the lop pair (lo0, lo90) against the lon pair by 2 mV a code |
 | outip, outin | output | I output, differential, common mode near vdd/2 |
 | outqp, outqn | output | Q output, differential, leading I by 90 degrees when the RF lies above the LO |
 | vdd | supply | 1.08 to 1.32 V |

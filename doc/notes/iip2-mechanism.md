@@ -85,8 +85,10 @@ predicted this:
 | both (4 codes) | nulled, in the linear model |
 
 The trim is built as the gate bias of lop against lon in each mixer, with a range of 64 mV in 2 mV steps
-(`cells/gtrim.spice`). It clears the +50 dBm row with about 6 dB to spare at 27 C. A delay trim of each phase
-(a switched load on each buffer's output) beside it would reach the nulls and is the lever for +60 dBm.
+(`cells/gtrim.spice`). On the built channel it reaches +51.9 to +56.7 dBm at 27 C and misses +50 dBm at -40 C on
+two samples (`doc/notes/iip2-trim-gate-only.md`). The delay trim that the fit favoured was tried next, as a skew
+of each mixer's lop against its lon LO line, and did worse, because the product does not follow the skew linearly
+(`doc/notes/iip2-trim-skew.md`).
 
 ## Two facts about the simulator met on the way
 
