@@ -66,10 +66,11 @@ proc fingers::figure {log name} {
     return [lindex $values 1]
 }
 
-# one signoff sim run, returning its folder and CPU seconds
+# one signoff sim run without mismatch samples, returning its folder and CPU seconds
 proc fingers::run {out bench corner netlist args} {
     file delete -force $out
-    set command [list signoff sim signoff/rxfe.toml $bench --corner $corner -D lna_netlist=$netlist -j 1 --out $out {*}$args]
+    set command [list signoff sim signoff/rxfe.toml $bench --corner $corner -D lna_netlist=$netlist --samples 0 -j 1 \
+        --out $out {*}$args]
     if {[catch {exec /usr/bin/time -f "cpu %U %S" {*}$command 2>@1} output]} {
         error "[join $command] failed: $output"
     }

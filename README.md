@@ -61,8 +61,10 @@ simulates the extracted LNA. Magic extracts each finger as a device of its own, 
 (`make lna-merged`) turns each group of fingers that agree in their four nets and every parameter into one
 unit-finger instance with m and leaves out the 14 dummies whose terminals are all on vss, which cuts the LNA from
 216 MOS devices to 36. The merged netlist gives the same LNA gain, S11 and noise figure as Magic's within
-0.005 dB at every corner, and the same conversion gain (`make fingers`,
-`doc/notes/lna-extraction-finger-by-finger.md`). LVS and the LNA's own configuration keep Magic's netlist.
+0.005 dB at every corner, and the same conversion gain at slow_hot and 2.0 GHz (22.637 dB, `make fingers` on an
+export of e638c22, `doc/notes/lna-extraction-finger-by-finger.md`). LVS and the LNA's own configuration keep
+Magic's netlist. The LNA's input capacitor is 33 pF and its CS gate bias resistor 2.7 kohm, which brought the
+noise figure at ss, 1.08 V, 105 C with bcs passives from 5.02 to 4.84 dB (`doc/notes/lna-nf-ss-hot-bcs.md`).
 
 ## Blocks
 
@@ -421,8 +423,9 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 `doc/crossings.md`, `make mismatch` runs the cal bench at slow_cold over 16 seeds and writes `doc/mismatch.md`,
 `make fingers` compares the merged LNA netlist with Magic's, `make twotone` runs the transistor two-tone at LO
 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners and writes
-`doc/twotone.md` (about 6.5 core-hours on 7af435f, seven runs at a time by default), and `make layout-png`
-draws `doc/lna_layout.png`.
+`doc/twotone.md` (about 6.5 core-hours on 7af435f, seven runs at a time by default), `make iip2-search`
+finds the IIP2 trim codes of the fixed-seed samples and writes `benches/iip2_codes.txt` and `doc/iip2_search.md`
+(about 70 minutes with four runs at a time), and `make layout-png` draws `doc/lna_layout.png`.
 `make flow` runs the flow script alone, outside its bench. `make core-minutes` prints the run-time table above
 from the last `signoff run`. `make datasheet-data` runs the datasheet's sweeps and writes their tables in
 `doc/plots/`, and `make datasheet-plots` draws the datasheet's plots from those tables (it needs matplotlib,
@@ -432,7 +435,8 @@ from the last `signoff run`. `make datasheet-data` runs the datasheet's sweeps a
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff/rxfe.limits.toml` and `signoff/lna.limits.toml` are locked copies of the specification's corners and
 limits and are never edited here. The project's own rows (ready, cmp_resolve, p1db_agreement, mute, offset_q,
-clock_stop, gain_q, image_rejection, image_rejection_mismatch and logic_restart) are in `signoff/rxfe.toml`. The layout scripts are Tcl, except `layout/extblock.py` and `layout/lna_png.py`, which use
+clock_stop, gain_q, image_rejection, image_rejection_mismatch, logic_restart, iip2, trim_lsb and trim_dnl) are in
+`signoff/rxfe.toml`. The layout scripts are Tcl, except `layout/extblock.py` and `layout/lna_png.py`, which use
 KLayout's Python module because KLayout has no Tcl interface.
 
 ## Layout of the repository
@@ -445,7 +449,7 @@ KLayout's Python module because KLayout has no Tcl interface.
 | `flow/` | the OpenROAD flow script of the SAR logic, its flow configuration and SDC |
 | `benches/` | ngspice decks for the benches in `signoff/`, the measurement scripts they source, the model bench and the logic bench |
 | `signoff/` | the two sign-off configurations (`rxfe.toml` of kind models, `lna.toml` of kind analog), the locked limits and the pending list |
-| `runs/` | the crossing, mismatch, finger, two-tone and datasheet runs (`runs/runs.mk`, `runs/datasheet.mk`, `runs/twotone.mk`, `runs/crossings.toml`, `runs/twotone.toml`), their report scripts and the core-minute table |
+| `runs/` | the crossing, mismatch, finger, two-tone, IIP2 search and datasheet runs (`runs/runs.mk`, `runs/datasheet.mk`, `runs/twotone.mk`, `runs/iip2.mk`, `runs/crossings.toml`, `runs/twotone.toml`, `runs/iip2.toml`), their report scripts, the IIP2 codes script and the core-minute table |
 | `model/` | the Verilog-A model of the channel |
-| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script, of the model's fit (`tests/model_fit_test.tcl`), of the two-tone line fit (`tests/linefit_test.tcl`), of the finger merge, the finger comparison and the core-minute table, of the logic bench's result lines (`tests/logic_test.tcl`) and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
-| `doc/` | the datasheet and its plots (`doc/plots/`), the design review, the crossing, mismatch and two-tone records, the layout picture and the notes on design failures (`doc/notes/`) |
+| `tests/` | measurement tests (`tests/run.tcl` on `tests/cases/`), the tests of the report script, of the model's fit (`tests/model_fit_test.tcl`), of the two-tone line fit (`tests/linefit_test.tcl`), of the IIP2 intercept and trim search (`tests/iip2_test.tcl`) and of the codes script (`tests/iip2_codes_test.tcl`), of the finger merge, the finger comparison and the core-minute table, of the logic bench's result lines (`tests/logic_test.tcl`) and of the flow's parsing (`tests/flow_test.tcl`), and planted faults (`tests/faults/`) |
+| `doc/` | the datasheet and its plots (`doc/plots/`), the design review, the crossing, mismatch, two-tone and IIP2 search records, the layout picture and the notes on design failures (`doc/notes/`) |

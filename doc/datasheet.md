@@ -263,6 +263,22 @@ mean product) lies within 0.51 dB of the model at every corner (slow_hot). The t
 specification's tones meets the iip3 row (-10 dBm) by 5.7 dB and the stretch row by 1.7 dB at slow_cold, the
 lowest corner.
 
+### IIP2
+
+IIP2 is read on transistors by the iip2 bench (`benches/iip2.tcl`): two tones of -25 dBm each from 50 ohm at
+LO + 410 and 430 MHz, the LO at 1 GHz, the offset search run first under the tones, and the product at 20 MHz
+referred to the input with the channel's gain at a 20 MHz IF. The figures are at the typical process and supply
+for the three fixed-seed mismatch samples of the row, each at -40, 27 and 105 C, with the extracted LNA and the
+other blocks as schematics. The trim codes are found at 27 C and kept at the other temperatures.
+
+SEARCHTABLE
+
+The iip2 row of the project asks for +50 dBm after trim at every sample and temperature. CIFIGURES The row
+stands open in `signoff/pending`. The channel without mismatch reads +80 dBm or more at every temperature, so
+the bench's floor lies over 30 dB above the row. The gate trim widens one pair's conduction window against the
+other's, and what it can't null is the part of the product that the LO edges' timing puts across its direction
+(`doc/notes/iip2-mechanism.md`, `doc/notes/iip2-trim-gate-only.md`).
+
 ## Start-up and calibration
 
 After the supply comes up the bias, the transconductor drain loops and the TIA common-mode loops settle on their
