@@ -27,4 +27,7 @@ so a trim that nulls only the part along its line at 27 C leaves more at -40 C, 
 +50 dBm there (+46.5 and +48.5 dBm).
 
 The skew trim tried next is in `doc/notes/iip2-trim-skew.md`. It did worse and was taken out, so this gate
-trim is the one built, and the iip2 row stays open in `signoff/pending` with these figures.
+trim is the one built. The search of efde84d (the same circuit, the search of `iip2::codes` that reads the
+least-squares null and its neighbours) found sample 2 at 24, 12 and sample 3 at 28, -21, and at -40 C samples 1
+and 3 miss +50 dBm (`doc/iip2_search.md`). The iip2 row stays open in `signoff/pending` with those figures, and
+why a code found at 27 C misses at -40 C is in `doc/notes/iip2-trim-temperature.md`.
