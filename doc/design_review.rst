@@ -182,7 +182,7 @@ once the IIP2 trim was built.
        searches (rows logic_bench and logic_restart). iip2 bench (``benches/iip2.tcl``): tones at LO + 410 and
        430 MHz, out of the channel and off the clock's harmonics, the product at 20 MHz over four of its periods,
        read after the offset search with both clocks stopped. The search of ``make iip2-search`` shows on sample
-       1 that the untrimmed product moves SLOPE dB per dB of tone level (``doc/iip2_search.md``).
+       1 that the untrimmed product moves 2.07 dB per dB of tone level on I and 1.92 on Q, in the search of efde84d (``doc/iip2_search.md``).
    * - T3
      - With the Q search, the 100 ns before done holds Q DAC steps of 2 to 8 mV, which put 2 to 6 mV into the
        muted-tone fit against about 68 mV received, -31 to -21 dB against the -30 dB row.
@@ -201,7 +201,9 @@ once the IIP2 trim was built.
        with their generator (``benches/iip2_codes.txt``, ``runs/iip2_codes.tcl``). CI reads IIP2 at the
        committed codes, one record a sample and temperature. The floor against reltol and the time step was
        recorded first (``doc/notes/iip2-mechanism.md``).
-     - iip2 bench in CI (row iip2): CIRUN. The README's run-time table gives its core-minutes.
+     - iip2 bench in CI (row iip2): in the CI run of 98e1b37, +46.51 to +80.24 dBm over the three samples at
+       -40, 27 and 105 C, the same as the search within 0.01 dB; samples 1 and 3 miss +50 dBm at -40 C, which
+       stands in ``signoff/pending`` (``doc/notes/iip2-trim-temperature.md``). The README's run-time table gives its core-minutes.
    * - T5
      - At typical and fast_cold the transistors compress only 0.44 to 0.52 dB at -16 dBm, so a term fitted
        there is extrapolated to the 1 dB point, and a fifth-order term moves the IIP3 read at -25 dBm.

@@ -49,11 +49,11 @@ comparators draw no current. The logic's reset is asynchronous, so a reset clear
 
 The search runs with the antenna connected, so the LNA is muted until done rises. While its enable (`en`, driven
 by done) is low, two small switches pull the CS and CG gates to vss and both devices turn off, while the
-transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the worse output 46.8 to
-50.1 dB down. Two holds keep the LNA outputs near their reception level while muted, and each lets go only once its own
+transconductors, LO, mixers and TIAs run as in reception. A -40 dBm tone then reaches the worse output 47.2 to
+51.6 dB down. Two holds keep the LNA outputs near their reception level while muted, and each lets go only once its own
 device carries 60% of its current again. What still reaches the transconductor gates decays in about 8 ns through
-their 0.375 pF coupling capacitors. Both outputs are ready to receive 75.7 ns after done at typical and 125.5 ns
-at slow_hot, the slowest corner (the receive-ready time, see Results).
+their 0.375 pF coupling capacitors. Both outputs are ready to receive 95.4 ns after done at typical and 135.2 ns
+at slow_cold, the slowest corner (the receive-ready time, see Results).
 
 The LNA is drawn in Magic (`layout/lna.tcl`). Its CS and CG devices and their replicas come from one unit finger
 (2.5 um / 0.13 um) in one common-centroid array, and Rb and its replica from one rppd unit. Every channel bench
@@ -91,52 +91,68 @@ edge, and that clock stops with the comparators' while done is high.
 
 ## Results
 
-Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 7af435f with an
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 98e1b37 with an
 empty HOME, pinned to two cores (`taskset -c 0,1`). Each bench ran at the four locked corners: typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -40 C). Every
 channel bench simulates the extracted layout of the LNA (Magic, capacitance only, its identical fingers merged
-with m) with the other blocks as schematics. The startup and cmp benches have no LNA. The model rows come from
-the Verilog-A model composed at each corner from block runs on the same netlists. Both configurations end in
-SIGNOFF PASS. A later run on a clean clone of f04b470, which moved the clock-stop and worse-of picks into scripts
-of their own, read the same value in every row and also ended in SIGNOFF PASS (its time is no measure, since an
-earlier run shared its two cores for its first hour).
+with m) with the other blocks as schematics. The startup, cmp and trim benches have no LNA. The model rows come
+from the Verilog-A model composed at each corner from block runs on the same netlists. The LNA's configuration
+ends in SIGNOFF PASS and the channel's in SIGNOFF OPEN, whose one failing row, iip2, stands in `signoff/pending`.
+An earlier run on a clean clone of 135f44b, the same circuits and benches with the rows in another order, read
+the same value in every row; it was stopped during its planted faults.
 
 | row | limit | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|---|
-| conversion gain to I, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 27.0 / 26.3 / 24.2 dB | 22.6 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
-| conversion gain to Q, LO 0.4 / 1.0 / 2.0 GHz (own row) | at least 20 dB | 27.0 / 26.3 / 24.3 dB | 22.6 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
-| image rejection, LO 0.4 / 1.0 / 2.0 GHz (own row) | at least 30 dB | 70.8 / 66.7 / 49.4 dB | 42.0 dB (slow_cold, 2.0 GHz) | extracted | `conv` |
-| image rejection, 3 mismatch samples at typical, LO 2.0 GHz (own row) | at least 30 dB | 39.3 dB (sample 3) | typical only | extracted | `conv` |
-| LNA noise figure, highest over 0.4 to 2.0 GHz | at most 5.0 dB | 3.75 dB | 4.41 dB (slow_hot) | extracted | `lna` |
-| S11, highest over 0.4 to 2.0 GHz | at most -7 dB | -8.15 dB | -7.98 dB (slow_hot) | extracted | `lna` |
+| conversion gain to I, LO 0.4 / 1.0 / 2.0 GHz | at least 20 dB | 27.4 / 26.5 / 24.3 dB | 22.6 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
+| conversion gain to Q, LO 0.4 / 1.0 / 2.0 GHz (own row) | at least 20 dB | 27.4 / 26.5 / 24.3 dB | 22.6 dB (slow_hot, 2.0 GHz) | extracted | `conv` |
+| image rejection, LO 0.4 / 1.0 / 2.0 GHz (own row) | at least 30 dB | 77.8 / 71.0 / 46.7 dB | 46.7 dB (typical, 2.0 GHz) | extracted | `conv` |
+| image rejection, 3 mismatch samples at typical, LO 2.0 GHz (own row) | at least 30 dB | 34.6 dB (sample 3) | typical only | extracted | `conv` |
+| LNA noise figure, highest over 0.4 to 2.0 GHz | at most 5.0 dB | 3.59 dB | 4.27 dB (slow_hot) | extracted | `lna` |
+| S11, highest over 0.4 to 2.0 GHz | at most -7 dB | -8.06 dB | -7.84 dB (slow_hot) | extracted | `lna` |
 | TIA loop phase margin | at least 55 deg | 61.8 deg | 58.7 deg (fast_cold) | extracted | `loop` |
 | TIA common-mode loop phase margin | at least 45 deg | 113 deg | 102 deg (fast_cold) | extracted | `loop` |
 | transconductor drain loop phase margin | at least 45 deg | 66.4 deg | 60.6 deg (fast_cold) | extracted | `loop` |
 | TIA output common mode over vdd after start-up | 0.4 to 0.6 | 0.529 | 0.538 (fast_cold), 0.496 (slow_cold) | none | `startup` |
 | transconductor drain common mode over vdd | 0.45 to 0.75 | 0.597 | 0.592 (slow_hot) | none | `startup` |
-| residual I offset under a -40 dBm tone, 3 mismatch samples | within 12 mV | not a row corner | 2.86 mV (slow_hot) | extracted | `cal` |
-| residual Q offset, the same runs (own row) | within 12 mV | not a row corner | -4.33 mV (fast_cold) | extracted | `cal` |
+| residual I offset under a -40 dBm tone, 3 mismatch samples | within 12 mV | not a row corner | -3.44 mV (fast_cold) | extracted | `cal` |
+| residual Q offset, the same runs (own row) | within 12 mV | not a row corner | -4.04 mV (slow_hot) | extracted | `cal` |
 | search time to the common done | at most 250 ns | not a row corner | 170.4 ns | extracted | `cal` |
-| comparator clocks after done, deepest dip or tail-gate rise, the same runs (own row) | at most 0.1 V | not a row corner | 43.5 mV (slow_hot) | extracted | `cal` |
-| supply power, LO 2 GHz | at most 36 mW | 24.5 mW | only typical is a row | extracted | `conv` |
-| calibrate under a tone at 1.010 GHz, then receive it | at least 20 dB | 26.3 dB | only typical is a row | extracted | `chan` |
-| residual offset after that sequence | within 12 mV | -1.99 mV | -2.18 mV (slow_hot) | extracted | `chan` |
-| receive-ready time after done, later of I and Q (own row) | at most 150 ns | 75.7 ns | 125.5 ns (slow_hot) | extracted | `chan` |
-| tone while muted, reset held, worse of I and Q, against reception (own row) | at most -30 dB | -48.4 dB | -46.8 dB (slow_hot) | extracted | `chan` |
+| comparator clocks after done, deepest dip or tail-gate rise, the same runs (own row) | at most 0.1 V | not a row corner | 36.6 mV (slow_hot) | extracted | `cal` |
+| supply power, LO 2 GHz | at most 36 mW | 26.4 mW | only typical is a row | extracted | `conv` |
+| calibrate under a tone at 1.010 GHz, then receive it | at least 20 dB | 26.5 dB | only typical is a row | extracted | `chan` |
+| residual offset after that sequence | within 12 mV | -1.99 mV | -2.13 mV (slow_hot) | extracted | `chan` |
+| receive-ready time after done, later of I and Q (own row) | at most 150 ns | 95.4 ns | 135.2 ns (slow_cold) | extracted | `chan` |
+| tone while muted, reset held, worse of I and Q, against reception (own row) | at most -30 dB | -49.0 dB | -47.2 dB (slow_hot) | extracted | `chan` |
 | comparator decision on 0.5 mV or less, 3 mismatch samples (own row) | at most 5 ns | not a row corner | 2.69 ns (slow_cold) | none | `cmp` |
-| IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -1.85 dBm | -3.29 dBm (slow_hot) | model, composed from block runs | `model` |
-| model gain less the transistors', LO 1 GHz | within 1 dB | +0.066 dB | +0.068 dB (slow_cold) | model against extracted | `model` |
-| IIP3, stretch | at least -6 dBm | -1.85 dBm | -3.29 dBm (slow_hot) | model, composed from block runs | `model` |
-| input 1 dB compression point, stretch | at least -16 dBm | -14.0 dBm | -15.5 dBm (slow_hot) | model, composed from block runs | `model` |
-| transistors' compression at the model's 1 dB point (own row) | 0.9 to 1.1 dB | 1.019 dB | 1.037 dB (fast_cold) | extracted | `model` |
+| IIP2 after trim, either output, 3 mismatch samples at -40, 27 and 105 C, codes from `make iip2-search` (own row) | at least +50 dBm | **+46.5 dBm** (sample 1, -40 C), +51.9 dBm or more at 27 and 105 C | typical only, open in `signoff/pending` | extracted | `iip2` |
+| IIP2 trim step, one code (own row) | 1.5 to 2.7 mV | 2.06 mV | 1.96 mV (fast_cold), 2.19 mV (slow_hot) | none | `trim` |
+| IIP2 trim, largest step error (own row) | at most 0.5 LSB | 0.006 LSB | 0.010 LSB (slow_cold) | none | `trim` |
+| IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -1.90 dBm | -3.45 dBm (slow_cold) | model, composed from block runs | `model` |
+| model gain less the transistors', LO 1 GHz | within 1 dB | +0.074 dB | +0.074 dB (typical and fast_cold) | model against extracted | `model` |
+| IIP3, stretch | at least -6 dBm | -1.90 dBm | -3.45 dBm (slow_cold) | model, composed from block runs | `model` |
+| input 1 dB compression point, stretch | at least -16 dBm | -13.6 dBm | -15.1 dBm (slow_hot) | model, composed from block runs | `model` |
+| transistors' compression at the model's 1 dB point (own row) | 0.9 to 1.1 dB | 1.027 dB | 1.065 dB (fast_cold) | extracted | `model` |
 | SAR logic testbench failures, Verilator | 0 | 0 | no corners | none | `logic` |
 | unknown outputs after reset, Icarus | 0 | 0 | no corners | none | `logic` |
 | searches after a reset ending on a wrong code, Icarus (own row) | 0 | 0 | no corners | none | `logic` |
 | routing violations, OpenROAD flow | 0 | 0 | no corners | none | `flow` |
 | setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.976 / 0.127 ns | worst of both corners | none | `flow` |
 
+IIP3 across the band on transistors, outside CI (`make twotone` on efde84d, the circuits of 98e1b37, extracted
+LNA, tones of -35 dBm at LO + 22.5 and 30 MHz, worse side, `doc/twotone.md`):
+
+| corner | LO 0.4 GHz | LO 1.0 GHz | LO 2.0 GHz |
+|---|---|---|---|
+| typical | -2.48 dBm | -1.79 dBm | -0.18 dBm |
+| slow_cold | -4.76 dBm | -3.48 dBm | +1.33 dBm, does not stand |
+| slow_hot | -4.53 dBm | -4.00 dBm | -2.55 dBm |
+| fast_cold | -1.93 dBm | -1.19 dBm | +0.46 dBm |
+
+Every figure lies above the stretch row's -6 dBm. The lowest, -4.76 dBm at slow_cold and 0.4 GHz, is where the
+open LO quarter is longest and the transconductor drains swing most.
+
 The drawn LNA itself (`signoff run signoff/lna.toml`, same run) passes DRC and LVS, and its noise figure with
-both transconductor pairs as load is 2.98 to 4.42 dB over the corners (slow_hot highest).
+both transconductor pairs as load is 2.87 to 4.29 dB over the corners (slow_hot highest).
 
 The image rejection is read in the conv runs from a fit of the IF tone on both outputs over one whole IF period
 (`benches/iq.ngs`, with known-answer tests in `tests/cases/iq.sp`). The mute row is read in a short run of its own
@@ -169,17 +185,22 @@ Figures that the rows do not judge, from the same runs:
 
 | figure | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|
-| I offset before trim (code 1000000), 3 mismatch samples | not run | -33.5 mV (slow_hot) | extracted | `cal` |
-| Q offset before trim (code 1000000), the same runs | not run | -21.9 mV (slow_cold) | extracted | `cal` |
-| receive-ready time of I in cal (40 MHz IF) | not run | 85.1 ns (slow_cold) | extracted | `cal` |
-| supply power, LO 2 GHz | 24.5 mW | 30.2 mW (fast_cold) | extracted | `conv` |
-| phase error of Q against I from quadrature, LO 2.0 GHz | +0.077 deg | +0.574 deg (slow_cold) | extracted | `conv` |
-| gain of Q less I, LO 2.0 GHz | +0.057 dB | +0.107 dB (slow_cold) | extracted | `conv` |
-| phase error and gain of Q less I, 3 mismatch samples, LO 2.0 GHz | -0.822 deg, +0.141 dB (sample 3) | typical only | extracted | `conv` |
+| I offset before trim (code 1000000), 3 mismatch samples | not run | -37.9 mV (slow_cold) | extracted | `cal` |
+| Q offset before trim (code 1000000), the same runs | not run | -48.2 mV (slow_cold) | extracted | `cal` |
+| receive-ready time of I in cal (40 MHz IF) | not run | 113.3 ns (slow_cold) | extracted | `cal` |
+| supply power, LO 2 GHz | 26.4 mW | 32.8 mW (fast_cold) | extracted | `conv` |
+| phase error of Q against I from quadrature, LO 2.0 GHz | -0.532 deg | -0.532 deg (typical) | extracted | `conv` |
+| gain of Q less I, LO 2.0 GHz | -0.003 dB | +0.005 dB (fast_cold) | extracted | `conv` |
+| phase error and gain of Q less I, 3 mismatch samples, LO 2.0 GHz | +2.144 deg, +0.008 dB (sample 3) | typical only | extracted | `conv` |
 | smallest vdd less a mirror-set NMOS gate | 0.446 V | 0.261 V (slow_cold) | extracted | `loop` |
 | I and Q TIA input common mode | 0.366 V, 0.366 V | 0.263 V, 0.263 V (slow_hot) | extracted | `loop` |
-| transconductor drain swing at -40 dBm, LO 0.4 GHz | 66 mV pp | 78 mV pp (fast_cold) | extracted | `conv` |
-| LNA differential voltage gain at 1 GHz | 16.9 dB | 16.2 dB (slow_hot) | extracted | `lna` |
+| transconductor drain swing at -40 dBm, LO 0.4 GHz | 67 mV pp | 81 mV pp (fast_cold) | extracted | `conv` |
+| LNA differential voltage gain at 1 GHz | 17.1 dB | 16.3 dB (slow_hot) | extracted | `lna` |
+
+Against the CI run of 7af435f, before the IIP2 trim, the phase error at typical and 2.0 GHz went from +0.08 to
+-0.53 deg, so the typical corner now holds the lowest image rejection (46.7 dB), and the mismatch samples read
++-2.1 deg and 34.6 dB at worst against 39.3 dB. The trim adds the gate coupling capacitors, the bias resistors and
+the trim DACs, each with mismatch of its own, so the samples are new draws. Neither change was run down further.
 
 ## Run time
 
@@ -224,8 +245,9 @@ stands in `signoff/pending`.
 At the crossings of the ranges (`make crossings`, `doc/crossings.md`, commit 887b1d0, before the Q search and
 the clock stop, I figures only) every block works. The lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO
 2.0 GHz), and the lowest TIA phase margin is 55.4 deg (ss, 1.08 V, -40 C, bcs passives), where Rf is lowest. The
-LNA noise figure at ss, 1.08 V, 105 C with bcs passives is 5.02 dB, which misses the specification's 5.0 dB and
-stands in `signoff/pending`. Over 16 mismatch samples at slow_cold (`make mismatch`, `doc/mismatch.md`, the same
+LNA noise figure at ss, 1.08 V, 105 C with bcs passives was 5.02 dB there. With the LNA's larger input capacitor
+and lower CS gate bias resistor it reads 4.84 dB at that crossing (`signoff sim runs/crossings.toml lna --corner
+ss_hot_bcs` on 309bf2d, extracted, `doc/notes/lna-nf-ss-hot-bcs.md`). Over 16 mismatch samples at slow_cold (`make mismatch`, `doc/mismatch.md`, the same
 commit, I only) the residual offset stays within 4.4 mV, and every sample ran. Neither was run again on this tree,
 so the Q offset, the Q gain and the image rejection have no crossing or 16-seed figures yet.
 
@@ -267,41 +289,40 @@ own tests (`tests/model_fit_test.tcl`). `doc/notes/model-gain-fitted-to-its-own-
 
 | figure | typical | slow_cold | slow_hot | fast_cold | from |
 |---|---|---|---|---|---|
-| LNA gain to the transconductor gates, `lna_gain_db` (dB) | 16.927 | 17.410 | 16.185 | 17.499 | extracted LNA, .ac |
-| path gain, gates to output, `path_gain_db` (dB) | 9.443 | 8.997 | 9.500 | 8.783 | transistors, clocked |
-| model gain, `gain_model_db` (dB) | 26.368 | 26.405 | 25.683 | 26.280 | model, composed |
-| channel gain, `gain_transistors_db` (dB) | 26.302 | 26.337 | 25.623 | 26.261 | transistors, extracted LNA, conv deck |
-| model less transistors, `gain_error_db` (dB) | +0.066 | +0.068 | +0.059 | +0.019 | row model_gain |
-| port resistance, `rin_ohm` (ohm) | 62.97 | 64.51 | 70.91 | 55.96 | extracted LNA, .ac |
+| LNA gain to the transconductor gates, `lna_gain_db` (dB) | 17.159 | 17.619 | 16.379 | 17.780 | extracted LNA, .ac |
+| path gain, gates to output, `path_gain_db` (dB) | 9.431 | 8.823 | 9.448 | 8.775 | transistors, clocked |
+| model gain, `gain_model_db` (dB) | 26.589 | 26.439 | 25.825 | 26.553 | model, composed |
+| channel gain, `gain_transistors_db` (dB) | 26.515 | 26.375 | 25.769 | 26.479 | transistors, extracted LNA, conv deck |
+| model less transistors, `gain_error_db` (dB) | +0.074 | +0.064 | +0.056 | +0.074 | row model_gain |
+| port resistance, `rin_ohm` (ohm) | 60.21 | 61.92 | 68.18 | 53.14 | extracted LNA, .ac |
 | TIA pole, `fpole_mhz` (MHz) | 155.1 | 142.8 | 109.8 | 218.7 | transistors, .ac |
-| third-order term, `c3_per_v2` (1/V^2) | -16.24 | -18.58 | -20.54 | -15.89 | transistors, extracted LNA, clocked |
-| fifth-order term, `c5_per_v4` (1/V^4) | -3227 | -6510 | -5411 | -1817 | the same |
-| 1 dB point, `p1db_dbm` (dBm) | -14.02 | -15.31 | -15.54 | -12.79 | model |
-| transistors' compression there, `p1db_compression_db` (dB) | 1.019 | 1.031 | 1.019 | 1.037 | transistors, extracted LNA |
-| two-tone level, `twotone_dbm` (dBm) | -40 | -45 | -45 | -40 | model |
-| fifth-order share of the product, `iip3_fifth_share_db` (dB) | 0.089 | 0.051 | 0.041 | 0.046 | model |
-| IIP3 from the polynomial, `iip3_formula_dbm` (dBm) | -1.85 | -2.50 | -3.28 | -1.26 | model terms |
-| IIP3 from the record, `iip3_dbm` (dBm) | -1.85 | -2.51 | -3.29 | -1.26 | model |
+| third-order term, `c3_per_v2` (1/V^2) | -17.15 | -23.91 | -21.67 | -17.74 | transistors, extracted LNA, clocked |
+| fifth-order term, `c5_per_v4` (1/V^4) | -2484 | -2802 | -4093 | -1049 | the same |
+| 1 dB point, `p1db_dbm` (dBm) | -13.61 | -14.56 | -15.13 | -12.30 | model |
+| transistors' compression there, `p1db_compression_db` (dB) | 1.027 | 1.046 | 1.019 | 1.065 | transistors, extracted LNA |
+| two-tone level, `twotone_dbm` (dBm) | -40 | -40 | -40 | -35 | model |
+| fifth-order share of the product, `iip3_fifth_share_db` (dB) | 0.062 | 0.052 | 0.090 | 0.072 | model |
+| IIP3 from the polynomial, `iip3_formula_dbm` (dBm) | -1.90 | -3.45 | -3.40 | -1.54 | model terms |
+| IIP3 from the record, `iip3_dbm` (dBm) | -1.90 | -3.45 | -3.41 | -1.54 | model |
 
-These come from the model bench in the CI run of commit 7af435f. The model's gain is the sum of the first two
-rows, and the channel gain comes from separate runs of the whole channel. Against the CI run of 94e0860, where
-the comparator clock ran through reception, the third-order term shrank by 0.9 to 2.0 per V^2 at typical,
-slow_cold and slow_hot, and the IIP3 rose by 0.19 to 0.45 dB there. At fast_cold the term grew by 0.8 per V^2
-and the IIP3 fell by 0.21 dB (`doc/notes/model-terms-comparator-kickback.md`).
+These come from the model bench in the CI run of commit 98e1b37. The model's gain is the sum of the first two
+rows, and the channel gain comes from separate runs of the whole channel. Against the CI run of 7af435f, before
+the IIP2 trim's gate coupling, the third-order term grew from -18.58 to -23.91 per V^2 at slow_cold and the IIP3
+fell there from -2.51 to -3.45 dBm, while at the other corners the term grew by 0.9 to 1.9 per V^2 and the IIP3
+fell by 0.05 to 0.28 dB. The switch gates now rest at their bias lines through 1 kohm, which moves their drive at
+slow_cold, where the threshold is highest. That this is the cause was not run down.
 
 The model's IIP3 is checked against a two-tone on the transistors outside CI (`make twotone`, `doc/twotone.md`,
-commit 7af435f, extracted LNA). At the specification's tones the transistors' two products are unequal, and
-their worse side lies 0.09 (typical) to 1.82 dB (slow_cold) under the model at three corners and 0.47 dB above
-it at fast_cold, at -1.94, -4.33, -3.88 and -0.79 dBm at typical, slow_cold, slow_hot and fast_cold. The model
-is memoryless and gives equal sides, so this is stated as a limit of the model
-(`doc/notes/model-iip3-unequal-sides.md`). Across the band, with tones at LO + 22.5 and 30 MHz, the transistors'
-IIP3 stays between -4.48 dBm (slow_hot, 0.4 GHz) and 0.73 dBm (fast_cold, 2.0 GHz). At slow_cold, where the
-bench reads the slope between -35 and -29 dBm, the figures at 0.4 and 1.0 GHz stand, and those at 2.0 GHz and
-at the specification's tones do not. Since the comparator clocks stop at done, the line of tens of microvolts
-that the running clock left on the products at 2.0 GHz has gone, and the figures at 2.0 GHz rose by 3.0 to
-4.6 dB at the other three corners. The residual at slow_cold and 2.0 GHz and the bent slope at the
-specification's tones were not run down (`doc/notes/twotone-floor-2ghz.md`). The bench's line fit
-(`benches/linefit.tcl`) has its own tests (`tests/linefit_test.tcl`).
+commit efde84d, the circuits of 98e1b37, extracted LNA). At the specification's tones the transistors' two
+products are unequal, and their worse side lies 0.36 dB under the model at slow_hot and 0.08 and 0.79 dB above it
+at typical and fast_cold, at -1.82, -3.77 and -0.75 dBm. At slow_cold the worse side reads -6.25 dBm, which does
+not stand, because its product rises only 2.28 dB per dB between -35 and -29 dBm, and at -29 dBm it reads
+-4.12 dBm, 0.67 dB under the model. The model is memoryless and gives equal sides, so this is stated as a limit
+of the model (`doc/notes/model-iip3-unequal-sides.md`). Across the band, with tones at LO + 22.5 and 30 MHz, the
+transistors' IIP3 stays between -4.76 dBm (slow_cold, 0.4 GHz) and +0.46 dBm (fast_cold, 2.0 GHz) wherever it
+stands (see Results). At slow_cold and 2.0 GHz the products lie at the simulation's floor and the figure does not
+stand (`doc/notes/twotone-floor-2ghz.md`). The bench's line fit (`benches/linefit.tcl`) has its own tests
+(`tests/linefit_test.tcl`).
 
 ## IIP2 trim
 
@@ -337,7 +358,24 @@ it are predicted, the pair whose worse output is smallest is read again, and the
 record a sample and temperature, so a change of the circuit that moves a null fails the row until the search is
 run again.
 
-SEARCHTABLE
+The search of `make iip2-search` on efde84d (`doc/iip2_search.md`; extracted LNA, the other blocks as
+schematics, typical process and supply) found these codes and read these figures, the worse of I and Q in each
+cell:
+
+| sample | codes I, Q | 27 C before, after (dBm) | -40 C before, after (dBm) | 105 C before, after (dBm) |
+|---|---|---|---|---|
+| 1 | -14, 31 | +50.2, +51.9 | +44.2, +46.5 | +55.0, +67.3 |
+| 2 | 24, 12 | +49.4, +53.3 | +47.4, +57.0 | +51.4, +56.8 |
+| 3 | 28, -21 | +50.5, +52.4 | +44.5, +48.3 | +51.3, +53.1 |
+| none | -1, 0 | +82.5, +82.7 | +80.2, +80.2 | +83.2, +83.0 |
+
+The trim lifts every sample above +50 dBm at 27 and 105 C, and samples 1 and 3 miss it at -40 C, so the iip2
+row stands open in `signoff/pending`. The trim's own step grows 1.6 times at -40 C, while the samples' products
+grow by other factors, so one code found at 27 C can't hold the null over temperature
+(`doc/notes/iip2-trim-temperature.md`). On sample 1 the untrimmed product moves 2.07 dB per dB of tone level on
+I and 1.92 on Q. A record with no tones at sample 1's codes reads 22.3 dB under the trimmed I product and only
+14.0 dB under the trimmed Q product, so the bench's own floor may move sample 1's Q figure after trim by up to
+1.8 dB either way.
 
 ## Logic bench
 

@@ -72,13 +72,14 @@ schematic. "Model" means the Verilog-A model.
 
 | run | command | commit |
 |---|---|---|
-| CI | `.ci/run` on a clean clone with an empty HOME on two cores (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | 7af435f |
+| CI | `.ci/run` on a clean clone with an empty HOME on two cores (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | 98e1b37 |
 | mismatch | `make mismatch`, the cal bench at slow_cold over 16 seeds (`doc/mismatch.md`) | 887b1d0 |
 | crossings | `make crossings`, each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) | 887b1d0 |
 | sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners, without mismatch | e70e84f (the circuits of 7af435f) |
 | curves | `make datasheet-ac`, the lna bench at the four corners and the loop bench at typical and fast_cold, with their curves | 887b1d0 |
 | two-tone | `make datasheet-model`, the model bench at typical, with its two-tone record | 25aecef (the circuits of 7af435f) |
-| band | `make twotone`, the transistor two-tone at LO 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners (`doc/twotone.md`), six runs at a time | 7af435f |
+| band | `make twotone`, the transistor two-tone at LO 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners (`doc/twotone.md`), four runs at a time | efde84d |
+| iip2-search | `make iip2-search`, the iip2 bench's search at typical for the three fixed-seed samples and the channel without mismatch, at -40, 27 and 105 C (`doc/iip2_search.md`) | efde84d (the circuits of 135f44b) |
 
 Commits 887b1d0 and 94e0860 hold the channel before the Q search, with the Q DAC held at 1000000 and the
 comparator clock running through reception. Commit 7af435f adds the Q search, the comparator clocks that stop at
@@ -90,37 +91,37 @@ project's own.
 
 | parameter | conditions | typical | worst corner | limit | netlist | run |
 |---|---|---|---|---|---|---|
-| conversion gain, I | LO 0.4 GHz, 10 MHz IF, -40 dBm | 27.02 dB | 26.43 dB (fast_cold) | at least 20 dB | extracted | CI |
-| conversion gain, I | LO 1.0 GHz | 26.30 dB | 25.62 dB (slow_hot) | at least 20 dB | extracted | CI |
-| conversion gain, I | LO 2.0 GHz | 24.22 dB | 22.56 dB (slow_hot) | at least 20 dB | extracted | CI |
-| conversion gain, Q | LO 0.4 GHz | 27.02 dB | 26.45 dB (fast_cold) | at least 20 dB (the project's own) | extracted | CI |
-| conversion gain, Q | LO 1.0 GHz | 26.31 dB | 25.63 dB (slow_hot) | at least 20 dB (the project's own) | extracted | CI |
-| conversion gain, Q | LO 2.0 GHz | 24.28 dB | 22.58 dB (slow_hot) | at least 20 dB (the project's own) | extracted | CI |
-| image rejection | LO 0.4 GHz, from Q against I over one IF period | 70.8 dB | 53.7 dB (slow_cold) | at least 30 dB (the project's own) | extracted | CI |
-| image rejection | LO 1.0 GHz | 66.7 dB | 48.3 dB (slow_cold) | at least 30 dB (the project's own) | extracted | CI |
-| image rejection | LO 2.0 GHz | 49.4 dB | 42.0 dB (slow_cold) | at least 30 dB (the project's own) | extracted | CI |
-| image rejection | LO 2.0 GHz, typical, 3 mismatch samples | 41.5, 45.9 and 39.3 dB | 39.3 dB (sample 3) | at least 30 dB (the project's own) | extracted | CI |
-| LNA noise figure | highest over 0.4 to 2.0 GHz, both transconductor pairs as load | 3.75 dB | 4.41 dB (slow_hot) | at most 5.0 dB | extracted | CI |
-| S11 | highest over 0.4 to 2.0 GHz | -8.15 dB | -7.98 dB (slow_hot) | at most -7 dB | extracted | CI |
-| supply power | LO 2.0 GHz, whole channel, comparator clocks stopped | 24.47 mW | 30.15 mW (fast_cold), not judged | at most 36 mW | extracted | CI |
+| conversion gain, I | LO 0.4 GHz, 10 MHz IF, -40 dBm | 27.42 dB | 26.93 dB (fast_cold) | at least 20 dB | extracted | CI |
+| conversion gain, I | LO 1.0 GHz | 26.52 dB | 25.77 dB (slow_hot) | at least 20 dB | extracted | CI |
+| conversion gain, I | LO 2.0 GHz | 24.33 dB | 22.64 dB (slow_hot) | at least 20 dB | extracted | CI |
+| conversion gain, Q | LO 0.4 GHz | 27.41 dB | 26.93 dB (fast_cold) | at least 20 dB (the project's own) | extracted | CI |
+| conversion gain, Q | LO 1.0 GHz | 26.51 dB | 25.76 dB (slow_hot) | at least 20 dB (the project's own) | extracted | CI |
+| conversion gain, Q | LO 2.0 GHz | 24.33 dB | 22.64 dB (slow_hot) | at least 20 dB (the project's own) | extracted | CI |
+| image rejection | LO 0.4 GHz, from Q against I over one IF period | 77.8 dB | 75.0 dB (slow_cold) | at least 30 dB (the project's own) | extracted | CI |
+| image rejection | LO 1.0 GHz | 71.0 dB | 68.3 dB (slow_hot) | at least 30 dB (the project's own) | extracted | CI |
+| image rejection | LO 2.0 GHz | 46.7 dB | 46.7 dB (typical) | at least 30 dB (the project's own) | extracted | CI |
+| image rejection | LO 2.0 GHz, typical, 3 mismatch samples | 52.9, 34.9 and 34.6 dB | 34.6 dB (sample 3) | at least 30 dB (the project's own) | extracted | CI |
+| LNA noise figure | highest over 0.4 to 2.0 GHz, both transconductor pairs as load | 3.59 dB | 4.27 dB (slow_hot) | at most 5.0 dB | extracted | CI |
+| S11 | highest over 0.4 to 2.0 GHz | -8.06 dB | -7.84 dB (slow_hot) | at most -7 dB | extracted | CI |
+| supply power | LO 2.0 GHz, whole channel, comparator clocks stopped | 26.43 mW | 32.81 mW (fast_cold), not judged | at most 36 mW | extracted | CI |
 | TIA differential loop phase margin | mixer in one conducting phase | 61.8 deg | 58.7 deg (fast_cold) | at least 55 deg | extracted | CI |
 | TIA common-mode loop phase margin | | 113.2 deg | 101.7 deg (fast_cold) | at least 45 deg | extracted | CI |
 | transconductor drain common-mode loop phase margin | | 66.4 deg | 60.6 deg (fast_cold) | at least 45 deg | extracted | CI |
 | TIA output common mode over vdd | 2 us after a 1 us supply ramp, and from outputs started at vdd | 0.529 | 0.496 (slow_cold) to 0.538 (fast_cold) | 0.4 to 0.6 | schematic | CI |
 | transconductor drain common mode over vdd | the same two runs | 0.597 | 0.592 (slow_hot) | 0.45 to 0.75 | schematic | CI |
-| residual offset after calibration, I | LO 1 GHz, -40 dBm tone at 1.040 GHz, 3 mismatch samples at slow_cold, slow_hot and fast_cold | not judged | 2.86 mV (slow_hot) | within 12 mV | extracted | CI |
-| residual offset after calibration, Q | the same runs | not judged | -4.33 mV (fast_cold) | within 12 mV (the project's own) | extracted | CI |
-| offset before trim, I and Q | code 1000000, the same runs | not judged | -33.5 mV (I, slow_hot), -21.9 mV (Q, slow_cold) | printed only | extracted | CI |
+| residual offset after calibration, I | LO 1 GHz, -40 dBm tone at 1.040 GHz, 3 mismatch samples at slow_cold, slow_hot and fast_cold | not judged | -3.44 mV (fast_cold) | within 12 mV | extracted | CI |
+| residual offset after calibration, Q | the same runs | not judged | -4.04 mV (slow_hot) | within 12 mV (the project's own) | extracted | CI |
+| offset before trim, I and Q | code 1000000, the same runs | not judged | -37.9 mV (I, slow_cold), -48.2 mV (Q, slow_cold) | printed only | extracted | CI |
 | search time | reset release to the common done, the same runs | not judged | 170.4 ns | at most 250 ns | extracted | CI |
-| clock stop | after done, deepest dip of either buffered comparator clock or highest rise of its tail gate, the same runs | not judged | 43.5 mV (slow_hot) | at most 0.1 V (the project's own) | extracted | CI |
+| clock stop | after done, deepest dip of either buffered comparator clock or highest rise of its tail gate, the same runs | not judged | 36.6 mV (slow_hot) | at most 0.1 V (the project's own) | extracted | CI |
 | comparator decision | 0.5 mV or less past its own offset, from the falling clock edge, the same corners and 3 samples | not judged | 2.69 ns (slow_cold) | at most 5 ns (the project's own) | schematic | CI |
 | residual offset after calibration, I | slow_cold, 16 seeds, before the Q search | | within 4.36 mV | within 12 mV | extracted | mismatch |
 | offset before trim, I | code 1000000, the same 16 seeds | | -38.0 mV, sigma 20.8 mV | printed only | extracted | mismatch |
-| calibrate, then receive | LO 1 GHz, tone at 1.010 GHz from the start, I output | 26.32 dB | only typical is judged | at least 20 dB | extracted | CI |
-| residual offset after that sequence, I | | -1.99 mV | -2.18 mV (slow_hot) | within 12 mV | extracted | CI |
-| receive-ready time | done to the point after which both outputs stay within 1 mV of the fitted offset and tone | 75.7 ns | 125.5 ns (slow_hot) | at most 150 ns (the project's own) | extracted | CI |
-| tone while muted | reset held, both codes at 1000000, worse of I and Q, against reception | -48.4 dB | -46.8 dB (slow_hot) | at most -30 dB (the project's own) | extracted | CI |
-| drawn LNA noise figure | `signoff/lna.toml`, highest over 0.4 to 2.0 GHz, both transconductor pairs as load, Magic's netlist | 3.75 dB | 4.42 dB (slow_hot) | at most 5.0 dB | extracted | CI |
+| calibrate, then receive | LO 1 GHz, tone at 1.010 GHz from the start, I output | 26.52 dB | only typical is judged | at least 20 dB | extracted | CI |
+| residual offset after that sequence, I | | -1.99 mV | -2.13 mV (slow_hot) | within 12 mV | extracted | CI |
+| receive-ready time | done to the point after which both outputs stay within 1 mV of the fitted offset and tone | 95.4 ns | 135.2 ns (slow_cold) | at most 150 ns (the project's own) | extracted | CI |
+| tone while muted | reset held, both codes at 1000000, worse of I and Q, against reception | -49.0 dB | -47.2 dB (slow_hot) | at most -30 dB (the project's own) | extracted | CI |
+| drawn LNA noise figure | `signoff/lna.toml`, highest over 0.4 to 2.0 GHz, both transconductor pairs as load, Magic's netlist | 3.61 dB | 4.29 dB (slow_hot) | at most 5.0 dB | extracted | CI |
 
 The conv bench settles for 30 ns and then reads gain, power and the balance over one whole IF period (100 ns).
 The image rejection comes from the amplitude ratio g of Q to I and the phase error p of Q against I from
@@ -129,26 +130,28 @@ quadrature (its sign set by the side of the LO, positive when the outputs lie mo
 
 | LO | corner | Q less I | phase error | image rejection |
 |---|---|---|---|---|
-| 0.4 GHz | typical | +0.005 dB | +0.000 deg | 70.8 dB |
-| 0.4 GHz | slow_cold | +0.036 dB | -0.002 deg | 53.7 dB |
-| 0.4 GHz | slow_hot | +0.001 dB | -0.003 deg | 86.5 dB |
-| 0.4 GHz | fast_cold | +0.013 dB | -0.011 deg | 62.4 dB |
-| 1.0 GHz | typical | +0.008 dB | +0.007 deg | 66.7 dB |
-| 1.0 GHz | slow_cold | +0.065 dB | +0.112 deg | 48.3 dB |
-| 1.0 GHz | slow_hot | +0.000 dB | -0.004 deg | 87.3 dB |
-| 1.0 GHz | fast_cold | +0.024 dB | +0.030 deg | 57.0 dB |
-| 2.0 GHz | typical | +0.057 dB | +0.077 deg | 49.4 dB |
-| 2.0 GHz | slow_cold | +0.107 dB | +0.574 deg | 42.0 dB |
-| 2.0 GHz | slow_hot | +0.020 dB | +0.312 deg | 50.6 dB |
-| 2.0 GHz | fast_cold | +0.033 dB | +0.254 deg | 50.7 dB |
-| 2.0 GHz | typical, sample 1 | +0.135 dB | +0.357 deg | 41.5 dB |
-| 2.0 GHz | typical, sample 2 | -0.001 dB | -0.582 deg | 45.9 dB |
-| 2.0 GHz | typical, sample 3 | +0.141 dB | -0.822 deg | 39.3 dB |
+| 0.4 GHz | typical | -0.002 dB | +0.002 deg | 77.8 dB |
+| 0.4 GHz | slow_cold | +0.001 dB | +0.020 deg | 75.0 dB |
+| 0.4 GHz | slow_hot | -0.001 dB | +0.011 deg | 78.6 dB |
+| 0.4 GHz | fast_cold | -0.002 dB | -0.001 deg | 77.7 dB |
+| 1.0 GHz | typical | -0.005 dB | -0.008 deg | 71.0 dB |
+| 1.0 GHz | slow_cold | -0.005 dB | +0.015 deg | 69.5 dB |
+| 1.0 GHz | slow_hot | -0.006 dB | +0.021 deg | 68.3 dB |
+| 1.0 GHz | fast_cold | -0.005 dB | -0.016 deg | 69.4 dB |
+| 2.0 GHz | typical | -0.003 dB | -0.532 deg | 46.7 dB |
+| 2.0 GHz | slow_cold | -0.002 dB | -0.197 deg | 55.3 dB |
+| 2.0 GHz | slow_hot | +0.002 dB | +0.111 deg | 60.2 dB |
+| 2.0 GHz | fast_cold | +0.005 dB | +0.111 deg | 59.9 dB |
+| 2.0 GHz | typical, sample 1 | +0.006 dB | -0.256 deg | 52.9 dB |
+| 2.0 GHz | typical, sample 2 | -0.018 dB | -2.066 deg | 34.9 dB |
+| 2.0 GHz | typical, sample 3 | +0.008 dB | +2.144 deg | 34.6 dB |
 
-Without mismatch the phase error grows with the LO frequency and is largest at slow_cold and 2.0 GHz, where
-0.57 deg is about 0.8 ps of the LO period. It is the circuit's, not the time step's: a copy of the conv deck at
-5 ps steps on gear with reltol 1e-4 read 0.46 deg, +0.090 dB and 43.7 dB there (`signoff sim` at slow_cold and
-LO 2.0 GHz on the circuits of 7af435f, outside CI).
+Without mismatch the phase error is largest at typical and 2.0 GHz, -0.53 deg or about 0.7 ps of the LO
+period, against +0.08 deg there before the IIP2 trim's gate coupling (CI run of 7af435f), while the other corners
+read -0.20 to +0.11 deg. Why the gate coupling moved typical alone was not run down. Before the trim the largest
+was +0.57 deg at slow_cold, and a copy of the conv deck at 5 ps steps on gear with reltol 1e-4 read 0.46 deg there
+(`signoff sim` at slow_cold and LO 2.0 GHz on the circuits of 7af435f, outside CI), so such figures are the
+circuit's and not the time step's.
 
 The residual offsets are read with the comparator clocks stopped, so they hold whatever the comparators saw
 during the search and the outputs no longer carry, such as the mean of their kickback. The channel without
@@ -171,8 +174,9 @@ The locked corners pair slow transistors with slow passives. At the crossings th
 (`doc/crossings.md`, run crossings, extracted, before the Q search and with I figures only) the lowest conversion
 gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO 2.0 GHz), and the lowest TIA loop phase margin 55.4 deg
 (ss, 1.08 V, -40 C, bcs passives, where Rf is lowest). The LNA noise figure at ss, 1.08 V, 105 C with bcs
-passives is 5.02 dB, which misses the specification's 5.0 dB and stands in `signoff/pending`
-(`doc/notes/lna-nf-ss-hot-bcs.md`).
+passives was 5.02 dB in run crossings. With the LNA's 33 pF input capacitor and 2.7 kohm CS gate bias resistor it
+reads 4.84 dB there (`signoff sim runs/crossings.toml lna --corner ss_hot_bcs` on 309bf2d, extracted,
+`doc/notes/lna-nf-ss-hot-bcs.md`).
 
 ### Model
 
@@ -185,10 +189,10 @@ model's own 1 dB point.
 
 | parameter | conditions | typical | worst corner | limit | netlist | run |
 |---|---|---|---|---|---|---|
-| IIP3 | tones at 1005 and 1006 MHz, LO 1 GHz, worse side, at the level in the next table | -1.85 dBm | -3.29 dBm (slow_hot) | at least -10 dBm (stretch -6 dBm) | model | CI |
-| input 1 dB compression point | LO 1 GHz, tone at 1.010 GHz | -14.02 dBm | -15.54 dBm (slow_hot) | at least -16 dBm (stretch) | model | CI |
-| model gain less the transistors' | LO 1 GHz, -40 dBm | +0.066 dB | +0.068 dB (slow_cold) | within 1 dB | model against extracted | CI |
-| compression at the model's 1 dB point | LO 1 GHz, tone at 1.010 GHz | 1.019 dB | 1.037 dB (fast_cold) | 0.9 to 1.1 dB (the project's own) | extracted | CI |
+| IIP3 | tones at 1005 and 1006 MHz, LO 1 GHz, worse side, at the level in the next table | -1.90 dBm | -3.45 dBm (slow_cold) | at least -10 dBm (stretch -6 dBm) | model | CI |
+| input 1 dB compression point | LO 1 GHz, tone at 1.010 GHz | -13.61 dBm | -15.13 dBm (slow_hot) | at least -16 dBm (stretch) | model | CI |
+| model gain less the transistors' | LO 1 GHz, -40 dBm | +0.074 dB | +0.074 dB (typical and fast_cold) | within 1 dB | model against extracted | CI |
+| compression at the model's 1 dB point | LO 1 GHz, tone at 1.010 GHz | 1.027 dB | 1.065 dB (fast_cold) | 0.9 to 1.1 dB (the project's own) | extracted | CI |
 
 The composed gain is set beside the transistors' at each corner below. The LNA gain comes from .ac of the
 extracted LNA, the path gain from one clocked transconductor, mixer and TIA, and their sum is the model's gain.
@@ -196,10 +200,10 @@ The channel gain is the conv deck's, a separate run of the whole channel with th
 
 | corner | LNA gain (dB) | path gain (dB) | model gain (dB) | channel gain, transistors (dB) | difference (dB) | two-tone level (dBm) | IIP3 (dBm) | 1 dB point (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 16.927 | 9.443 | 26.368 | 26.302 | +0.066 | -40 | -1.85 | -14.02 |
-| slow_cold | 17.410 | 8.997 | 26.405 | 26.337 | +0.068 | -45 | -2.51 | -15.31 |
-| slow_hot | 16.185 | 9.500 | 25.683 | 25.623 | +0.059 | -45 | -3.29 | -15.54 |
-| fast_cold | 17.499 | 8.783 | 26.280 | 26.261 | +0.019 | -40 | -1.26 | -12.79 |
+| typical | 17.159 | 9.431 | 26.589 | 26.515 | +0.074 | -40 | -1.90 | -13.61 |
+| slow_cold | 17.619 | 8.823 | 26.439 | 26.375 | +0.064 | -40 | -3.45 | -14.56 |
+| slow_hot | 16.379 | 9.448 | 25.825 | 25.769 | +0.056 | -40 | -3.41 | -15.13 |
+| fast_cold | 17.780 | 8.775 | 26.553 | 26.479 | +0.074 | -35 | -1.54 | -12.30 |
 
 All of these come from the model bench in run CI. The LNA gain is extracted, the path gain is transistors with
 every block as its schematic, the channel gain is extracted, and IIP3 and the 1 dB point are the model's. The
@@ -221,47 +225,44 @@ own tone, and the worse side is the figure. All figures are extracted.
 
 | corner | LO 0.4 GHz | LO 1.0 GHz | LO 2.0 GHz |
 |---|---|---|---|
-| typical | -2.43 dBm | -1.73 dBm | -0.73 dBm |
-| slow_cold | -4.24 dBm | -3.57 dBm | -3.30 dBm, does not stand |
-| slow_hot | -4.48 dBm | -4.04 dBm | -2.61 dBm |
-| fast_cold | -1.49 dBm | -1.05 dBm | 0.73 dBm |
+| typical | -2.48 dBm | -1.79 dBm | -0.18 dBm |
+| slow_cold | -4.76 dBm | -3.48 dBm | +1.33 dBm, does not stand |
+| slow_hot | -4.53 dBm | -4.00 dBm | -2.55 dBm |
+| fast_cold | -1.93 dBm | -1.19 dBm | +0.46 dBm |
 
-Every figure lies above the stretch row's -6 dBm, and the lowest is -4.48 dBm at slow_hot and 0.4 GHz, where the
-open LO quarter is longest and the transconductor drains swing most. At slow_cold each run also takes tones of
--29 dBm. At 0.4 and 1.0 GHz both products then rise 2.84 to 3.33 dB per dB, so those figures stand. At 2.0 GHz
-the lower product rises 2.51 dB per dB and the upper one, 9.7 uV at -35 dBm, only 1.09, so that figure does not
-stand. Against run band on 94e0860, where the comparator clock ran through reception, the figures at 2.0 GHz
-rose by 3.0 to 4.6 dB at typical, slow_hot and fast_cold, and IM2 at 2.0 GHz fell from 30 to 45 uV to 0.4 to
-7.9 uV. The line that the running comparator left on the products has gone with it. What stays at slow_cold and
-2.0 GHz is the smaller residual that a trial with the clock held low had shown (2.50 and 1.34 dB per dB), not run
-down (`doc/notes/twotone-floor-2ghz.md`). `doc/twotone.md` has both sides, the gains, the slopes and the run
-times.
+Every figure lies above the stretch row's -6 dBm, and the lowest is -4.76 dBm at slow_cold and 0.4 GHz, where
+the open LO quarter is longest and the transconductor drains swing most (70 mV pp at -40 dBm in the conv run at
+slow_cold and 0.4 GHz, against 10 mV pp at 2.0 GHz). Against run band on 7af435f, before the IIP2 trim, the
+figures moved by -0.52 (slow_cold, 0.4 GHz) to +0.55 dB (typical, 2.0 GHz). At slow_cold each run also takes tones
+of -29 dBm. At 0.4 and 1.0 GHz both products then rise 2.63 to 3.48 dB per dB, so those figures stand. At 2.0 GHz
+the lower product is 2.0 uV at -35 dBm and rises 6.73 dB per dB, and the upper one falls, so that figure does not
+stand. There the products lie at the simulation's own floor, as in the earlier runs
+(`doc/notes/twotone-floor-2ghz.md`). `doc/twotone.md` has both sides, the gains, the slopes and the run times.
 
 At LO 1 GHz the model's IIP3 is set beside the transistors at the specification's own tones, 1005 and 1006 MHz,
 over a 1 us window, in the same run.
 
 | corner | model | transistors, lower side | transistors, upper side | from the mean product | worse side less the model |
 |---|---|---|---|---|---|
-| typical | -1.85 dBm | -1.21 dBm | -1.94 dBm | -1.59 dBm | -0.09 dB |
-| slow_cold | -2.51 dBm | 0.76 dBm | -4.33 dBm | -2.49 dBm | -1.82 dB, does not stand |
-| slow_hot | -3.29 dBm | -3.71 dBm | -3.88 dBm | -3.80 dBm | -0.59 dB |
-| fast_cold | -1.26 dBm | -0.75 dBm | -0.79 dBm | -0.77 dBm | +0.47 dB |
+| typical | -1.90 dBm | -1.82 dBm | -1.48 dBm | -1.66 dBm | +0.08 dB |
+| slow_cold | -3.45 dBm | -6.25 dBm | -4.26 dBm | -5.37 dBm | -2.80 dB, does not stand |
+| slow_hot | -3.41 dBm | -3.76 dBm | -3.77 dBm | -3.77 dBm | -0.36 dB |
+| fast_cold | -1.54 dBm | -0.75 dBm | -0.56 dBm | -0.66 dBm | +0.79 dB |
 
-At slow_cold the run also takes tones of -29 dBm. Between the two levels the lower product rises 4.05 dB per dB
-and the upper one 2.70, so the -35 dBm figure does not stand. At -29 dBm the worse side reads -3.46 dBm, 0.95 dB
-under the model. As in run band on 94e0860, where a trial copy with the clock held low read almost the same,
-what bends the slope at these tones was not found.
+The one transistor figure under -6 dBm is the lower side at these tones at slow_cold. It does not stand: between
+-35 and -29 dBm its product rises 2.28 dB per dB and the upper one 2.62, and at -29 dBm the worse side reads
+-4.12 dBm, 0.67 dB under the model. A third-order product would rise 3 dB per dB, so at -35 dBm something other
+than the circuit's third-order term adds to the lower product at 1 MHz spacing. As in the earlier runs it was not
+found. A record at a second window length would tell a floor of the fit from the circuit, and was not run.
 
-The model reads up to 1.82 dB above the transistors' worse side (slow_cold, a figure that does not stand) and
-0.59 dB at slow_hot, and this is a limit of the model. The model is memoryless, so its two products are equal, and
-its third-order term comes from single-tone compression, where the envelope does not move. On the transistors the
-two sides differ by up to 5.1 dB in IIP3 at slow_cold, and the difference changes with the tone spacing. The
+Apart from that figure the model reads up to 0.59 dB above the transistors' worse side (slow_hot, at LO + 22.5
+and 30 MHz), and this is a limit of the model. The model is memoryless, so its two products are equal, and its
+third-order term comes from single-tone compression, where the envelope does not move. On the transistors the
+two sides differ by up to 2.1 dB in IIP3 at slow_cold, and the difference changes with the tone spacing. The
 transconductor pairs are pseudo-differential, so their even-order current reaches the TIA inputs as common mode,
 which follows the envelope and moves the switches' drive and the OTA's input pair with it
-(`doc/notes/model-iip3-unequal-sides.md`). The intercept from the mean of the two products (mean tone against
-mean product) lies within 0.51 dB of the model at every corner (slow_hot). The transistors' worse side at the
-specification's tones meets the iip3 row (-10 dBm) by 5.7 dB and the stretch row by 1.7 dB at slow_cold, the
-lowest corner.
+(`doc/notes/model-iip3-unequal-sides.md`). The transistors' worse side across the band meets the iip3 row
+(-10 dBm) by 5.2 dB and the stretch row by 1.2 dB at slow_cold and 0.4 GHz, the lowest figure that stands.
 
 ### IIP2
 
@@ -271,13 +272,35 @@ referred to the input with the channel's gain at a 20 MHz IF. The figures are at
 for the three fixed-seed mismatch samples of the row, each at -40, 27 and 105 C, with the extracted LNA and the
 other blocks as schematics. The trim codes are found at 27 C and kept at the other temperatures.
 
-SEARCHTABLE
+| sample, temperature | codes I, Q | IIP2 I before, after trim | IIP2 Q before, after trim | netlist | run |
+|---|---|---|---|---|---|
+| 1, 27 C | -14, 31 | +51.8, +51.9 dBm | +50.2, +53.9 dBm | extracted | iip2-search |
+| 1, -40 C | | +44.2, **+46.5** dBm | +47.7, +59.6 dBm | extracted | iip2-search |
+| 1, 105 C | | +60.0, +80.2 dBm | +55.0, +67.3 dBm | extracted | iip2-search |
+| 2, 27 C | 24, 12 | +49.4, +54.8 dBm | +59.5, +53.3 dBm | extracted | iip2-search |
+| 2, -40 C | | +47.4, +57.0 dBm | +61.7, +57.1 dBm | extracted | iip2-search |
+| 2, 105 C | | +51.4, +56.8 dBm | +61.9, +68.9 dBm | extracted | iip2-search |
+| 3, 27 C | 28, -21 | +50.7, +53.1 dBm | +50.5, +52.4 dBm | extracted | iip2-search |
+| 3, -40 C | | +51.2, **+49.8** dBm | +44.5, **+48.3** dBm | extracted | iip2-search |
+| 3, 105 C | | +51.3, +53.1 dBm | +51.7, +61.6 dBm | extracted | iip2-search |
+| none, 27 C | -1, 0 | +86.6, +84.5 dBm | +82.5, +82.7 dBm | extracted | iip2-search |
+| none, -40 C | | +80.2, +82.5 dBm | +80.7, +80.2 dBm | extracted | iip2-search |
+| none, 105 C | | +83.2, +83.0 dBm | +85.3, +85.5 dBm | extracted | iip2-search |
 
-The iip2 row of the project asks for +50 dBm after trim at every sample and temperature. CIFIGURES The row
-stands open in `signoff/pending`. The channel without mismatch reads +80 dBm or more at every temperature, so
-the bench's floor lies over 30 dB above the row. The gate trim widens one pair's conduction window against the
-other's, and what it can't null is the part of the product that the LO edges' timing puts across its direction
-(`doc/notes/iip2-mechanism.md`, `doc/notes/iip2-trim-gate-only.md`).
+Figures in bold miss the row. On sample 1 at 27 C the untrimmed product moves 2.07 dB per dB of tone level on I
+and 1.92 on Q between -25 and -31 dBm. A record with no tones at sample 1's codes reads 22.3 dB under the
+trimmed I product and 14.0 dB under the trimmed Q product, so the bench's own floor may move that Q figure by up
+to 1.8 dB either way.
+
+The iip2 row of the project asks for +50 dBm after trim at every sample and temperature. In run CI, at the
+committed codes, the bench read the same figures as the search after trim, within 0.01 dB, at every sample and
+temperature. The lowest is +46.51 dBm on sample 1's I output at -40 C, and samples 1 and 3 miss the row at
+-40 C, so the row stands open in `signoff/pending`. The channel without mismatch reads +80 dBm or more at every
+temperature, so the bench's floor lies 30 dB or more above the row. The gate trim widens one pair's conduction
+window against the other's, and what it can't null is the part of the product that the LO edges' timing puts
+across its direction (`doc/notes/iip2-mechanism.md`, `doc/notes/iip2-trim-gate-only.md`). Its step also grows
+1.6 times from 27 to -40 C while the samples' products grow by other factors, so a code found at 27 C does not
+hold the null at -40 C (`doc/notes/iip2-trim-temperature.md`). Codes that follow the temperature would mend it.
 
 ## Start-up and calibration
 
@@ -300,8 +323,8 @@ clock period. The benches release it 20 ns before a rising edge.
 
 Done rises about 0.15 ns after a rising clock edge, while the clock is high, and from then on each comparator's
 clock buffer holds its buffered clock high. The latches rest in precharge, the logic sees no more edges, and
-nothing switches at 40 MHz during reception. In the cal runs the buffered clocks dip by at most 43.5 mV after
-done, and the tail gates rise by at most 5.3 mV (run CI). A reset clears done at once, and the clocks then
+nothing switches at 40 MHz during reception. In the cal runs the buffered clocks dip by at most 36.6 mV after
+done, and the tail gates rise by at most 3.1 mV (run CI). A reset clears done at once, and the clocks then
 follow clk again. If clk is low at that moment the buffered clock falls, which is no edge that the logic takes.
 
 | event | time | run |
@@ -309,7 +332,7 @@ follow clk again. If clk is low at that moment the buffered clock falls, which i
 | rst_n rises, both codes 1000000, LNA muted | 0 | |
 | first decisions (di6, dq6) | first rising clock edge, 20 ns in the benches | |
 | done rises, LNA enabled, comparator clocks stopped | 170.4 ns after rst_n, the longest of the cal samples | CI |
-| both outputs ready to receive | 75.7 ns after done at typical, 122.3 ns at slow_cold, 125.5 ns at slow_hot, 71.7 ns at fast_cold | CI |
+| both outputs ready to receive | 95.4 ns after done at typical, 135.2 ns at slow_cold, 134.4 ns at slow_hot, 77.8 ns at fast_cold | CI |
 
 When done rises the LNA gates come back to their bias and the LNA outputs step back to their reception level. Two
 holds keep the outputs near that level while muted and each lets go only once its own device carries 60% of its
