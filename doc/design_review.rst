@@ -201,7 +201,7 @@ once the IIP2 trim was built.
        with their generator (``benches/iip2_codes.txt``, ``runs/iip2_codes.tcl``). CI reads IIP2 at the
        committed codes, one record a sample and temperature. The floor against reltol and the time step was
        recorded first (``doc/notes/iip2-mechanism.md``).
-     - iip2 bench in CI (row iip2): in the CI run of 98e1b37, +46.51 to +80.24 dBm over the three samples at
+     - iip2 bench in CI (row iip2): in the CI run of 5a07fac, +46.51 to +80.24 dBm over the three samples at
        -40, 27 and 105 C, the same as the search within 0.01 dB; samples 1 and 3 miss +50 dBm at -40 C, which
        stands in ``signoff/pending`` (``doc/notes/iip2-trim-temperature.md``). The README's run-time table gives its core-minutes.
    * - T5

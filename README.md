@@ -91,15 +91,15 @@ edge, and that clock stops with the comparators' while done is high.
 
 ## Results
 
-Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 98e1b37 with an
-empty HOME, pinned to two cores (`taskset -c 0,1`). Each bench ran at the four locked corners: typical (tt, 1.2 V,
-27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -40 C). Every
-channel bench simulates the extracted layout of the LNA (Magic, capacitance only, its identical fingers merged
-with m) with the other blocks as schematics. The startup, cmp and trim benches have no LNA. The model rows come
-from the Verilog-A model composed at each corner from block runs on the same netlists. The LNA's configuration
-ends in SIGNOFF PASS and the channel's in SIGNOFF OPEN, whose one failing row, iip2, stands in `signoff/pending`.
-An earlier run on a clean clone of 135f44b, the same circuits and benches with the rows in another order, read
-the same value in every row; it was stopped during its planted faults.
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone of commit 5a07fac with an
+empty HOME, unpinned on eight cores. Each bench ran at the four locked corners: typical (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -40 C). Every channel
+bench simulates the extracted layout of the LNA (Magic, capacitance only, its identical fingers merged with m)
+with the other blocks as schematics. The startup, cmp and trim benches have no LNA. The model rows come from the
+Verilog-A model composed at each corner from block runs on the same netlists. The LNA's configuration ends in
+SIGNOFF PASS and the channel's in SIGNOFF OPEN, whose one failing row, iip2, stands in `signoff/pending`. A run
+on a clean clone of 135f44b pinned to two cores, the same circuits and benches with the rows in another order,
+read the same worst value in every row; it was stopped during its planted faults (see Run time).
 
 | row | limit | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|---|
@@ -138,7 +138,7 @@ the same value in every row; it was stopped during its planted faults.
 | routing violations, OpenROAD flow | 0 | 0 | no corners | none | `flow` |
 | setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.976 / 0.127 ns | worst of both corners | none | `flow` |
 
-IIP3 across the band on transistors, outside CI (`make twotone` on efde84d, the circuits of 98e1b37, extracted
+IIP3 across the band on transistors, outside CI (`make twotone` on efde84d, the circuits of 5a07fac, extracted
 LNA, tones of -35 dBm at LO + 22.5 and 30 MHz, worse side, `doc/twotone.md`):
 
 | corner | LO 0.4 GHz | LO 1.0 GHz | LO 2.0 GHz |
@@ -161,16 +161,17 @@ during the search the codes move on both outputs. The clock_stop row is read in 
 `benches/stop.ngs`, and the worse of I and Q in chan by `benches/larger.ngs`, each with known-answer tests in
 `tests/cases/`.
 
-Each planted fault is a patch that signoff applies to a copy of the tree, and each was caught in the same CI run:
+Each planted fault is a patch that signoff applies to a copy of the tree, and each was caught in the unpinned CI run of 5a07fac:
 
 | fault | patch in `tests/faults/` | caught by | figure on the faulted copy |
 |---|---|---|---|
 | CMFB inputs swapped in the TIA | `cmfb_inputs_swapped.patch` | startup row | 0.00026 to 0.998 of vdd, worst 0.00026 (fast_cold) |
 | transconductor degeneration shorted | `gm_degeneration_shorted.patch` | startup_gm row | drains at 0.121 to 0.300 of vdd, worst 0.121 (slow_cold) |
-| transconductor degeneration and replica resistors drawn on rsil | `gm_degeneration_rsil.patch` | iip3 row, on the model | IIP3 -13.60 (typical), -16.22 (slow_cold), -14.71 (slow_hot), -11.58 dBm (fast_cold) |
+| transconductor degeneration and replica resistors drawn on rsil | `gm_degeneration_rsil.patch` | iip3 row, on the model | IIP3 -10.26 to -14.99 dBm, worst at slow_cold |
 | done raised one step early | `sar_done_early.patch` | logic bench | 12732 failures |
 | the Q search takes the I decision | `sar_q_reads_i.patch` | logic bench | 25462 failures |
 | LNA output column left out of the layout | `lna_outp_column_missing.patch` | LVS of the LNA | 17 NMOS in the layout against 12 |
+| bit 3 of the IIP2 trim DAC driven from bit 2 | `trim_bit3_from_bit2.patch` | trim_dnl row | 16.0 LSB at every corner |
 
 The rsil fault is a slip in the transconductor cell: its degeneration falls to almost none, so the path gains
 8.2 dB (34.46 dB at typical against 26.30 dB) and the model, composed from the faulted block runs, loses its
@@ -204,43 +205,42 @@ the trim DACs, each with mismatch of its own, so the samples are new draws. Neit
 
 ## Run time
 
-The CI run of 7af435f took 51 minutes on two cores (`taskset -c 0,1`, from the clone to the last line), with a
-two-tone run on the other six cores. Each bench's runs are single-threaded and signoff runs two at a time there.
-The table gives the sum of each bench's run times in that run (`make core-minutes`, from the times of each run's
-deck and log), and the longest of its runs.
+CI does not yet fit the 100 minutes kept for two cores, which stands in `signoff/pending`. In the CI run of
+135f44b pinned to two cores (`taskset -c 0,1`, clean clone, empty HOME) the channel's spec check alone took
+92.7 minutes, and the run was stopped during its planted faults. The table comes from the unpinned CI run of
+5a07fac on eight cores, which ended in SIGNOFF OPEN after 50.6 minutes, with the iip2 row its one open item. It
+gives the sum of each bench's run times (`make core-minutes`, from the times of each run's deck and log), and
+the longest of its runs. Eight runs at a time share the machine, so each run is slower than alone.
 
 | bench | runs | core-minutes | longest run (min) |
 |---|---|---|---|
-| rxfe cal | 9 | 24.7 | 3.1 |
-| rxfe chan | 4 | 18.3 | 5.3 |
-| rxfe conv | 15 | 17.6 | 1.9 |
-| rxfe model | 4 | 10.9 | 3.1 |
-| rxfe flow | 1 | 1.0 | 1.0 |
-| rxfe cmp | 9 | 0.9 | 0.1 |
-| rxfe loop | 4 | 0.7 | 0.4 |
-| rxfe startup | 4 | 0.5 | 0.1 |
-| rxfe lna | 4 | 0.2 | 0.1 |
+| rxfe iip2 | 3 | 64.2 | 21.6 |
+| rxfe cal | 9 | 38.0 | 5.2 |
+| rxfe chan | 4 | 27.1 | 7.2 |
+| rxfe conv | 15 | 23.9 | 2.6 |
+| rxfe model | 4 | 16.9 | 5.0 |
+| rxfe flow | 1 | 1.1 | 1.1 |
+| rxfe cmp | 9 | 1.0 | 0.1 |
+| rxfe loop | 4 | 1.0 | 0.6 |
+| rxfe startup | 4 | 0.6 | 0.2 |
+| rxfe trim | 4 | 0.6 | 0.2 |
+| rxfe lna | 4 | 0.4 | 0.1 |
 | rxfe logic | 1 | 0.1 | 0.1 |
-| rxfe fault gm_degeneration_rsil, model | 4 | 20.3 | 6.0 |
+| rxfe fault gm_degeneration_rsil, model | 4 | 30.7 | 9.0 |
+| rxfe fault gm_degeneration_shorted, startup | 4 | 1.2 | 0.4 |
+| rxfe fault trim_bit3_from_bit2, trim | 4 | 1.1 | 0.3 |
 | rxfe fault cmfb_inputs_swapped, startup | 4 | 0.9 | 0.3 |
-| rxfe fault gm_degeneration_shorted, startup | 4 | 0.9 | 0.4 |
-| rxfe fault sar_q_reads_i, logic | 1 | 0.2 | 0.2 |
 | rxfe fault sar_done_early, logic | 1 | 0.1 | 0.1 |
-| lna lna | 4 | 0.3 | 0.1 |
-| total | | 97.8 | |
+| rxfe fault sar_q_reads_i, logic | 1 | 0.1 | 0.1 |
+| lna lna | 4 | 0.1 | 0.0 |
+| total | | 209.2 | |
 
-Against the CI run of 94e0860 (78.1 core-minutes, 41 minutes) the Q search added 20 core-minutes. The conv runs
-read one whole IF period (130 ns in place of 70 ns) and three mismatch samples at typical and LO 2.0 GHz for the
-image rejection (+10.8). The chan bench reads the muted tone in a run of its own, 130 ns with reset held (+4.4).
-The rsil fault's model run at fast_cold, 6.0 minutes, is the longest run of CI. Its model runs take 20.3
-core-minutes against 10.9 for the clean model, and the cause of the longer runs was not looked into.
-
-What made it fit is in `doc/notes/ci-two-cores.md`: the LNA's fingers merged with m, the channel transients on
-the trapezoidal rule with steps of at most 20 ps, the spare comparator moved out of the cal bench into its own
-short bench, the late windows of cal and chan started at the ready limit, and the transconductor fault aimed at
-the startup bench. The longest run is within the 10 minutes aimed at for one run, and the whole CI is within the
-100 minutes kept for two cores, but 21 minutes over the 30 minutes that the specification aims CI at, which
-stands in `signoff/pending`.
+The iip2 bench reads each sample in one run of six ngspice runs (a 560 ns record and a gain run at each
+temperature), so on two cores its third sample runs beside little else. Its rows now come first among the
+project's rows, because signoff queues the runs in the order of the rows that first need them. The channel
+benches also take about 40% more core-minutes than in the CI run of 7af435f (cal 38.0 against 24.7), with the
+trim DACs' static transistors in the channel as the likely cause, which was not run down. The rsil fault's model
+runs still take about twice the clean ones. Earlier steps that made CI fit are in `doc/notes/ci-two-cores.md`.
 
 At the crossings of the ranges (`make crossings`, `doc/crossings.md`, commit 887b1d0, before the Q search and
 the clock stop, I figures only) every block works. The lowest conversion gain is 21.26 dB (ss, 1.08 V, 105 C, bcs passives, LO
@@ -305,7 +305,7 @@ own tests (`tests/model_fit_test.tcl`). `doc/notes/model-gain-fitted-to-its-own-
 | IIP3 from the polynomial, `iip3_formula_dbm` (dBm) | -1.90 | -3.45 | -3.40 | -1.54 | model terms |
 | IIP3 from the record, `iip3_dbm` (dBm) | -1.90 | -3.45 | -3.41 | -1.54 | model |
 
-These come from the model bench in the CI run of commit 98e1b37. The model's gain is the sum of the first two
+These come from the model bench in the CI run of commit 5a07fac. The model's gain is the sum of the first two
 rows, and the channel gain comes from separate runs of the whole channel. Against the CI run of 7af435f, before
 the IIP2 trim's gate coupling, the third-order term grew from -18.58 to -23.91 per V^2 at slow_cold and the IIP3
 fell there from -2.51 to -3.45 dBm, while at the other corners the term grew by 0.9 to 1.9 per V^2 and the IIP3
@@ -313,7 +313,7 @@ fell by 0.05 to 0.28 dB. The switch gates now rest at their bias lines through 1
 slow_cold, where the threshold is highest. That this is the cause was not run down.
 
 The model's IIP3 is checked against a two-tone on the transistors outside CI (`make twotone`, `doc/twotone.md`,
-commit efde84d, the circuits of 98e1b37, extracted LNA). At the specification's tones the transistors' two
+commit efde84d, the circuits of 5a07fac, extracted LNA). At the specification's tones the transistors' two
 products are unequal, and their worse side lies 0.36 dB under the model at slow_hot and 0.08 and 0.79 dB above it
 at typical and fast_cold, at -1.82, -3.77 and -0.75 dBm. At slow_cold the worse side reads -6.25 dBm, which does
 not stand, because its product rises only 2.28 dB per dB between -35 and -29 dBm, and at -29 dBm it reads

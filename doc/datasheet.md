@@ -72,14 +72,14 @@ schematic. "Model" means the Verilog-A model.
 
 | run | command | commit |
 |---|---|---|
-| CI | `.ci/run` on a clean clone with an empty HOME on two cores (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | 98e1b37 |
+| CI | `.ci/run` on a clean clone with an empty HOME, unpinned on eight cores (`make test`, so `signoff run` on `signoff/lna.toml` and `signoff/rxfe.toml`) | 5a07fac |
 | mismatch | `make mismatch`, the cal bench at slow_cold over 16 seeds (`doc/mismatch.md`) | 887b1d0 |
 | crossings | `make crossings`, each block's shortest bench at the crossings of the ranges (`doc/crossings.md`) | 887b1d0 |
 | sweep | `make datasheet-conv`, the conv bench at five LO frequencies and four corners, without mismatch | e70e84f (the circuits of 7af435f) |
 | curves | `make datasheet-ac`, the lna bench at the four corners and the loop bench at typical and fast_cold, with their curves | 887b1d0 |
 | two-tone | `make datasheet-model`, the model bench at typical, with its two-tone record | 25aecef (the circuits of 7af435f) |
 | band | `make twotone`, the transistor two-tone at LO 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners (`doc/twotone.md`), four runs at a time | efde84d |
-| iip2-search | `make iip2-search`, the iip2 bench's search at typical for the three fixed-seed samples and the channel without mismatch, at -40, 27 and 105 C (`doc/iip2_search.md`) | efde84d (the circuits of 135f44b) |
+| iip2-search | `make iip2-search`, the iip2 bench's search at typical for the three fixed-seed samples and the channel without mismatch, at -40, 27 and 105 C (`doc/iip2_search.md`) | efde84d (the circuits of 5a07fac) |
 
 Commits 887b1d0 and 94e0860 hold the channel before the Q search, with the Q DAC held at 1000000 and the
 comparator clock running through reception. Commit 7af435f adds the Q search, the comparator clocks that stop at
