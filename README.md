@@ -463,7 +463,7 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 0.4, 1.0 and 2.0 GHz and at the specification's tones, and the model bench, at the four corners and writes
 `doc/twotone.md` (about 6.5 core-hours on 7af435f, seven runs at a time by default), `make iip2-search`
 finds the IIP2 trim codes of the fixed-seed samples and writes `benches/iip2_codes.txt` and `doc/iip2_search.md`
-(about 70 minutes with four runs at a time), and `make layout-png` draws `doc/lna_layout.png`.
+(88 minutes on efde84d with four runs at a time beside a two-tone run), and `make layout-png` draws `doc/lna_layout.png`.
 `make flow` runs the flow script alone, outside its bench. `make core-minutes` prints the run-time table above
 from the last `signoff run`. `make datasheet-data` runs the datasheet's sweeps and writes their tables in
 `doc/plots/`, and `make datasheet-plots` draws the datasheet's plots from those tables (it needs matplotlib,
