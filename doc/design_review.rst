@@ -306,3 +306,9 @@ stand in the plan and no run covers them yet. U3 came with the IIP2 trim.
      - Codes stepped inside one transient per temperature or a recorded search, and the trim's range sized from
        one finger-by-finger mismatch set outside CI.
      - Not built yet: both come with the IIP2 trim.
+   * - U7
+     - A check on the landed tree: the model bench fits 40 ns, under half an IF period, so p1db_agreement reads
+       1.02 dB where the transistors compress well over 1 dB (slow_hot).
+     - serious
+     - Not fixed: figures withdrawn.
+     - None yet.

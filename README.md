@@ -130,8 +130,8 @@ read the same worst value in every row; it was stopped during its planted faults
 | IIP3, tones at 1005 and 1006 MHz, LO 1 GHz | at least -10 dBm | -1.90 dBm | -3.45 dBm (slow_cold) | model, composed from block runs | `model` |
 | model gain less the transistors', LO 1 GHz | within 1 dB | +0.074 dB | +0.074 dB (typical and fast_cold) | model against extracted | `model` |
 | IIP3, stretch | at least -6 dBm | -1.90 dBm | -3.45 dBm (slow_cold) | model, composed from block runs | `model` |
-| input 1 dB compression point, stretch | at least -16 dBm | -13.6 dBm | -15.1 dBm (slow_hot) | model, composed from block runs | `model` |
-| transistors' compression at the model's 1 dB point (own row) | 0.9 to 1.1 dB | 1.027 dB | 1.065 dB (fast_cold) | extracted | `model` |
+| input 1 dB compression point, stretch | at least -16 dBm | -13.6 dBm | -15.1 dBm (slow_hot); the model's 1 dB point lies above the transistors', and on transistors at slow_hot the channel compresses by more than 1 dB at -16 dBm, so the stretch row fails on transistors there | model, composed from block runs | `model` |
+| transistors' compression at the model's 1 dB point (own row) | 0.9 to 1.1 dB | withdrawn | withdrawn (see Model): over a whole IF period the transistors compress by well over 1 dB at the model's 1 dB point at slow_hot, so the row fails there | extracted | `model` |
 | SAR logic testbench failures, Verilator | 0 | 0 | no corners | none | `logic` |
 | unknown outputs after reset, Icarus | 0 | 0 | no corners | none | `logic` |
 | searches after a reset ending on a wrong code, Icarus (own row) | 0 | 0 | no corners | none | `logic` |
@@ -271,7 +271,7 @@ model for its own records.
 | the conv deck at -20 dBm, and 1.5 dB under the 1 dB point of the cubic alone | transistors, extracted LNA | `c3_per_v2` and `c5_per_v4`, from the gain ratios of the three runs |
 | model at -40 dBm | model | `gain_model_db` and `gain_error_db`, the model's gain less the transistors' |
 | model from -30 to 0 dBm in 1 dB steps, then 0.1 dB steps across the 1 dB point | model | `p1db_dbm` |
-| the conv deck at the model's 1 dB point | transistors, extracted LNA | `p1db_compression_db`, the transistors' compression there (own row, 1 dB within 0.1 dB) |
+| the conv deck at the model's 1 dB point | transistors, extracted LNA | `p1db_compression_db`, the transistors' compression there (own row, 1 dB within 0.1 dB); the model bench reads 40 ns, under half an IF period, which understates the compression |
 | model with two tones at 1005 and 1006 MHz, 2 us | model | `iip3_dbm` (worse side) and the spectrum |
 
 The model's gain is the LNA's gain times the path's, so the 1 dB row compares two separate sets of runs. The
@@ -299,7 +299,7 @@ own tests (`tests/model_fit_test.tcl`). `doc/notes/model-gain-fitted-to-its-own-
 | third-order term, `c3_per_v2` (1/V^2) | -17.15 | -23.91 | -21.67 | -17.74 | transistors, extracted LNA, clocked |
 | fifth-order term, `c5_per_v4` (1/V^4) | -2484 | -2802 | -4093 | -1049 | the same |
 | 1 dB point, `p1db_dbm` (dBm) | -13.61 | -14.56 | -15.13 | -12.30 | model |
-| transistors' compression there, `p1db_compression_db` (dB) | 1.027 | 1.046 | 1.019 | 1.065 | transistors, extracted LNA |
+| transistors' compression there, `p1db_compression_db` (dB) | withdrawn | withdrawn | withdrawn | withdrawn | transistors, extracted LNA (see the run table above) |
 | two-tone level, `twotone_dbm` (dBm) | -40 | -40 | -40 | -35 | model |
 | fifth-order share of the product, `iip3_fifth_share_db` (dB) | 0.062 | 0.052 | 0.090 | 0.072 | model |
 | IIP3 from the polynomial, `iip3_formula_dbm` (dBm) | -1.90 | -3.45 | -3.40 | -1.54 | model terms |

@@ -190,9 +190,9 @@ model's own 1 dB point.
 | parameter | conditions | typical | worst corner | limit | netlist | run |
 |---|---|---|---|---|---|---|
 | IIP3 | tones at 1005 and 1006 MHz, LO 1 GHz, worse side, at the level in the next table | -1.90 dBm | -3.45 dBm (slow_cold) | at least -10 dBm (stretch -6 dBm) | model | CI |
-| input 1 dB compression point | LO 1 GHz, tone at 1.010 GHz | -13.61 dBm | -15.13 dBm (slow_hot) | at least -16 dBm (stretch) | model | CI |
+| input 1 dB compression point | LO 1 GHz, tone at 1.010 GHz | -13.61 dBm | -15.13 dBm (slow_hot); the model's 1 dB point lies above the transistors', and on transistors at slow_hot the channel compresses by more than 1 dB at -16 dBm, so the stretch row fails on transistors there | at least -16 dBm (stretch) | model | CI |
 | model gain less the transistors' | LO 1 GHz, -40 dBm | +0.074 dB | +0.074 dB (typical and fast_cold) | within 1 dB | model against extracted | CI |
-| compression at the model's 1 dB point | LO 1 GHz, tone at 1.010 GHz | 1.027 dB | 1.065 dB (fast_cold) | 0.9 to 1.1 dB (the project's own) | extracted | CI |
+| compression at the model's 1 dB point | LO 1 GHz, tone at 1.010 GHz | withdrawn | withdrawn: the model bench reads 40 ns, under half an IF period, which understates the compression; over a whole IF period the transistors compress by well over 1 dB at the model's 1 dB point at slow_hot, so the row fails there | 0.9 to 1.1 dB (the project's own) | extracted | CI |
 
 The composed gain is set beside the transistors' at each corner below. The LNA gain comes from .ac of the
 extracted LNA, the path gain from one clocked transconductor, mixer and TIA, and their sum is the model's gain.
@@ -206,12 +206,12 @@ The channel gain is the conv deck's, a separate run of the whole channel with th
 | fast_cold | 17.780 | 8.775 | 26.553 | 26.479 | +0.074 | -35 | -1.54 | -12.30 |
 
 All of these come from the model bench in run CI. The LNA gain is extracted, the path gain is transistors with
-every block as its schematic, the channel gain is extracted, and IIP3 and the 1 dB point are the model's. The
-model's channel runs still read a 40 ns window after 30 ns of settling. With the comparator clocks stopped the
-third-order term went from -18.06 to -16.24 per V^2 at typical and from -15.10 to -15.89 at fast_cold against
-the CI run of 94e0860, and the IIP3 moved by -0.21 (fast_cold) to +0.45 dB (typical). The running
-comparator's kickback, which a 40 ns window does not average out, is the likely cause. It was not run down on
-its own (`doc/notes/model-terms-comparator-kickback.md`).
+every block as its schematic, the channel gain is extracted, and IIP3 and the 1 dB point are the model's. With
+the comparator clocks stopped the third-order term went from -18.06 to -16.24 per V^2 at typical and from -15.10
+to -15.89 at fast_cold against the CI run of 94e0860, and the IIP3 moved by -0.21 (fast_cold) to +0.45 dB
+(typical). The running comparator's kickback, which the model bench's 40 ns window after 30 ns of settling does
+not average out, is the likely cause. It was not run down on its own
+(`doc/notes/model-terms-comparator-kickback.md`).
 
 ### Linearity on transistors
 
