@@ -97,9 +97,9 @@ slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1
 bench simulates the extracted layout of the LNA (Magic, capacitance only, its identical fingers merged with m)
 with the other blocks as schematics. The startup, cmp and trim benches have no LNA. The model rows come from the
 Verilog-A model composed at each corner from block runs on the same netlists. The LNA's configuration ends in
-SIGNOFF PASS and the channel's in SIGNOFF OPEN, whose one failing row, iip2, stands in `signoff/pending`. A run
-on a clean clone of 135f44b pinned to two cores, the same circuits and benches with the rows in another order,
-read the same worst value in every row; it was stopped during its planted faults (see Run time).
+SIGNOFF PASS and the channel's in SIGNOFF OPEN, whose one failing row, iip2, stands in `signoff/pending`. The
+CI runs of c3735f9 on a clean clone, the same circuits and benches, read every row's figure the same, unpinned
+and pinned to two cores (see Run time).
 
 | row | limit | typical | worst of the four corners | LNA | bench |
 |---|---|---|---|---|---|
@@ -205,40 +205,41 @@ the trim DACs, each with mismatch of its own, so the samples are new draws. Neit
 
 ## Run time
 
-CI does not yet fit the 100 minutes kept for two cores, which stands in `signoff/pending`. In the CI run of
-135f44b pinned to two cores (`taskset -c 0,1`, clean clone, empty HOME) the channel's spec check alone took
-92.7 minutes, and the run was stopped during its planted faults. The table comes from the unpinned CI run of
-5a07fac on eight cores, which ended in SIGNOFF OPEN after 50.6 minutes, with the iip2 row its one open item. It
-gives the sum of each bench's run times (`make core-minutes`, from the times of each run's deck and log), and
-the longest of its runs. Eight runs at a time share the machine, so each run is slower than alone.
+CI does not yet fit the 100 minutes kept for two cores, which stands in `signoff/pending`. The CI run of c3735f9
+pinned to two cores (`taskset -c 0,1`, clean clone, empty HOME) exited 0 after 122.7 minutes: the channel's spec
+check took 104.0 minutes and its planted faults 18.0 minutes, and it ended in SIGNOFF OPEN with the iip2 row its
+one open item. The unpinned CI run of the same commit on eight cores took 54.2 minutes. The table comes from the
+pinned run. It gives the sum of each bench's run times (`make core-minutes`, from the times of each run's deck
+and log), and the longest of its runs. Two runs at a time share the two cores.
 
 | bench | runs | core-minutes | longest run (min) |
 |---|---|---|---|
-| rxfe iip2 | 3 | 64.2 | 21.6 |
-| rxfe cal | 9 | 38.0 | 5.2 |
-| rxfe chan | 4 | 27.1 | 7.2 |
-| rxfe conv | 15 | 23.9 | 2.6 |
-| rxfe model | 4 | 16.9 | 5.0 |
-| rxfe flow | 1 | 1.1 | 1.1 |
+| rxfe iip2 | 3 | 67.2 | 22.8 |
+| rxfe cal | 9 | 44.1 | 5.5 |
+| rxfe chan | 4 | 34.6 | 9.8 |
+| rxfe conv | 15 | 27.3 | 3.2 |
+| rxfe model | 4 | 18.1 | 4.7 |
+| rxfe flow | 1 | 1.7 | 1.7 |
+| rxfe loop | 4 | 1.1 | 0.7 |
 | rxfe cmp | 9 | 1.0 | 0.1 |
-| rxfe loop | 4 | 1.0 | 0.6 |
-| rxfe startup | 4 | 0.6 | 0.2 |
-| rxfe trim | 4 | 0.6 | 0.2 |
-| rxfe lna | 4 | 0.4 | 0.1 |
-| rxfe logic | 1 | 0.1 | 0.1 |
-| rxfe fault gm_degeneration_rsil, model | 4 | 30.7 | 9.0 |
-| rxfe fault gm_degeneration_shorted, startup | 4 | 1.2 | 0.4 |
+| rxfe startup | 4 | 0.8 | 0.2 |
+| rxfe trim | 4 | 0.5 | 0.1 |
+| rxfe lna | 4 | 0.4 | 0.2 |
+| rxfe logic | 1 | 0.2 | 0.2 |
+| rxfe fault gm_degeneration_rsil, model | 4 | 30.1 | 9.0 |
 | rxfe fault trim_bit3_from_bit2, trim | 4 | 1.1 | 0.3 |
-| rxfe fault cmfb_inputs_swapped, startup | 4 | 0.9 | 0.3 |
+| rxfe fault gm_degeneration_shorted, startup | 4 | 1.0 | 0.3 |
+| rxfe fault cmfb_inputs_swapped, startup | 4 | 0.8 | 0.2 |
 | rxfe fault sar_done_early, logic | 1 | 0.1 | 0.1 |
 | rxfe fault sar_q_reads_i, logic | 1 | 0.1 | 0.1 |
-| lna lna | 4 | 0.1 | 0.0 |
-| total | | 209.2 | |
+| lna lna | 4 | 0.2 | 0.1 |
+| total | | 230.3 | |
 
 The iip2 bench reads each sample in one run of six ngspice runs (a 560 ns record and a gain run at each
 temperature), so on two cores its third sample runs beside little else. Its rows now come first among the
-project's rows, because signoff queues the runs in the order of the rows that first need them. The channel
-benches also take about 40% more core-minutes than in the CI run of 7af435f (cal 38.0 against 24.7), with the
+project's rows, because signoff queues the runs in the order of the rows that first need them. In the
+unpinned CI run of 5a07fac the channel benches took about 40% more core-minutes than in that of 7af435f (cal
+38.0 against 24.7), with the
 trim DACs' static transistors in the channel as the likely cause, which was not run down. The rsil fault's model
 runs still take about twice the clean ones. Earlier steps that made CI fit are in `doc/notes/ci-two-cores.md`.
 
